@@ -1,17 +1,24 @@
 * mult_core: four-quadrant multiplier of two cross-coupled PMOS OTAs
 .subckt mult_core VDD VSS XP XN YP YN IOUT IB
 
-* tail bias, 1.25 uA in, 5 uA out
+* tail bias, 1.25 uA in, 2.5 uA out to each side
 XMbias IB IB VSS VSS sg13_hv_nmos w=2u l=8u ng=1
-XMtail1 TS IB VSS VSS sg13_hv_nmos w=2u l=8u ng=1
-XMtail2 TS IB VSS VSS sg13_hv_nmos w=2u l=8u ng=1
-XMtail3 TS IB VSS VSS sg13_hv_nmos w=2u l=8u ng=1
-XMtail4 TS IB VSS VSS sg13_hv_nmos w=2u l=8u ng=1
+XMtail1 TSP IB VSS VSS sg13_hv_nmos w=2u l=8u ng=1
+XMtail2 TSP IB VSS VSS sg13_hv_nmos w=2u l=8u ng=1
+XMtail3 TSN IB VSS VSS sg13_hv_nmos w=2u l=8u ng=1
+XMtail4 TSN IB VSS VSS sg13_hv_nmos w=2u l=8u ng=1
 
-* tail transconductor, I0 = 2.5 uA each side; w6 for Vov near 0.3 V, which
-* sets the gain with the signal-pair Vov (w4 left 0.35 V and 41 mV/uA)
-XMyp FP YP TS VSS sg13_hv_nmos w=6u l=8u ng=1
-XMyn FN YN TS VSS sg13_hv_nmos w=6u l=8u ng=1
+* tail transconductor, I0 = 2.5 uA each side, degenerated (DR11): the split
+* current per volt of (YP - YN) is 1/(2 Rd + 2/gm); without Rd it was all
+* 2/gm, weak-inversion and proportional to T, and the channel gain fell
+* 35% from -40 to 85 C. Rd of 36 kohm carries about 60% of the drive at
+* 27 C; w60 keeps 1/gm small, and l1 is enough since both drains sit on
+* fold diodes that do not move with the signal
+XMyp FP YP TSP VSS sg13_hv_nmos w=60u l=1u ng=1
+XMyn FN YN TSN VSS sg13_hv_nmos w=60u l=1u ng=1
+* Rd, 140 squares of rppd (36 kohm, +170 ppm/K) each, one layer for both
+XRdp TSP TM VSS rppd w=0.5u l=70u b=0
+XRdn TSN TM VSS rppd w=0.5u l=70u b=0
 
 * fold mirrors into the OTA tails
 XMfp_d FP FP VDD VDD sg13_hv_pmos w=2u l=8u ng=1
@@ -35,7 +42,8 @@ XMob NB A VSS VSS sg13_hv_nmos w=48u l=24u ng=1
 XMcb IOUT IB NB VSS sg13_hv_nmos w=16u l=2u ng=1
 
 * wire loads
-Cw_ts TS VSS 10f
+Cw_ts TSP VSS 5f
+Cw_tn TSN VSS 5f
 Cw_fp FP VSS 10f
 Cw_fn FN VSS 10f
 Cw_t1 T1 VSS 15f
