@@ -32,12 +32,12 @@ XRz CZ CINT VSS rppd w=0.5u l=72u b=3
 * well below the TIA's, which it would otherwise meet at about 400 kHz
 XCload AMPO VSS cap_cmim w=45u l=45u
 
-* sink gate low-pass near 6 kHz: the integrator output still carries tone
-* with some 30 degrees of excess phase (R_int's own capacitance), which the
-* sink turns into in-phase tone current in proportion to G_sink. The pole
-* costs about 13 degrees at the highest loop corner.
+* sink gate low-pass near 2.8 kHz: the integrator output still carries
+* about 0.6 mV of tone, which the sink turns into tone current in proportion
+* to G_sink, so the reading would move with the DC current (DR10). The pole
+* leaves at least 69 degrees of loop margin at the highest corner.
 XRg AMPO GATE VSS rhigh w=0.5u l=306u b=11
-XCg GATE VSS cap_cmim w=42u l=42u
+XCg GATE VSS cap_cmim w=59.4u l=59.4u
 
 * photocurrent sink, degenerated so that G_sink stays 0.27 to 0.64 mS
 XMsink IN GATE SRC VSS sg13_hv_nmos w=200u l=0.5u ng=20

@@ -9,7 +9,7 @@ XMtop XP IB VDD VDD sg13_hv_pmos w=1u l=4u ng=1
 
 * input pair, IN on the diode side so that OUT falls as current enters IN
 XM1 D1 IN TAIL TAIL sg13_hv_pmos w=4u l=2u ng=1
-XM2 XN VCM TAIL TAIL sg13_hv_pmos w=4u l=2u ng=1
+XM2 XN VCMF TAIL TAIL sg13_hv_pmos w=4u l=2u ng=1
 XM3 D1 D1 VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 XM4 XN D1 VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 
@@ -39,6 +39,12 @@ XRz1 XN CC1 VSS rppd w=1u l=580u b=0
 XCc2 CC2 OUT cap_cmim w=19u l=19u
 XRz2 XP CC2 VSS rppd w=1u l=580u b=0
 
+* VCM through a 2 kHz low-pass: VCM carries some 5 mV of tone from the
+* mult_core input gates, and IPD would follow it, so the sink's output
+* conductance, which grows with the DC current, would add tone current (DR10)
+XRcm VCM VCMF VSS rhigh w=0.5u l=270u b=9
+XCcm VCMF VSS cap_cmim w=81.6u l=81.6u
+
 * feedback, Rf = 15 kohm
 XRf FB IN VSS rppd w=1u l=58u b=0
 XCf FB IN cap_cmim w=12u l=12u
@@ -56,4 +62,5 @@ Cw_bp1 BP1 VSS 5f
 Cw_bp2 BP2 VSS 5f
 Cw_ib IB VSS 10f
 Cw_out OUT VSS 20f
+Cw_vcmf VCMF VSS 5f
 .ends
