@@ -1,6 +1,7 @@
 CONFIG := signoff/detector.toml
+PYTHON_EXE ?= python3
 
-.PHONY: run test signoff clean
+.PHONY: run test signoff clean layout layout-png
 
 # channel at typical, 5 uA tone on 200 uA DC: prints idd_ua and reading_mv
 run:
@@ -14,6 +15,14 @@ signoff:
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
 	done
+
+layout: build/gds/mult_core.gds
+
+build/gds/mult_core.gds: layout/mult_core.py
+	$(PYTHON_EXE) layout/mult_core.py $@
+
+layout-png: build/gds/mult_core.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/mult_core_layout.png
 
 clean:
 	rm -rf build

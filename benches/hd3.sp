@@ -1,5 +1,8 @@
 lunartone hd3: multiplier core alone, 150 mV peak on X, fixed 100 mV on Y
 .include $ROOT/benches/harness.spice
+.include $ROOT/cells/bias_ref.spice
+.include $ROOT/cells/lpf.spice
+.include $ROOT/cells/follower.spice
 .param vx=0.15 vy=0.1
 
 Vsup VDD 0 {vdd}

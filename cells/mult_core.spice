@@ -40,15 +40,4 @@ XMoa NA A VSS VSS sg13_hv_nmos w=48u l=24u ng=1
 XMca A IB NA VSS sg13_hv_nmos w=16u l=2u ng=1
 XMob NB A VSS VSS sg13_hv_nmos w=48u l=24u ng=1
 XMcb IOUT IB NB VSS sg13_hv_nmos w=16u l=2u ng=1
-
-* wire loads
-Cw_ts TSP VSS 5f
-Cw_tn TSN VSS 5f
-Cw_fp FP VSS 10f
-Cw_fn FN VSS 10f
-Cw_t1 T1 VSS 15f
-Cw_t2 T2 VSS 15f
-Cw_a A VSS 15f
-Cw_na NA VSS 5f
-Cw_nb NB VSS 5f
 .ends
