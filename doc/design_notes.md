@@ -32,6 +32,106 @@ of tone and 2.7 uA at 3 sigma. Quadrupling the pair area (w 8u l 20u) and
 raising the mirror to w 48u l 24u, both at the same W/L, brought the sigma to
 0.43 uA and 3 sigma to 1.31 uA (offset bench, 30 samples at tt).
 
+## Layout
+
+mult_core is drawn by `layout/mult_core.py`, a KLayout script on the kit's
+SG13_dev PCells. `make layout` writes `build/gds/mult_core.gds`, and the
+configuration of the core and the channel configuration both point at that
+file, so every bench that uses the core simulates its extracted netlist.
+The picture below is drawn by `layout/plot.py` (`make layout-png`) from the
+GDS of commit 2b78ceb.
+
+![mult_core layout](mult_core_layout.png)
+
+### Floorplan
+
+The devices sit in straight rows, stacked from the bottom up: the output
+mirror (two rows), the cascodes, the tail sources with the bias diode, the
+degeneration resistors, the tail pair, the fold mirrors (two rows in one VDD
+well) and the two signal-pair wells. Every unit is a single-finger PCell.
+Sources and drains go down on Metal1 to Metal2 tracks under their row, and
+gates come out on a poly strip above the channel and go up to tracks above
+it. Each track runs left into a channel of vertical Metal3 trunks, one per
+net, so a net is a Metal3 trunk plus one Metal2 track in every row it
+touches. The eight ports run their trunks to the top edge, where each carries
+a Metal3 pin and label in the top cell (VDD, VSS, XP, XN, YP, YN, IOUT, IB).
+
+A 1 um p+ ring (ptap1) surrounds the whole core. Full-width ptap bars on
+Metal1 join the two sides of the ring between rows. The script places a bar
+under an NMOS row whenever the top of that row's active area would otherwise
+be more than LU.b less 1 um (19 um) above the last bar, and it always places
+one around the resistors and between the wells. Every PMOS row has an ntap
+bar under it, strapped to its own well net.
+
+### Matching
+
+| Group | Devices | Units | Arrangement |
+|---|---|---|---|
+| Output mirror | XMoa, XMob | 4 each, w 12u l 24u | ABBA over BAAB in two rows |
+| Cascodes | XMca, XMcb | 2 each, w 8u l 2u | ABBA |
+| Tail sources | XMtail1 to XMtail4, XMbias | 1 each, w 2u l 8u | TSP TSN IB TSN TSP |
+| Degeneration | XRdp, XRdn | 1 each, rppd w 0.5u l 70u | straight bars side by side |
+| Tail pair | XMyp, XMyn | 8 each, w 7.5u l 1u | ABBA four times |
+| Fold mirrors | XMfp_d, XMfp_o, XMfn_d, XMfn_o | 2 each, w 1u l 8u | ABCD over DCBA in two rows |
+| Signal pair 1 | XM1a, XM1b | 2 each, w 4u l 20u | ABBA in the T1 well |
+| Signal pair 2 | XM2b, XM2a | 2 each, w 4u l 20u | ABBA in the T2 well |
+
+Every MOS row ends in a dummy unit at each side, with gate, source and drain
+on the row's rail (VSS for NMOS, VDD in the fold well, T1 or T2 in the signal
+wells). The two rppd bars lie along x between two dummy bars whose ends are on
+VSS. LVS drops the shorted dummies and merges the parallel units.
+
+The two signal pairs cannot share a well because each well is tied to its
+own source node (T1 or T2). We therefore stack the two wells, each pair in
+ABBA inside its own well, and keep the fold well (VDD) apart from both. The
+second well is ordered 2b 2a 2a 2b, so XM1a and XM2b, which both drive A, take
+the outer columns of their wells and XM1b and XM2a, which drive IOUT, take the
+inner ones. Both output branches then have the same centroid along x.
+
+### Drawn margins and extraction
+
+The script prints its own margins when it writes the GDS (`make layout` at
+commit 2b78ceb). Every Metal1 and Metal2 line is spaced by the largest of the
+wide-line rules (0.6 um), so no track has to move if a line grows past 10 um.
+The other figures are from `signoff run signoff/mult_core.toml` of 2026-12-25
+on commit 2b78ceb, which found the layout DRC clean in the kit's KLayout deck
+and LVS matching with 21 devices and 8 ports.
+
+| Figure | Drawn | Rule or reference |
+|---|---|---|
+| Largest distance from N+ active to a substrate tie | 11.23 um | LU.b, at most 20 um |
+| Smallest Metal1 or Metal2 space drawn | 0.60 um | M1.e 0.22 um, M2.e 0.24 um, M1.f and M2.f 0.6 um |
+| Size | 181.84 um x 194.26 um | |
+| Area (mult_core.area_um2) | 35324 um2 | |
+| Wiring capacitance, extracted (mult_core.wiring_fF) | 1106 fF | 85 fF of estimated wire loads in the schematic |
+
+The long trunks account for most of the extracted wiring capacitance. Summed
+per net over the extracted netlist of that run, A sees 381 fF, T1 and T2
+about 127 fF each and FP and FN about 90 fF each, where the schematic had
+estimated 15 fF and 10 fF. A is the low-impedance input of the cascode
+mirror, so the extra load costs little, and HD3 moves by 0.2 dB at most.
+
+### HD3 of the extracted core
+
+`signoff sim signoff/mult_core.toml hd3 --corner CORNER` on 2026-12-25 at
+commit 2b78ceb, on the extracted layout. The schematic column is the same
+command with `--schematic`, without wire loads.
+
+| Corner | Extracted (dBc) | Schematic (dBc) | Limit (dBc) |
+|---|---|---|---|
+| tt | -47.9 | -48.1 | max -40 |
+| slow_cold | -45.8 | -46.0 | max -40 |
+| fast_hot | -50.0 | -50.1 | max -40 |
+
+The channel also runs on the extracted core. `signoff sim
+signoff/detector.toml supply --corner tt` of 2026-12-25 at commit 2b78ceb gives
+29.3 uA of supply current and a reading of 229.6 mV for the 5 uA tone on
+200 uA, with mult_core extracted and the other blocks as schematics.
+
+A planted layout fault (`tests/faults/merged_quad_wells.patch`) draws the
+second signal well from the bottom of the first, so one well holds both pairs
+and shorts T1 to T2. LVS catches it.
+
 ## bias_ref
 
 **Slow start-up.** The first start-up device was an NMOS from VP to VN with its
