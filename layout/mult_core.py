@@ -47,6 +47,8 @@ PITCH = TRACK + SPACE
 STUB = 0.3
 UNIT_GAP = 1.5
 RESISTOR_PITCH = 2.0
+
+# Tie bars are 1 um wide because a narrower ntap1 trips NBL.a.
 TIE = 1.0
 WELL_GAP = 2.5
 

@@ -111,6 +111,10 @@ about 127 fF each and FP and FN about 90 fF each, where the schematic had
 estimated 15 fF and 10 fF. A is the low-impedance input of the cascode
 mirror, so the extra load costs little, and HD3 moves by 0.2 dB at most.
 
+Magic extracts no well junction. The T1 and T2 wells (each 134 um by 16 um,
+about 2080 um2) therefore have no capacitance to the substrate in the
+extracted netlist, and the schematic has none either.
+
 ### HD3 of the extracted core
 
 `signoff sim signoff/mult_core.toml hd3 --corner CORNER` on 2026-12-25 at
@@ -126,7 +130,9 @@ command with `--schematic`, without wire loads.
 The channel also runs on the extracted core. `signoff sim
 signoff/detector.toml supply --corner tt` of 2026-12-25 at commit 2b78ceb gives
 29.3 uA of supply current and a reading of 229.6 mV for the 5 uA tone on
-200 uA, with mult_core extracted and the other blocks as schematics.
+200 uA, with mult_core extracted and the other blocks as schematics. With
+`--schematic` and the same commit, where mult_core has no wire loads, the
+reading is 226.9 mV.
 
 A planted layout fault (`tests/faults/merged_quad_wells.patch`) draws the
 second signal well from the bottom of the first, so one well holds both pairs
