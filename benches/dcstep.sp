@@ -22,9 +22,10 @@ Xload_vz VZ 0 adc_load
 .control
 set wr_singlescale
 set wr_vecnames
-save out vz
+save out vz ipd
 tran 1u 20m 0 1u
 let vo = v(out) - v(vz)
-wrdata dcstep.txt vo
+let ipd_v = v(ipd)
+wrdata dcstep.txt vo ipd_v
 .endc
 .end

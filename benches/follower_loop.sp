@@ -31,11 +31,21 @@ Cw_vz AMPZ 0 80f
 .control
 set wr_singlescale
 set wr_vecnames
-save out amp lpo vz ampz vz0 vprobe#branch vprobez#branch
-op
-let out_dc_error_mv = 1e3 * (v(amp) - v(lpo))
-let vz_dc_error_mv = 1e3 * (v(ampz) - v(vz0))
-print out_dc_error_mv vz_dc_error_mv
+save vdd out amp lpo vz ampz vz0 xfollow_out.xn xfollow_out.xp xfollow_vz.xn xfollow_vz.xp vprobe#branch vprobez#branch
+
+* When stepping fails, ngspice quietly takes the end of a 10 us transient as
+* the operating point, so a short tail is written here as well.
+tran 0.5u 100u
+let vdd_v = v(vdd)
+let lpo_v = v(lpo)
+let out_v = v(amp)
+let vz0_v = v(vz0)
+let vz_v = v(ampz)
+let out_xn_v = v(xfollow_out.xn)
+let out_xp_v = v(xfollow_out.xp)
+let vz_xn_v = v(xfollow_vz.xn)
+let vz_xp_v = v(xfollow_vz.xp)
+wrdata op_tail.txt vdd_v lpo_v out_v vz0_v vz_v out_xn_v out_xp_v vz_xn_v vz_xp_v
 
 * mode 0 drives the probe voltage, mode 1 injects the current
 ac dec 20 1 100meg

@@ -13,21 +13,25 @@ Ven ENS 0 pwl(0 0 100u 0 100.1u {vdd})
 Ren ENS EN 1k
 Vref REFS 0 sin(1.5 0.2 20k)
 Rref REFS REF 10k
-Xdut VDDC 0 EN IPD REF OUT VZ detector
+* the top cell's channel with a 0 V source between the TIA output stage and
+* TIAO, so that the current into Rf and the TIAO load can be saved
+Xdut VDDC 0 EN IPD REF OUT VZ AMP TIAO TIAO RAMP RAMP channel
+Vtia AMP TIAO 0
 Xload_out OUT 0 adc_load
 Xload_vz VZ 0 adc_load
 
 .control
 set wr_singlescale
 set wr_vecnames
-save out vz
+save out vz vtia#branch
 * tone in nA peak; 10 ms lets the 200 Hz filter settle at slow and cold
 foreach na 0 500 1000 2000 5000 10000
   alterparam itone = {$na}e-9
   reset
   tran 1u 10.1m 0 1u
   let vo = v(out) - v(vz)
-  wrdata lin_{$na}.txt vo
+  let itia = i(vtia)
+  wrdata lin_{$na}.txt vo itia
   destroy all
 end
 .endc

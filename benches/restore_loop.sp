@@ -27,16 +27,21 @@ Ipi 0 CINT dc 0 ac {(1-outer)*mode}
 .control
 set wr_singlescale
 set wr_vecnames
-save sense tiao cint ampo vpo#branch vpi#branch
+save vdd sense tiao cint ampo xdut.vcm xdut.xrestore.gate vpo#branch vpi#branch
 
 * Plain Newton and stepping fail on this loop (integrator gain times the
 * TIA and the sink), so the operating point comes from a 20 ms transient.
 optran 0 0 0 0.5u 20m 0
 
-op
-let tiao_dc_v = v(tiao)
-let sink_gate_v = v(ampo)
-print tiao_dc_v sink_gate_v
+* This tail starts from the operating point that the AC runs use. The post
+* fails if that point is off or still drifts along the tail.
+tran 0.5u 1m
+let vdd_v = v(vdd)
+let tiao_v = v(tiao)
+let vcm_v = v(xdut.vcm)
+let ampo_v = v(ampo)
+let gate_v = v(xdut.xrestore.gate)
+wrdata op_tail.txt vdd_v tiao_v vcm_v ampo_v gate_v
 
 * mode 0 drives the probe voltage, mode 1 injects the current
 ac dec 20 0.1 10meg

@@ -22,15 +22,21 @@ Iprobe 0 TIAO dc 0 ac {mode}
 .control
 set wr_singlescale
 set wr_vecnames
-save tiao amp vprobe#branch
+save vdd tiao amp ramp xdut.vcm xdut.xrestore.gate vprobe#branch
 
 * the closed restore loop defeats Newton and stepping, so the operating
 * point comes from a 20 ms transient
 optran 0 0 0 1u 20m 0
 
-op
-let tiao_dc_v = v(tiao)
-print tiao_dc_v
+* This tail starts from the operating point that the AC runs use. The post
+* fails if that point is off or still drifts along the tail.
+tran 1u 1m
+let vdd_v = v(vdd)
+let tiao_v = v(tiao)
+let vcm_v = v(xdut.vcm)
+let ampo_v = v(ramp)
+let gate_v = v(xdut.xrestore.gate)
+wrdata op_tail.txt vdd_v tiao_v vcm_v ampo_v gate_v
 
 * mode 0 drives the probe voltage, mode 1 injects the current
 ac dec 20 100 100meg

@@ -1,6 +1,6 @@
 """Signal measurements shared by the bench post-processors."""
 import numpy as np
-from scipy.integrate import trapezoid
+from scipy.integrate import cumulative_trapezoid, trapezoid
 
 TONE_HZ = 20e3
 PERIOD = 1 / TONE_HZ
@@ -27,6 +27,18 @@ def window_mean(t, y, start, stop):
 def period_mean(t, y, stop, period=PERIOD):
     """Reading averaged over the one tone period that ends at stop."""
     return window_mean(t, y, stop - period, stop)
+
+
+def running_mean(t, y, stops, period=PERIOD):
+    """Mean of y over the period that ends at each of stops."""
+    t = np.asarray(t, float)
+    y = np.asarray(y, float)
+    stops = np.asarray(stops, float)
+    if np.min(stops) - period < t[0] - 1e-12 or np.max(stops) > t[-1] + 1e-12:
+        raise MeasureError(f"windows {np.min(stops) - period:g}..{np.max(stops):g} s outside data "
+                           f"{t[0]:g}..{t[-1]:g} s")
+    integral = cumulative_trapezoid(y, t, initial=0)
+    return (np.interp(stops, t, integral) - np.interp(stops - period, t, integral)) / period
 
 
 def line_fit(x, y):
@@ -132,6 +144,23 @@ def settle_time(t, y, trigger, band):
     if last == len(t) - 1:
         raise MeasureError("never settles within the data")
     return t[last + 1] - trigger
+
+
+def recovery_time(t, y, trigger, band, hold, period=PERIOD):
+    """Time after trigger until the reading is back within band (relative) of its final value.
+
+    The reading is the mean of y over the tone period ending at each point of a grid
+    a fifth of a period apart, and the final value is the last reading. It must stay
+    in the band for at least hold before the data ends.
+    """
+    t = np.asarray(t, float)
+    stops = np.append(np.arange(trigger, t[-1], period / 5), t[-1])
+    readings = running_mean(t, y, stops, period)
+    recovery = settle_time(stops, readings, trigger, band)
+    if t[-1] - trigger - recovery < hold:
+        raise MeasureError(f"reading back in its band only {1e3 * (t[-1] - trigger - recovery):.3g} ms "
+                           f"before the end, {1e3 * hold:g} ms needed to take the last value as final")
+    return recovery
 
 
 def band_rms(frequency, density, low, high):

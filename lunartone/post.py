@@ -18,6 +18,39 @@ LINEARITY_TONES_NA = (0, 500, 1000, 2000, 5000, 10000)
 NOMINAL_GAIN_V_PER_A = 50e-3 / 1e-6
 NOISE_BANDWIDTH_HZ = 200.0
 
+# dcstep bench: 20 to 400 uA at 10 ms, reading back within 2% of its final value
+STEP_TIME = 10e-3
+RECOVERY_BAND = 0.02
+# The last reading is taken as final only if the recovered reading holds for 2 ms
+# before the 20 ms run ends.
+RECOVERY_HOLD = 2e-3
+
+# tia_peak_ua is the largest current from the TIA output stage into TIAO (Rf with
+# Cf and the TIAO loads, not its own Miller capacitors) over the last 20 tone
+# periods of the 10 uA run
+TIA_WINDOW = 1e-3
+
+# Operating-point limits of the loop benches. The values quoted are the extremes
+# that tia_loop, restore_loop and follower_loop print at tt, slow_cold and
+# fast_hot, at 20 and 400 uA where the bench has a DC level.
+
+# TIAO sits -0.86 to +0.31 mV from VCM, so 20 mV leaves a factor of 20.
+TIAO_WINDOW_V = 0.02
+
+# The integrator output and sink gate span 0.49 V (fast_hot, 20 uA) to 1.48 V
+# (slow_cold, 400 uA, 1.52 V below VDD). The follower output-stage gates keep
+# at least 0.50 V from VSS and 0.62 V from VDD. A railed output sits within
+# about 0.1 V of its rail, and 0.25 V leaves 0.24 V to the closest good value.
+RAIL_MARGIN_V = 0.25
+
+# OUT and VZ sit 0.06 to 0.41 mV above their inputs, so 5 mV leaves a factor of 12.
+FOLLOWER_ERROR_V = 5e-3
+
+# No node moves more than 0.06 uV along the tail. An unsettled restore loop
+# moves by millivolts within its 0.12 to 0.54 ms time constant, and 0.1 mV is
+# still far below what would change the AC figures.
+DRIFT_LIMIT_V = 1e-4
+
 
 def reading(path, stop=None):
     """OUT minus VZ averaged over one tone period, ending at stop or at the run's end."""
@@ -40,10 +73,13 @@ def linearity(folder):
     readings = np.array([reading(folder / f"lin_{na}.txt") for na in LINEARITY_TONES_NA]) * 1e3
     span = tones > 0
     slope, _, _ = measure.line_fit(tones[span], readings[span])
+    loudest = read(folder / f"lin_{LINEARITY_TONES_NA[-1]}.txt", ["itia"])
+    tail = loudest["scale"] >= loudest["scale"][-1] - TIA_WINDOW
     return {
         "gain_mv_ua": slope,
         "nonlin_pct_fs": measure.nonlinearity_pct_fs(tones[span], readings[span]),
         "zero_mv": readings[0],
+        "tia_peak_ua": 1e6 * np.max(np.abs(loudest["itia"][tail])),
     }
 
 
@@ -66,8 +102,12 @@ def change_pct(path, stop, reference_stop):
 
 
 def dcstep(folder):
-    change, low = change_pct(folder / "dcstep.txt", 20e-3, 10e-3)
-    return {"change_pct": change, "reading_mv": 1e3 * low}
+    change, low = change_pct(folder / "dcstep.txt", 20e-3, STEP_TIME)
+    data = read(folder / "dcstep.txt", ["vo", "ipd_v"])
+    t = data["scale"]
+    recovery = measure.recovery_time(t, data["vo"], STEP_TIME, RECOVERY_BAND, RECOVERY_HOLD)
+    return {"change_pct": change, "reading_mv": 1e3 * low,
+            "ipd_peak_v": np.max(data["ipd_v"][t >= STEP_TIME]), "recovery_ms": 1e3 * recovery}
 
 
 def settle(folder):
@@ -78,6 +118,72 @@ def settle(folder):
 def hd3(folder):
     data = read(folder / "hd3.txt", ["iout"])
     return {"hd3_dbc": measure.hd3_dbc(data["scale"], data["iout"], periods=10)}
+
+
+def near_rail(value, vdd):
+    return value < RAIL_MARGIN_V or value > vdd - RAIL_MARGIN_V
+
+
+def drift(data, nodes):
+    """Largest peak-to-peak swing among the named nodes along the tail, and its node."""
+    swings = {label: np.ptp(data[name]) for name, label in nodes.items()}
+    label = max(swings, key=swings.get)
+    return swings[label], label
+
+
+def check_operating_point(vdd, offsets, rails, swing):
+    """Fail with every limit that is broken; offsets are (label, error, limit) in volts."""
+    problems = []
+    for label, error, limit in offsets:
+        if abs(error) > limit:
+            problems.append(f"{label} is {1e3 * error:+.1f} mV off (limit {1e3 * limit:g} mV)")
+    for label, value in rails.items():
+        if near_rail(value, vdd):
+            problems.append(f"{label} at {value:.3f} V is within {RAIL_MARGIN_V:g} V of a rail")
+    size, label = swing
+    if size > DRIFT_LIMIT_V:
+        problems.append(f"{label} moves {1e3 * size:.3g} mV along the tail after the operating point, "
+                        f"so the transient had not settled (limit {1e3 * DRIFT_LIMIT_V:g} mV)")
+    if problems:
+        raise measure.MeasureError("wrong operating point: " + "; ".join(problems))
+
+
+def channel_operating_point(folder):
+    """TIAO against VCM, restore integrator output and sink gate, from op_tail.txt.
+
+    The first row is the operating point that the AC runs use.
+    """
+    names = ["vdd_v", "tiao_v", "vcm_v", "ampo_v", "gate_v"]
+    data = read(folder / "op_tail.txt", names)
+    start = {name: data[name][0] for name in names}
+    error = start["tiao_v"] - start["vcm_v"]
+    swing = drift(data, {"tiao_v": "TIAO", "vcm_v": "VCM", "ampo_v": "integrator output",
+                         "gate_v": "sink gate"})
+    check_operating_point(
+        start["vdd_v"],
+        [("TIAO against VCM", error, TIAO_WINDOW_V)],
+        {"integrator output": start["ampo_v"], "sink gate": start["gate_v"]},
+        swing)
+    return {"tiao_dc_v": start["tiao_v"], "tiao_vcm_mv": 1e3 * error,
+            "sink_gate_v": start["gate_v"], "op_drift_uv": 1e6 * swing[0]}
+
+
+def follower_operating_point(folder):
+    """Each follower's output against its input, and its output-stage gates, from op_tail.txt."""
+    gates = {"out_xn_v": "OUT follower gate XN", "out_xp_v": "OUT follower gate XP",
+             "vz_xn_v": "VZ follower gate XN", "vz_xp_v": "VZ follower gate XP"}
+    names = ["vdd_v", "lpo_v", "out_v", "vz0_v", "vz_v", *gates]
+    data = read(folder / "op_tail.txt", names)
+    start = {name: data[name][0] for name in names}
+    errors = {"OUT": start["out_v"] - start["lpo_v"], "VZ": start["vz_v"] - start["vz0_v"]}
+    swing = drift(data, {"out_v": "OUT", "vz_v": "VZ", **gates})
+    check_operating_point(
+        start["vdd_v"],
+        [(f"{label} against its input", error, FOLLOWER_ERROR_V) for label, error in errors.items()],
+        {label: start[name] for name, label in gates.items()},
+        swing)
+    return {"out_dc_error_mv": 1e3 * errors["OUT"], "vz_dc_error_mv": 1e3 * errors["VZ"],
+            "op_drift_uv": 1e6 * swing[0]}
 
 
 def loop(folder, stem):
@@ -93,23 +199,26 @@ def loop(folder, stem):
 
 
 def tia_loop(folder):
+    operating_point = channel_operating_point(folder)
     unity, margin, _ = loop(folder, "lg")
-    return {"pm_deg": margin, "ugf_khz": unity / 1e3}
+    return {"pm_deg": margin, "ugf_khz": unity / 1e3, **operating_point}
 
 
 def follower_loop(folder):
     """Both followers: OUT (lg) and VZ (lgz); the worse one is the figure."""
+    operating_point = follower_operating_point(folder)
     unity, margin, dc_db = loop(folder, "lg")
     _, margin_vz, dc_db_vz = loop(folder, "lgz")
     return {"pm_deg": min(margin, margin_vz), "dc_gain_db": min(dc_db, dc_db_vz),
-            "ugf_khz": unity / 1e3}
+            "ugf_khz": unity / 1e3, **operating_point}
 
 
 def restore_loop(folder):
+    operating_point = channel_operating_point(folder)
     unity, margin, _ = loop(folder, "lg")
     _, margin_int, _ = loop(folder, "lgint")
     return {"corner_hz": unity, "pm_deg": min(margin, margin_int),
-            "pm_outer_deg": margin, "pm_int_deg": margin_int}
+            "pm_outer_deg": margin, "pm_int_deg": margin_int, **operating_point}
 
 
 def startup(folder):

@@ -148,3 +148,47 @@ def test_band_rms_of_white_noise():
     assert measure.band_rms(frequency, np.full(61, 2e-9), 1, 200) == pytest.approx(2e-9 * np.sqrt(199), rel=1e-6)
     with pytest.raises(measure.MeasureError):
         measure.band_rms(frequency, np.ones(61), 0.1, 200)
+
+
+def test_running_mean_removes_the_tone():
+    t = uneven_time(2e-3, 6000)
+    y = 0.25 + 0.1 * np.sin(2 * np.pi * 20e3 * t + 0.3) + 0.02 * np.sin(2 * np.pi * 40e3 * t)
+    stops = np.linspace(0.1e-3, 2e-3, 39)
+    assert measure.running_mean(t, y, stops) == pytest.approx(np.full(39, 0.25), abs=2e-5)
+    with pytest.raises(measure.MeasureError):
+        measure.running_mean(t, y, [0.03e-3, 1e-3])
+
+
+def step_response(t, start, tau, depth):
+    """A 0.25 V reading that drops by depth at start and recovers with tau, with ripple."""
+    recovery = np.where(t < start, 0, depth * np.exp(-np.clip(t - start, 0, None) / tau))
+    return 0.25 * (1 - recovery) + 0.08 * np.cos(2 * np.pi * 40e3 * t)
+
+
+def test_recovery_time_of_an_exponential():
+    t = uneven_time(20e-3, 40000)
+    y = step_response(t, 10e-3, 1e-3, 0.5)
+    # the one-period mean lags an exponential by this factor
+    lag = 1e-3 / measure.PERIOD * (np.exp(measure.PERIOD / 1e-3) - 1)
+    expected = 1e-3 * np.log(0.5 * lag / 0.02)
+    recovery = measure.recovery_time(t, y, 10e-3, 0.02, hold=2e-3)
+    assert recovery == pytest.approx(expected, abs=measure.PERIOD / 5)
+
+
+def test_recovery_time_waits_for_the_last_excursion():
+    t = np.linspace(0, 20e-3, 40001)
+    level = np.select([t < 10e-3, t < 12e-3, t < 13e-3, t < 14e-3], [0.25, 0.0, 0.25, 0.2625], 0.25)
+    # back in the 2% band once 0.6 of a period has passed the end of the 5% excursion
+    recovery = measure.recovery_time(t, level, 10e-3, 0.02, hold=2e-3)
+    assert recovery == pytest.approx(4e-3 + 0.6 * measure.PERIOD, abs=measure.PERIOD / 5)
+
+
+def test_recovery_time_of_a_reading_that_never_leaves():
+    t = uneven_time(20e-3, 40000)
+    assert measure.recovery_time(t, step_response(t, 10e-3, 1e-3, 0.01), 10e-3, 0.02, hold=2e-3) == 0
+
+
+def test_recovery_time_needs_a_settled_end():
+    t = uneven_time(20e-3, 40000)
+    with pytest.raises(measure.MeasureError):
+        measure.recovery_time(t, step_response(t, 10e-3, 5e-3, 0.5), 10e-3, 0.02, hold=2e-3)

@@ -1,3 +1,6 @@
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -25,32 +28,49 @@ def tone_reading(t, level):
     return level + 0.3 * level * np.cos(2 * np.pi * 40e3 * t) + 1e-3 * np.sin(2 * np.pi * 20e3 * t)
 
 
-def write_reading(path, level, stop=10e-3, step=None):
+def write_reading(path, level, stop=10e-3, step=None, **more):
+    """A reading file; more maps further vector names to functions of time."""
     t = np.linspace(0, stop, int(stop / 0.5e-6) + 1)
     vo = tone_reading(t, level) if step is None else tone_reading(t, np.where(t < step[0], level, step[1]))
-    write(path, "time", {"scale": t, "vo": vo})
+    write(path, "time", {"scale": t, "vo": vo, **{name: column(t) for name, column in more.items()}})
+
+
+def tia_current(na):
+    return lambda t: 1e-9 * na * np.sin(2 * np.pi * 20e3 * t) + 20e-9
+
+
+def resting_ipd(t):
+    return np.full(len(t), 1.007)
 
 
 def test_linearity_gain_and_bow(tmp_path):
     # 50 mV/uA with a 1 mV bow at 5 uA
     for na in post.LINEARITY_TONES_NA:
         level = 0.05 * na / 1e3 + (1e-3 if na == 5000 else 0) + 2e-3
-        write_reading(tmp_path / f"lin_{na}.txt", level)
+        write_reading(tmp_path / f"lin_{na}.txt", level, itia=tia_current(na))
     figures = post.linearity(tmp_path)
     assert figures["gain_mv_ua"] == pytest.approx(50, rel=2e-3)
     assert figures["zero_mv"] == pytest.approx(2, abs=1e-3)
     assert 0.1 < figures["nonlin_pct_fs"] < 0.2
+    assert figures["tia_peak_ua"] == pytest.approx(10.02, rel=1e-3)
+
+
+def test_tia_peak_takes_the_larger_half_wave(tmp_path):
+    for na in post.LINEARITY_TONES_NA:
+        write_reading(tmp_path / f"lin_{na}.txt", 0.05 * na / 1e3,
+                      itia=lambda t: np.minimum(tia_current(na)(t), 8e-6))
+    assert post.linearity(tmp_path)["tia_peak_ua"] == pytest.approx(9.98, rel=1e-3)
 
 
 def test_linearity_reports_an_inverted_channel(tmp_path):
     for na in post.LINEARITY_TONES_NA:
-        write_reading(tmp_path / f"lin_{na}.txt", -0.05 * na / 1e3)
+        write_reading(tmp_path / f"lin_{na}.txt", -0.05 * na / 1e3, itia=tia_current(na))
     assert post.linearity(tmp_path)["gain_mv_ua"] == pytest.approx(-50, rel=1e-3)
 
 
 def test_linearity_missing_tone_fails(tmp_path):
     for na in post.LINEARITY_TONES_NA[:-1]:
-        write_reading(tmp_path / f"lin_{na}.txt", 0.05 * na / 1e3)
+        write_reading(tmp_path / f"lin_{na}.txt", 0.05 * na / 1e3, itia=tia_current(na))
     with pytest.raises(ValueError):
         post.linearity(tmp_path)
 
@@ -71,8 +91,33 @@ def test_offset_without_gain_fails(tmp_path):
 
 @pytest.mark.parametrize("after", [0.2475, 0.2525])
 def test_dcstep_change(tmp_path, after):
-    write_reading(tmp_path / "dcstep.txt", 0.25, stop=20e-3, step=(10.2e-3, after))
-    assert post.dcstep(tmp_path)["change_pct"] == pytest.approx(1.0, rel=1e-3)
+    write_reading(tmp_path / "dcstep.txt", 0.25, stop=20e-3, step=(10.2e-3, after), ipd_v=resting_ipd)
+    figures = post.dcstep(tmp_path)
+    assert figures["change_pct"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["recovery_ms"] == 0
+    assert figures["ipd_peak_v"] == pytest.approx(1.007)
+
+
+def test_dcstep_stress_figures(tmp_path):
+    # TIA railed for 2 ms with IPD at 3.7 V, then the reading recovers from
+    # 0.5 of its value with 1 ms; the one-period mean lags by 1.025
+    t = np.linspace(0, 20e-3, 40001)
+    recovering = np.exp(-np.clip(t - 12e-3, 0, None) / 1e-3)
+    level = np.select([t < 10e-3, t < 12e-3], [0.25, 0.0], 0.25 * (1 - 0.5 * recovering))
+    ipd = np.where((t >= 10e-3) & (t < 12e-3), 3.7, 1.007)
+    write(tmp_path / "dcstep.txt", "time", {"scale": t, "vo": tone_reading(t, level), "ipd_v": ipd})
+    figures = post.dcstep(tmp_path)
+    lag = 1e-3 / 50e-6 * (np.exp(50e-6 / 1e-3) - 1)
+    assert figures["recovery_ms"] == pytest.approx(2 + np.log(0.5 * lag / 0.02), abs=0.01)
+    assert figures["ipd_peak_v"] == pytest.approx(3.7)
+
+
+def test_dcstep_fails_without_a_settled_end(tmp_path):
+    t = np.linspace(0, 20e-3, 40001)
+    level = np.where(t < 10e-3, 0.25, 0.25 * (1 - 0.5 * np.exp(-np.clip(t - 10e-3, 0, None) / 5e-3)))
+    write(tmp_path / "dcstep.txt", "time", {"scale": t, "vo": tone_reading(t, level), "ipd_v": resting_ipd(t)})
+    with pytest.raises(MeasureError, match="needed to take the last value as final"):
+        post.dcstep(tmp_path)
 
 
 def test_settle_error(tmp_path):
@@ -104,6 +149,10 @@ def test_startup_takes_the_later(tmp_path, en_delay, ramp_delay):
     assert post.startup(tmp_path)["t_us"] == pytest.approx(40, rel=0.02)
 
 
+def use_case(folder, case):
+    shutil.copy(Path(__file__).parent / "cases" / case, folder / "op_tail.txt")
+
+
 def write_loop(folder, stem, unity, delay):
     frequency = np.geomspace(0.1, 1e7, 321)
     gain = unity / (1j * frequency) * np.exp(-2j * np.pi * frequency * delay) * (1 + 0j)
@@ -120,6 +169,7 @@ def write_loop(folder, stem, unity, delay):
 def test_restore_loop_takes_the_smaller_margin(tmp_path, outer, inner):
     write_loop(tmp_path, "lg", 800, (90 - outer) / 360 / 800)
     write_loop(tmp_path, "lgint", 5e4, (90 - inner) / 360 / 5e4)
+    use_case(tmp_path, "op_channel_settled.txt")
     figures = post.restore_loop(tmp_path)
     assert figures["corner_hz"] == pytest.approx(800, rel=0.01)
     assert figures["pm_deg"] == pytest.approx(30, abs=0.5)
@@ -129,6 +179,7 @@ def test_restore_loop_takes_the_smaller_margin(tmp_path, outer, inner):
 def test_follower_takes_the_worse_follower(tmp_path, out, vz):
     write_loop(tmp_path, "lg", out, 20 / 360 / out)
     write_loop(tmp_path, "lgz", vz, 40 / 360 / vz)
+    use_case(tmp_path, "op_follower_settled.txt")
     figures = post.follower_loop(tmp_path)
     assert figures["pm_deg"] == pytest.approx(50, abs=0.5)
     assert figures["dc_gain_db"] == pytest.approx(20 * np.log10(1e6), abs=0.1)
@@ -153,6 +204,7 @@ def test_noise_estimate(tmp_path):
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     write_loop(tmp_path, "lg", 1e5, 1e-6)
+    use_case(tmp_path, "op_channel_settled.txt")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["tia_loop"]) == 0
     lines = capsys.readouterr().out.splitlines()
@@ -169,6 +221,6 @@ def test_main_fails_on_missing_data(tmp_path, monkeypatch):
 
 
 def test_dcstep_without_a_reading_fails(tmp_path):
-    write_reading(tmp_path / "dcstep.txt", -0.25, stop=20e-3)
+    write_reading(tmp_path / "dcstep.txt", -0.25, stop=20e-3, ipd_v=resting_ipd)
     with pytest.raises(MeasureError):
         post.dcstep(tmp_path)
