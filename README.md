@@ -110,9 +110,12 @@ OUT minus VZ is then positive for a tone in phase with REF.
 
 The project needs `signoff`, the sign-off command installed on the design
 machines, together with ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and
-Python 3 with numpy, scipy and pytest. Only a `signoff run` whose last line is
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the
-open list in `signoff/pending`, which CI prints.
+Python 3. The Python packages (numpy, scipy and pytest) are listed in
+`pyproject.toml`. `make run` and `make test` install them first with
+`python3 -m pip install -e ".[test]"`, and again only when `pyproject.toml`
+changes, so both work as the first commands in a new clone. Only a `signoff run`
+whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
+failure is on the open list in `signoff/pending`, which CI prints.
 
 | Command | What it does |
 |---|---|
