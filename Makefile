@@ -1,28 +1,40 @@
 CONFIG := signoff/detector.toml
-PYTHON_EXE ?= python3
+PYTHON := python3
+DEPS := build/deps.stamp
+GDS := build/gds/mult_core.gds
 
-.PHONY: run test signoff clean layout layout-png
+.PHONY: run test deps layout layout-png signoff clean
 
 # channel at typical, 5 uA tone on 200 uA DC: prints idd_ua and reading_mv
-run:
+run: $(DEPS) $(GDS)
 	signoff sim $(CONFIG) supply --corner tt
 
-test:
-	python3 -m pytest -q tests
+test: $(DEPS)
+	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(DEPS) $(GDS)
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
 	done
 
-layout: build/gds/mult_core.gds
+# drawn mult_core, simulated extracted by every channel bench
+layout: $(GDS)
 
-build/gds/mult_core.gds: layout/mult_core.py
-	$(PYTHON_EXE) layout/mult_core.py $@
+$(GDS): layout/mult_core.py $(DEPS)
+	$(PYTHON) layout/mult_core.py $@
 
-layout-png: build/gds/mult_core.gds
-	$(PYTHON_EXE) layout/plot.py $< doc/mult_core_layout.png
+layout-png: $(GDS)
+	$(PYTHON) layout/plot.py $< doc/mult_core_layout.png
+
+# Python packages from pyproject.toml; the stamp keeps pip off the network
+# until pyproject.toml changes
+deps: $(DEPS)
+
+$(DEPS): pyproject.toml
+	$(PYTHON) -m pip install --quiet -e ".[test,layout]"
+	mkdir -p $(dir $@)
+	touch $@
 
 clean:
 	rm -rf build
