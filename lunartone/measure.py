@@ -76,6 +76,21 @@ def harmonics(t, y, frequency, orders, periods):
     return [2 * abs(np.mean(values * np.exp(-1j * order * phase))) for order in orders]
 
 
+def phasor(t, y, frequency, start, stop):
+    """Complex amplitude of y at frequency over [start, stop], a whole number of periods."""
+    t = np.asarray(t, float)
+    y = np.asarray(y, float)
+    periods = (stop - start) * frequency
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise MeasureError(f"{periods:g} periods is not a whole number")
+    if start < t[0] - 1e-12 or stop > t[-1] + 1e-12:
+        raise MeasureError("window outside data")
+    points = 64 * round(periods)
+    grid = start + (np.arange(points) + 0.5) * (stop - start) / points
+    values = np.interp(grid, t, y)
+    return 2 * np.mean(values * np.exp(-2j * np.pi * frequency * grid))
+
+
 def hd3_dbc(t, y, frequency=TONE_HZ, periods=10):
     first, third = harmonics(t, y, frequency, (1, 3), periods)
     if first == 0:

@@ -52,6 +52,13 @@ FOLLOWER_ERROR_V = 5e-3
 DRIFT_LIMIT_V = 1e-4
 
 
+# tonepath bench: 20 uA, then 400 uA from 5 ms; 1 ms windows 1.5 ms before and
+# 5.5 ms after the step
+TONEPATH_LOW = 3.5e-3
+TONEPATH_HIGH = 10.5e-3
+TONEPATH_WINDOW = 1e-3
+
+
 def reading(path, stop=None):
     """OUT minus VZ averaged over one tone period, ending at stop or at the run's end."""
     data = read(path, ["vo"])
@@ -108,6 +115,24 @@ def dcstep(folder):
     recovery = measure.recovery_time(t, data["vo"], STEP_TIME, RECOVERY_BAND, RECOVERY_HOLD)
     return {"change_pct": change, "reading_mv": 1e3 * low,
             "ipd_peak_v": np.max(data["ipd_v"][t >= STEP_TIME]), "recovery_ms": 1e3 * recovery}
+
+
+def tonepath(folder):
+    """Tone at the TIA and restore nodes at 20 uA and again after the step to 400 uA."""
+    nodes = ["tiao", "ipd", "vcm", "vcmf", "gate"]
+    data = read(folder / "tonepath.txt", nodes)
+    t = data["scale"]
+    figures = {}
+    for label, start in (("low", TONEPATH_LOW), ("high", TONEPATH_HIGH)):
+        tones = {node: measure.phasor(t, data[node], measure.TONE_HZ, start, start + TONEPATH_WINDOW)
+                 for node in nodes}
+        figures[f"tiao_{label}_mv"] = 1e3 * abs(tones["tiao"])
+        for node in nodes[1:]:
+            figures[f"{node}_{label}_mv"] = 1e3 * abs(tones[node])
+        # in-phase part of the sink gate's tone against TIAO's, which sets its share of the gain
+        figures[f"gate_{label}_inphase_mv"] = 1e3 * (tones["gate"] * np.conj(tones["tiao"])).real / abs(tones["tiao"])
+    figures["tiao_change_pct"] = 100 * (figures["tiao_high_mv"] / figures["tiao_low_mv"] - 1)
+    return figures
 
 
 def settle(folder):
@@ -245,6 +270,7 @@ BENCHES = {
     "supply": supply, "linearity": linearity, "offset": offset, "dcstep": dcstep,
     "settle": settle, "hd3": hd3, "tia_loop": tia_loop, "follower_loop": follower_loop,
     "restore_loop": restore_loop, "startup": startup, "noise": noise,
+    "tonepath": tonepath,
 }
 
 

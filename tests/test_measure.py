@@ -192,3 +192,17 @@ def test_recovery_time_needs_a_settled_end():
     t = uneven_time(20e-3, 40000)
     with pytest.raises(measure.MeasureError):
         measure.recovery_time(t, step_response(t, 10e-3, 5e-3, 0.5), 10e-3, 0.02, hold=2e-3)
+
+
+def test_phasor_of_a_known_tone():
+    t = uneven_time(1.2e-3, 30000)
+    y = 0.5 + 2e-3 * np.cos(2 * np.pi * 20e3 * t - 0.6) + 1e-3 * np.sin(2 * np.pi * 40e3 * t)
+    value = measure.phasor(t, y, 20e3, 0.1e-3, 1.1e-3)
+    assert abs(value) == pytest.approx(2e-3, rel=1e-3)
+    assert np.angle(value) == pytest.approx(-0.6, abs=1e-3)
+
+
+def test_phasor_needs_whole_periods():
+    t = np.linspace(0, 1e-3, 2001)
+    with pytest.raises(measure.MeasureError):
+        measure.phasor(t, np.sin(2 * np.pi * 20e3 * t), 20e3, 0.0, 0.33e-3)

@@ -224,3 +224,28 @@ def test_dcstep_without_a_reading_fails(tmp_path):
     write_reading(tmp_path / "dcstep.txt", -0.25, stop=20e-3, ipd_v=resting_ipd)
     with pytest.raises(MeasureError):
         post.dcstep(tmp_path)
+
+
+def test_tonepath_tones_and_change(tmp_path):
+    t = np.linspace(0, 11.5e-3, 23001)
+    w = 2 * np.pi * 20e3 * t
+    high = t >= 5e-3
+    tiao = 1.0 + np.where(high, 0.0808, 0.08) * np.cos(w)
+    gate = 0.6 + np.where(high, 0.2e-3, 0.1e-3) * np.cos(w - np.pi / 3)
+    write(tmp_path / "tonepath.txt", "time", {
+        "scale": t, "tiao": tiao, "ipd": 1.0 + 2e-3 * np.sin(w), "vcm": 1.0 + 5e-3 * np.cos(w + 0.7),
+        "vcmf": 1.0 + 0.5e-3 * np.cos(w), "gate": gate})
+    figures = post.tonepath(tmp_path)
+    assert figures["tiao_low_mv"] == pytest.approx(80.0, rel=1e-3)
+    assert figures["tiao_change_pct"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["vcm_high_mv"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["gate_low_inphase_mv"] == pytest.approx(0.05, rel=1e-3)
+    assert figures["gate_high_inphase_mv"] == pytest.approx(0.1, rel=1e-3)
+
+
+def test_tonepath_short_run_fails(tmp_path):
+    t = np.linspace(0, 8e-3, 16001)
+    columns = {name: np.zeros_like(t) for name in ("tiao", "ipd", "vcm", "vcmf", "gate")}
+    write(tmp_path / "tonepath.txt", "time", {"scale": t, **columns})
+    with pytest.raises(MeasureError):
+        post.tonepath(tmp_path)
