@@ -57,6 +57,8 @@ DRIFT_LIMIT_V = 1e-4
 TONEPATH_LOW = 3.5e-3
 TONEPATH_HIGH = 10.5e-3
 TONEPATH_WINDOW = 1e-3
+# the 5 uA tone gives some 75 mV at TIAO; below 1 uV the TIA is not working
+TONEPATH_MIN_V = 1e-6
 
 
 def reading(path, stop=None):
@@ -126,6 +128,8 @@ def tonepath(folder):
     for label, start in (("low", TONEPATH_LOW), ("high", TONEPATH_HIGH)):
         tones = {node: measure.phasor(t, data[node], measure.TONE_HZ, start, start + TONEPATH_WINDOW)
                  for node in nodes}
+        if abs(tones["tiao"]) < TONEPATH_MIN_V:
+            raise measure.MeasureError(f"no tone at TIAO at {label} DC")
         figures[f"tiao_{label}_mv"] = 1e3 * abs(tones["tiao"])
         for node in nodes[1:]:
             figures[f"{node}_{label}_mv"] = 1e3 * abs(tones[node])

@@ -245,7 +245,15 @@ def test_tonepath_tones_and_change(tmp_path):
 
 def test_tonepath_short_run_fails(tmp_path):
     t = np.linspace(0, 8e-3, 16001)
-    columns = {name: np.zeros_like(t) for name in ("tiao", "ipd", "vcm", "vcmf", "gate")}
+    columns = {name: 1e-3 * np.cos(2 * np.pi * 20e3 * t) for name in ("tiao", "ipd", "vcm", "vcmf", "gate")}
     write(tmp_path / "tonepath.txt", "time", {"scale": t, **columns})
     with pytest.raises(MeasureError):
+        post.tonepath(tmp_path)
+
+
+def test_tonepath_without_tone_fails(tmp_path):
+    t = np.linspace(0, 11.5e-3, 23001)
+    columns = {name: np.ones_like(t) for name in ("tiao", "ipd", "vcm", "vcmf", "gate")}
+    write(tmp_path / "tonepath.txt", "time", {"scale": t, **columns})
+    with pytest.raises(MeasureError, match="no tone"):
         post.tonepath(tmp_path)
