@@ -52,6 +52,10 @@ FOLLOWER_ERROR_V = 5e-3
 DRIFT_LIMIT_V = 1e-4
 
 
+# mult_gain bench: X and Y at -+50 mV
+MULT_VX = 0.05
+MULT_VY = 0.05
+
 # tonepath bench: 20 uA, then 400 uA from 5 ms; 1 ms windows 1.5 ms before and
 # 5.5 ms after the step
 TONEPATH_LOW = 3.5e-3
@@ -137,6 +141,21 @@ def tonepath(folder):
         figures[f"gate_{label}_inphase_mv"] = 1e3 * (tones["gate"] * np.conj(tones["tiao"])).real / abs(tones["tiao"])
     figures["tiao_change_pct"] = 100 * (figures["tiao_high_mv"] / figures["tiao_low_mv"] - 1)
     return figures
+
+
+def mult_gain(folder):
+    """Product constant IOUT / (vx vy) from the four corners of +-50 mV on X and Y.
+
+    X is TIAO minus VCM, so the constant is negative (DR6); the mean of the four
+    points keeps only the offset and the even terms.
+    """
+    data = read(folder / "mult_gain.txt", ["iout_yp", "iout_yn"])
+    vx = data["scale"]
+    if len(vx) != 2 or not np.allclose(vx, [-MULT_VX, MULT_VX]):
+        raise measure.MeasureError(f"X points {vx} are not -+{MULT_VX:g} V")
+    product = (data["iout_yp"][1] - data["iout_yp"][0]) - (data["iout_yn"][1] - data["iout_yn"][0])
+    return {"k_ua_v2": 1e6 * product / (4 * MULT_VX * MULT_VY),
+            "iout_mean_na": 1e9 * np.mean([data["iout_yp"], data["iout_yn"]])}
 
 
 def settle(folder):
@@ -274,7 +293,7 @@ BENCHES = {
     "supply": supply, "linearity": linearity, "offset": offset, "dcstep": dcstep,
     "settle": settle, "hd3": hd3, "tia_loop": tia_loop, "follower_loop": follower_loop,
     "restore_loop": restore_loop, "startup": startup, "noise": noise,
-    "tonepath": tonepath,
+    "tonepath": tonepath, "mult_gain": mult_gain,
 }
 
 

@@ -257,3 +257,21 @@ def test_tonepath_without_tone_fails(tmp_path):
     write(tmp_path / "tonepath.txt", "time", {"scale": t, **columns})
     with pytest.raises(MeasureError, match="no tone"):
         post.tonepath(tmp_path)
+
+
+def test_mult_gain_product_constant(tmp_path):
+    vx = np.array([-0.05, 0.05])
+    # IOUT = 1 nA + 2 uA/V vx - 18 uA/V2 vx vy, at vy = +-50 mV
+    write(tmp_path / "mult_gain.txt", "v-sweep", {
+        "scale": vx, "iout_yp": 1e-9 + 2e-6 * vx - 18e-6 * vx * 0.05,
+        "iout_yn": 1e-9 + 2e-6 * vx + 18e-6 * vx * 0.05})
+    figures = post.mult_gain(tmp_path)
+    assert figures["k_ua_v2"] == pytest.approx(-18.0, rel=1e-9)
+    assert figures["iout_mean_na"] == pytest.approx(1.0, rel=1e-9)
+
+
+def test_mult_gain_wrong_sweep_fails(tmp_path):
+    vx = np.array([-0.1, 0.0, 0.1])
+    write(tmp_path / "mult_gain.txt", "v-sweep", {"scale": vx, "iout_yp": vx, "iout_yn": -vx})
+    with pytest.raises(MeasureError):
+        post.mult_gain(tmp_path)
