@@ -199,6 +199,36 @@ in-phase term Rf G_sink / (R_int gm) on the sink current, now cancelled by
 430 kHz, close to the TIA's dynamics, with 62 degrees. 3 pF on the OTA output
 moves it to about 150 kHz.
 
+## Large DC steps
+
+When the photocurrent steps from 20 to 400 uA in 1 us, the extra 380 uA
+first flows through Rf. The TIA output rails at VSS within a microsecond,
+and IPD rises until the photodiode conducts forward, 0.4 to 0.7 V above VDD.
+The restore integrator then ramps the sink gate up at its slew rate, and
+the reading returns once the sink has taken the new DC current. The dcstep
+bench prints the peak of IPD and the recovery time, from the step until the
+reading is back within 2% of its final value and stays there.
+
+| Corner | ipd_peak_v | recovery_ms | dc_step (%) |
+|---|---|---|---|
+| tt | 3.88 | 3.03 | 0.073 |
+| slow_cold | 3.72 | 4.65 | 0.316 |
+| fast_hot | 4.04 | 1.62 | 0.568 |
+
+These are from `signoff sim signoff/detector.toml dcstep --corner CORNER` on
+2026-12-25 at commit 340656a, with mult_core extracted and the other blocks
+as schematics.
+
+We do not add a faster path for large steps. The specification judges the
+reading at the new DC level, and the slowest recovery (4.7 ms at slow_cold)
+stays inside the 10 ms settling budget that the channel already meets after
+EN. A slew-boost path would have to act on TIAO, which also carries the tone,
+so it could only engage on large errors and would add a nonlinear element
+in the signal path. Note that the monitor photodiode is forward biased
+during the step. A step from a laser whose bias jumps by a factor of 20 in
+a microsecond is not a normal operating case, and the link must expect the
+reading to be invalid for 5 ms after one.
+
 ## Benches
 
 **Photodiode junction at the EN edge.** While EN is low, IPD rests one diode
