@@ -5,7 +5,7 @@ from lunartone.measure import MeasureError
 from test_post import use_case, write_loop
 
 
-# channel benches: tia_loop and restore_loop
+# operating points of tia_loop, restore_loop and follower_loop
 
 def test_settled_channel_passes(tmp_path):
     use_case(tmp_path, "op_channel_settled.txt")
@@ -16,21 +16,6 @@ def test_settled_channel_passes(tmp_path):
     assert figures["op_drift_uv"] == pytest.approx(0.0531, abs=1e-4)
 
 
-@pytest.mark.parametrize("case, message", [
-    ("op_channel_tiao_high.txt", r"TIAO against VCM is \+923\.1 mV off"),
-    ("op_channel_integrator_railed.txt", r"integrator output at 3\.210 V is within"),
-    ("op_channel_gate_railed.txt", r"sink gate at 0\.080 V is within"),
-    ("op_channel_unsettled.txt", r"TIAO moves 6 mV along the tail"),
-])
-def test_wrong_channel_operating_point_fails(tmp_path, case, message):
-    use_case(tmp_path, case)
-    with pytest.raises(MeasureError, match=message) as failure:
-        post.channel_operating_point(tmp_path)
-    assert ";" not in str(failure.value)
-
-
-# follower_loop
-
 def test_settled_followers_pass(tmp_path):
     use_case(tmp_path, "op_follower_settled.txt")
     figures = post.follower_operating_point(tmp_path)
@@ -38,16 +23,20 @@ def test_settled_followers_pass(tmp_path):
     assert figures["vz_dc_error_mv"] == pytest.approx(0.2052, abs=1e-4)
 
 
-@pytest.mark.parametrize("case, message", [
-    ("op_follower_out_low.txt", r"OUT against its input is -20\.0 mV off"),
-    ("op_follower_vz_high.txt", r"VZ against its input is \+15\.0 mV off"),
-    ("op_follower_gate_railed.txt", r"VZ follower gate XP at 3\.240 V is within"),
-    ("op_follower_unsettled.txt", r"OUT moves 2\.5 mV along the tail"),
+@pytest.mark.parametrize("check, case, message", [
+    (post.channel_operating_point, "op_channel_tiao_high.txt", r"TIAO against VCM is \+923\.1 mV off"),
+    (post.channel_operating_point, "op_channel_integrator_railed.txt", r"integrator output at 3\.210 V is within"),
+    (post.channel_operating_point, "op_channel_gate_railed.txt", r"sink gate at 0\.080 V is within"),
+    (post.channel_operating_point, "op_channel_unsettled.txt", r"TIAO moves 6 mV along the tail"),
+    (post.follower_operating_point, "op_follower_out_low.txt", r"OUT against its input is -20\.0 mV off"),
+    (post.follower_operating_point, "op_follower_vz_high.txt", r"VZ against its input is \+15\.0 mV off"),
+    (post.follower_operating_point, "op_follower_gate_railed.txt", r"VZ follower gate XP at 3\.240 V is within"),
+    (post.follower_operating_point, "op_follower_unsettled.txt", r"OUT moves 2\.5 mV along the tail"),
 ])
-def test_wrong_follower_operating_point_fails(tmp_path, case, message):
+def test_wrong_operating_point_fails(tmp_path, check, case, message):
     use_case(tmp_path, case)
     with pytest.raises(MeasureError, match=message) as failure:
-        post.follower_operating_point(tmp_path)
+        check(tmp_path)
     assert ";" not in str(failure.value)
 
 
