@@ -1,9 +1,15 @@
-* restore: DC-restore integrator, photocurrent sink and enable preset
+* restore: DC-restore integrator, photocurrent sink and enable-time acquisition
 .subckt restore VDD VSS EN IN SENSE VCM IB AMPO CINT
 
 * bias mirror, 0.25 uA in
 XMpb IB IB VDD VDD sg13_hv_pmos w=2u l=10u ng=1
 XMtail TAIL IB VDD VDD sg13_hv_pmos w=4u l=10u ng=2
+
+* 3 uA more tail during acquisition: R_acq can then feed SUM with up to
+* 1.3 uA from a railed TIA, which a 1 uA tail could not take back, and the
+* sink gate ran away with SUM instead of falling
+XMboost BOOST IB VDD VDD sg13_hv_pmos w=12u l=10u ng=6
+XSboost TAIL PREB BOOST VDD sg13_hv_pmos w=2u l=0.5u ng=1
 
 * integrator OTA, SUM is the inverting input
 XMinp MIR VREF TAIL TAIL sg13_hv_pmos w=10u l=4u ng=1
@@ -13,11 +19,13 @@ XMmo AMPO MIR VSS VSS sg13_hv_nmos w=2u l=8u ng=1
 
 * VCM carries about 2% of the TIAO tone (gate coupling in the TIA and mult_core).
 * The sink would turn that into tone current scaled by G_sink, so the OTA
-* takes VCM through a 500 Hz low-pass. PRE bypasses it so that VREF is up
-* by the end of the preset.
+* takes VCM through a 500 Hz low-pass. The low-pass is bypassed until the
+* end of acquisition, also while asleep: C_ref switched in at wake-up would
+* take a third of the charge on VCM.
 XRref VCM VREF VSS rhigh w=0.5u l=328u b=39
 XCref VREF VSS cap_cmim w=71u l=71u
 XSref VCM PRE VREF VSS sg13_hv_nmos w=1u l=1u ng=1
+XSrefs VCM ENB VREF VSS sg13_hv_nmos w=0.5u l=2u ng=1
 
 * R_int C_int = 1.7 ms (42.5 Mohm, 40 pF)
 XRint SENSE SUM VSS rhigh w=0.5u l=328u b=39
@@ -43,24 +51,38 @@ XCg GATE VSS cap_cmim w=42u l=42u
 XMsink IN GATE SRC VSS sg13_hv_nmos w=200u l=0.5u ng=20
 XRs SRC VSS VSS rppd w=10u l=46u b=0
 
-* enable logic
-XMenbp ENB EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
-XMenbn ENB EN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
-XMendp END ENB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
-XMendn END ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
+* wake on the block's own bias
+* The OTA gets its bias 60 to 200 us after EN at slow_cold. Until then
+* nothing drives AMPO, and the acquisition path would charge the sink gate
+* from the unbiased TIA output through C_int. WAKEB therefore stays high
+* until a copy of IB, about 0.12 uA, outpulls the 12 Mohm rhigh pull-up.
+XMwkp WKD IB VDD VDD sg13_hv_pmos w=1u l=10u ng=1
+XMwkd WKD WKD VSS VSS sg13_hv_nmos w=1u l=10u ng=1
+XMwkn WAKEB WKD VSS VSS sg13_hv_nmos w=8u l=10u ng=1
+XRwk VDD WAKEB VSS rhigh w=0.5u l=328u b=10
+XMwken WAKEB EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 
-* while EN is low the sink is off and C_int is shorted
+* enable logic, END high once awake
+XMendp END WAKEB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XMendn END WAKEB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMenbp ENB END VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XMenbn ENB END VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
+
+* until then the sink is off and SUM is held at VREF
+* C_int then carries VREF with AMPO at VSS, so the OTA wakes balanced. Cleared
+* to 0 V instead, it would first have to lift the sink gate by VREF (0.8 to
+* 1.1 V), far above its final value at 20 uA.
 XSoff AMPO ENB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XSoffg GATE ENB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
-XSclr SUM ENB CINT VSS sg13_hv_nmos w=0.5u l=1u ng=1
+XSclr SUM ENB VREF VSS sg13_hv_nmos w=0.5u l=1u ng=1
 
-* one-shot, about 50 us: DLY is precharged while EN is low and runs down
-* through rhigh after EN rises. It rests at VSS with EN high, so the
+* one-shot, about 150 us: DLY is precharged while asleep and runs down
+* through rhigh after wake-up. It rests at VSS with EN high, so the
 * operating point never has to cross the Schmitt hysteresis.
 XMpch DLY END VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 XRdly DLY DIS VSS rhigh w=0.5u l=324u b=9
 XSdis DIS END VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
-XCdly DLY VSS cap_cmim w=57.7u l=57.7u
+XCdly DLY VSS cap_cmim w=100u l=100u
 
 * Schmitt inverter, long channels to limit crowbar current on the slow edge
 XMsp1 SX DLY VDD VDD sg13_hv_pmos w=1u l=2u ng=1
@@ -70,7 +92,7 @@ XMsn1 SY DLY VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1
 XMsn2 DLYB DLY SY VSS sg13_hv_nmos w=0.5u l=2u ng=1
 XMsn3 VDD DLYB SY VSS sg13_hv_nmos w=0.5u l=1u ng=1
 
-* PRE = EN and not timed out
+* PRE = awake and not timed out
 XMnp1 NOR ENB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
 XMnp2 PRE DLYB NOR VDD sg13_hv_pmos w=2u l=0.5u ng=1
 XMnn1 PRE ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
@@ -78,17 +100,14 @@ XMnn2 PRE DLYB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMpbp PREB PRE VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 XMpbn PREB PRE VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
 
-* replica of the sink at 1:100, fed 4 uA only during the preset
-XMrf RF IB VDD VDD sg13_hv_pmos w=32u l=10u ng=4
-XSrf RF PREB REPG VDD sg13_hv_pmos w=2u l=0.5u ng=1
-XMrep REPG REPG RSRC VSS sg13_hv_nmos w=2u l=0.5u ng=1
-XRrep RSRC VSS VSS rppd w=0.5u l=233u b=0
-
-* preset switches: sink gate to the replica, SUM held at VCM so that C_int
-* takes the preset voltage and the OTA starts balanced
-XSpg AMPO PRE REPG VSS sg13_hv_nmos w=2u l=0.5u ng=1
-XSpgg GATE PRE REPG VSS sg13_hv_nmos w=2u l=0.5u ng=1
-XSps SUM PRE VREF VSS sg13_hv_nmos w=0.5u l=1u ng=1
+* fast acquisition while PRE is high
+* A fixed sink preset from a 400 uA replica overdrove the sink at 20 uA and
+* held the TIA at its upper rail for about 400 us at slow_cold. Instead,
+* 1.8 Mohm in parallel with R_int makes the loop about 25 times faster for
+* the length of the one-shot, and the 6 kHz gate filter is bypassed.
+XSacq SENSE PRE ACQ VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XRacq ACQ SUM VSS rhigh w=0.5u l=304u b=1
+XSgate AMPO PRE GATE VSS sg13_hv_nmos w=2u l=0.5u ng=1
 
 * wire loads
 Cw_sum SUM VSS 20f
@@ -104,11 +123,12 @@ Cw_dly DLY VSS 5f
 Cw_dlyb DLYB VSS 5f
 Cw_sx SX VSS 5f
 Cw_sy SY VSS 5f
-Cw_preb PREB VSS 10f
 Cw_pre PRE VSS 10f
+Cw_preb PREB VSS 10f
+Cw_boost BOOST VSS 10f
 Cw_nor NOR VSS 5f
 Cw_dis DIS VSS 5f
-Cw_rf RF VSS 10f
-Cw_repg REPG VSS 10f
-Cw_rsrc RSRC VSS 5f
+Cw_wkd WKD VSS 5f
+Cw_wakeb WAKEB VSS 10f
+Cw_acq ACQ VSS 5f
 .ends
