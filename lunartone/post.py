@@ -132,10 +132,52 @@ def noise(folder):
     return {"in_rms_na": 1e9 * total, "tia_pa_rthz": 1e12 * near_tone}
 
 
+def start(folder):
+    """No-tone start after EN: TIA time at a rail, sink-gate overshoot, TIAO settling."""
+    enable = 100e-6
+    stop = 3.1e-3
+    band = 10e-3
+    rail_margin = 0.2
+
+    data = read(folder / "start.txt", ["supply", "tiao", "vcm", "gate", "pd"])
+    t = data["scale"]
+    if t[-1] < stop * (1 - 1e-6):
+        print("converged = 0")
+        raise measure.MeasureError(f"run stopped at {1e6 * t[-1]:.1f} us of {1e6 * stop:g} us")
+    after = t >= enable
+
+    # TIAO within 0.2 V of either supply
+    tiao = data["tiao"]
+    railed = ((tiao > data["supply"] - rail_margin) | (tiao < rail_margin)).astype(float)
+    span = after[:-1] & after[1:]
+    rail_s = np.sum((np.diff(t) * (railed[:-1] + railed[1:]) / 2)[span])
+
+    # gate peak against the mean of the last 100 us
+    final = measure.window_mean(t, data["gate"], t[-1] - 100e-6, t[-1])
+    peak = data["gate"][after].max()
+
+    # last exit from the band around VCM
+    outside = np.nonzero(after & (np.abs(tiao - data["vcm"]) > band))[0]
+    if len(outside) and outside[-1] == len(t) - 1:
+        raise measure.MeasureError(f"TIAO not within {1e3 * band:g} mV of VCM at the end")
+    settled = t[outside[-1] + 1] if len(outside) else enable
+
+    return {
+        "converged": 1,
+        "rail_us": 1e6 * rail_s,
+        "gate_overshoot_mv": 1e3 * (peak - final),
+        "gate_peak_v": peak,
+        "gate_final_v": final,
+        "settle_us": 1e6 * (settled - enable),
+        "ipd_min_v": data["pd"][after].min(),
+    }
+
+
 BENCHES = {
     "supply": supply, "linearity": linearity, "offset": offset, "dcstep": dcstep,
     "settle": settle, "hd3": hd3, "tia_loop": tia_loop, "follower_loop": follower_loop,
     "restore_loop": restore_loop, "startup": startup, "noise": noise,
+    "start": start,
 }
 
 

@@ -1,0 +1,31 @@
+lunartone start: EN rises with DC photocurrent only, no tone
+.include $ROOT/cells/detector.spice
+.include $ROOT/benches/harness.spice
+.param idc=20u itone=0
+
+Vsup VDD 0 {vdd}
+Vpin VDD VDDC 0
+Vcath VDD VDDPD 0
+Xpd IPD VDDPD photodiode idc={idc} itone={itone}
+* EN rises at 100 us with a 100 ns edge
+Ven ENS 0 pwl(0 0 100u 0 100.1u {vdd})
+Ren ENS EN 1k
+Vref REFS 0 sin(1.5 0.2 20k)
+Rref REFS REF 10k
+Xdut VDDC 0 EN IPD REF OUT VZ detector
+Xload_out OUT 0 adc_load
+Xload_vz VZ 0 adc_load
+
+.control
+set wr_singlescale
+set wr_vecnames
+save vdd ipd xdut.tiao xdut.xchannel.vcm xdut.xchannel.xrestore.gate
+tran 1u 3.1m 0 1u
+let supply = v(vdd)
+let tiao = v(xdut.tiao)
+let vcm = v(xdut.xchannel.vcm)
+let gate = v(xdut.xchannel.xrestore.gate)
+let pd = v(ipd)
+wrdata start.txt supply tiao vcm gate pd
+.endc
+.end
