@@ -1,6 +1,6 @@
 CONFIG := signoff/detector.toml
 
-.PHONY: run test signoff clean
+.PHONY: run test signoff crossings clean
 
 # channel at typical, 5 uA tone on 200 uA DC: prints idd_ua and reading_mv
 run:
@@ -14,6 +14,26 @@ signoff:
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
 	done
+
+# one short bench for each block at the crossings, the no-tone start at both
+# DC ends everywhere, and the offset mismatch run at the outer corners
+SWEEP := sweeps/crossings.toml
+CROSSINGS := ss_3v0_cold_bcs,ff_3v0_hot_bcs,ff_3v6_hot_wcs,ss_3v6_cold_wcs
+CROSSING_BENCHES := supply tia_loop restore_loop follower_loop startup hd3 dcstep
+
+# Every run goes ahead even after a failure, so that the tables are complete,
+# and the target fails at the end. -j 2 keeps two ngspice runs at a time.
+crossings:
+	status=0; \
+	signoff sim $(SWEEP) $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 \
+	  --out build/crossings/blocks || status=1; \
+	signoff sim $(SWEEP) start --corner tt,slow_cold,fast_hot,$(CROSSINGS) \
+	  --at idc=2e-5,4e-4 -j 2 --out build/crossings/start || status=1; \
+	for corner in slow_cold fast_hot; do \
+	  signoff sim $(CONFIG) offset --corner $$corner --samples 30 -j 2 \
+	    --out build/crossings/offset_$$corner || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
