@@ -114,3 +114,73 @@ with "timestep too small" in the photodiode junction. A 0.5 us step runs at
 all three corners and both DC levels with the figures unchanged. Ramping the
 sources over 1 ms inside the transient instead left the loop unsettled
 (TIAO at 1.93 V), so that was not used.
+
+## Crossings and mismatch corners
+
+The corners of the specification pair slow devices with 3.0 V, cold and wcs
+passives, and fast devices with 3.6 V, hot and bcs passives. We also run four
+crossings that break those pairings, because a margin can be worst where slow
+devices meet low-value passives, or fast devices the low supply.
+`make crossings` runs one short bench for every block at each crossing, the
+no-tone start at 20 and 400 uA at every corner and crossing, and the offset
+bench with 30 mismatch samples at slow_cold and at fast_hot. It fails when any
+run fails.
+
+| Crossing | Process | VDD | Temperature | res, cap, hbt |
+|---|---|---|---|---|
+| ss_3v0_cold_bcs | ss | 3.0 V | -40 C | bcs |
+| ff_3v0_hot_bcs | ff | 3.0 V | 85 C | bcs |
+| ff_3v6_hot_wcs | ff | 3.6 V | 85 C | wcs |
+| ss_3v6_cold_wcs | ss | 3.6 V | -40 C | wcs |
+
+Every figure in this section is from the schematic, made by `make crossings`
+on 2026-12-25 on commit 148c50d. Limits are the specification's. The
+supply-current limit holds at typical only and is shown for comparison.
+
+### Blocks at the crossings
+
+| Bench | Figure | Limit | ss_3v0_cold_bcs | ff_3v0_hot_bcs | ff_3v6_hot_wcs | ss_3v6_cold_wcs |
+|---|---|---|---|---|---|---|
+| supply | supply current (uA) | max 40 at tt | 30.4 | 29.7 | 29.0 | 33.8 |
+| tia_loop | TIA phase margin (deg) | min 55 | 79.2 | 80.1 | 84.5 | 84.2 |
+| restore_loop | restore corner at 20 uA (Hz) | 200 to 2000 | 539 | 571 | 317 | 294 |
+| restore_loop | restore corner at 400 uA (Hz) | 200 to 2000 | 1054 | 1354 | 687 | 532 |
+| restore_loop | restore phase margin at 20 uA (deg) | min 60 | 83.9 | 84.7 | 84.5 | 83.6 |
+| restore_loop | restore phase margin at 400 uA (deg) | min 60 | 78.1 | 77.4 | 77.9 | 78.5 |
+| follower_loop | follower phase margin (deg) | min 60 | 73.2 | 73.6 | 78.4 | 78.7 |
+| startup | bias start-up (us) | max 100 | 27.6 | 19.9 | 38.1 | 52.3 |
+| hd3 | multiplier HD3 (dBc) | max -40 | -46.0 | -47.3 | -49.6 | -49.0 |
+| dcstep | DC-step change (% of reading) | max 2 | 1.53 | 1.99 | 1.49 | 1.68 |
+
+Every crossing meets its limits. The DC step has the least margin, 1.99% at
+ff_3v0_hot_bcs against 2%.
+
+### No-tone start
+
+The start bench raises EN at 100 us with DC photocurrent only and runs for
+3 ms. The TIA counts as railed while TIAO is within 0.2 V of either supply,
+and TIAO counts as settled once it stays within 10 mV of VCM. The gate
+overshoot is the sink gate's peak above its mean over the last 100 us.
+
+| Corner | DC | Railed (us) | Gate overshoot (mV) | TIAO settled after EN (us) |
+|---|---|---|---|---|
+| tt | 20 uA | 0 | 9.3 | 372 |
+| tt | 400 uA | 78.8 | 5.0 | 462 |
+| slow_cold | 20 uA | 0 | 2.2 | 893 |
+| slow_cold | 400 uA | 177.7 | 3.6 | 863 |
+| fast_hot | 20 uA | 0 | 71.9 | 131 |
+| fast_hot | 400 uA | 32.9 | 1.9 | 239 |
+| ss_3v0_cold_bcs | 20 uA | 0 | 0.2 | 546 |
+| ss_3v0_cold_bcs | 400 uA | 84.0 | 2.3 | 415 |
+| ff_3v0_hot_bcs | 20 uA | 1.1 | 21.8 | 216 |
+| ff_3v0_hot_bcs | 400 uA | 66.0 | 0.8 | 187 |
+| ff_3v6_hot_wcs | 20 uA | 6.6 | 84.3 | 252 |
+| ff_3v6_hot_wcs | 400 uA | 97.6 | 2.6 | 366 |
+| ss_3v6_cold_wcs | 20 uA | 0 | 2.7 | 765 |
+| ss_3v6_cold_wcs | 400 uA | 130.1 | 2.9 | 766 |
+
+Every run reaches its end. At 400 uA the railed time is spent at the lower
+rail after the restore block wakes. While EN is low the photodiode pulls IPD
+above VDD, and the sink must first discharge it at the OTA's slew rate, so
+TIAO stays near VSS until IPD is back at VCM. The longest case is slow_cold,
+where the bias also comes up later at 400 uA than at 20 uA.
