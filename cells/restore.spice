@@ -5,9 +5,9 @@
 XMpb IB IB VDD VDD sg13_hv_pmos w=2u l=10u ng=1
 XMtail TAIL IB VDD VDD sg13_hv_pmos w=4u l=10u ng=2
 
-* 3 uA more tail during acquisition: R_acq can then feed SUM with up to
-* 1.3 uA from a railed TIA, which a 1 uA tail could not take back, and the
-* sink gate ran away with SUM instead of falling
+* tail boost during acquisition, 3 uA
+* A railed TIA drives up to 1.3 uA into SUM through R_acq. The 1 uA tail alone
+* cannot sink that, and the sink gate then rose with SUM instead of falling.
 XMboost BOOST IB VDD VDD sg13_hv_pmos w=12u l=10u ng=6
 XSboost TAIL PREB BOOST VDD sg13_hv_pmos w=2u l=0.5u ng=1
 
@@ -20,8 +20,9 @@ XMmo AMPO MIR VSS VSS sg13_hv_nmos w=2u l=8u ng=1
 * VCM carries about 2% of the TIAO tone (gate coupling in the TIA and mult_core).
 * The sink would turn that into tone current scaled by G_sink, so the OTA
 * takes VCM through a 500 Hz low-pass. The low-pass is bypassed until the
-* end of acquisition, also while asleep: C_ref switched in at wake-up would
-* take a third of the charge on VCM.
+* end of acquisition, also while asleep, because C_ref switched in at wake-up
+* pulled VCM down by some 40%. XSrefs is kept weak: as a 1u/1u switch it made
+* the 20 ms transient operating point of restore_loop stop at tt and 20 uA.
 XRref VCM VREF VSS rhigh w=0.5u l=328u b=39
 XCref VREF VSS cap_cmim w=71u l=71u
 XSref VCM PRE VREF VSS sg13_hv_nmos w=1u l=1u ng=1
@@ -70,13 +71,13 @@ XMenbn ENB END VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
 
 * until then the sink is off and SUM is held at VREF
 * C_int then carries VREF with AMPO at VSS, so the OTA wakes balanced. Cleared
-* to 0 V instead, it would first have to lift the sink gate by VREF (0.8 to
-* 1.1 V), far above its final value at 20 uA.
+* to 0 V instead, it would first have to lift the sink gate by about VREF,
+* far above its final value at 20 uA.
 XSoff AMPO ENB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XSoffg GATE ENB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XSclr SUM ENB VREF VSS sg13_hv_nmos w=0.5u l=1u ng=1
 
-* one-shot, about 150 us: DLY is precharged while asleep and runs down
+* one-shot, 100 to 300 us: DLY is precharged while asleep and runs down
 * through rhigh after wake-up. It rests at VSS with EN high, so the
 * operating point never has to cross the Schmitt hysteresis.
 XMpch DLY END VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
