@@ -184,3 +184,22 @@ rail after the restore block wakes. While EN is low the photodiode pulls IPD
 above VDD, and the sink must first discharge it at the OTA's slew rate, so
 TIAO stays near VSS until IPD is back at VCM. The longest case is slow_cold,
 where the bias also comes up later at 400 uA than at 20 uA.
+
+### Offset over mismatch at the outer corners
+
+The offset row of the specification is judged over 30 mismatch samples at
+typical. We run 30 fixed-seed samples at slow_cold and fast_hot as
+well (`signoff sim` with `--samples 30` at that corner), judged the same way.
+
+| Corner | Samples | Mean (uA) | Sigma (uA) | Mean - 3 sigma (uA) | Mean + 3 sigma (uA) | Smallest, largest sample (uA) | Gain, mean (mV/uA) | Limit (uA) |
+|---|---|---|---|---|---|---|---|---|
+| slow_cold | 30 | -0.088 | 0.311 | -1.022 | 0.846 | -0.635, 0.656 | 58.5 | -1.5 to 1.5 |
+| fast_hot | 29 of 30 | -0.163 | 0.379 | -1.301 | 0.974 | -0.826, 0.735 | 35.0 | -1.5 to 1.5 |
+
+Both corners stay inside the limit over the samples that ran, with a sigma
+close to the one at typical. At fast_hot, sample 13 stopped in its no-tone
+transient 136 us after EN with "timestep too small" at IPD, while the restore
+block was still in its fast acquisition at 200 uA. signoff therefore gives the
+offset row no value at fast_hot, and `make crossings` failed on this run for
+that sample alone. The fast_hot line above is over the other 29 samples. This
+stop is not mended yet and stays listed here as a miss.
