@@ -232,7 +232,7 @@ reading to be invalid for 5 ms after one.
 ## Benches
 
 **Photodiode junction at the EN edge.** While EN is low, IPD rests one diode
-drop above VDD. When the sink's preset turns on, IPD falls by 3 V in a few
+drop above VDD. When the sink turns on after EN, IPD falls by 3 V in a few
 microseconds and the junction turns off. With an ideal-looking junction
 (is 1e-15 A, no series resistance), 3 of the 30 mismatch samples of the
 offset bench stopped there with "timestep too small". A rerun of one of
