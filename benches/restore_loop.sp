@@ -31,7 +31,7 @@ save vdd sense tiao cint ampo xdut.vcm xdut.xrestore.gate vpo#branch vpi#branch
 
 * Plain Newton and stepping fail on this loop (integrator gain times the
 * TIA and the sink), so the operating point comes from a 20 ms transient.
-optran 0 0 0 0.5u 20m 0
+optran 0 0 0 1u 20m 0
 
 * This tail starts from the operating point that the AC runs use. The post
 * fails if that point is off or still drifts along the tail.

@@ -32,6 +32,14 @@ of tone and 2.7 uA at 3 sigma. Quadrupling the pair area (w 8u l 20u) and
 raising the mirror to w 48u l 24u, both at the same W/L, brought the sigma to
 0.43 uA and 3 sigma to 1.31 uA (offset bench, 30 samples at tt).
 
+**Gain over temperature.** With the tail pair undegenerated, both
+transconductors of the core ran near weak inversion, and the product
+constant fell from 22.5 to 14.2 uA/V2 between -40 and 85 C at tt (mult_gain
+bench, 104cfba). The tail pair is now split into two halves joined by two
+36 kohm rppd resistors, and a w 60u l 1u pair keeps its own 1/gm small
+against them. The constant now spans 18.9 to 16.0 uA/V2 and the channel gain
++5.3% to -7.0% about 27 C. The design review has the runs (DR11).
+
 ## Layout
 
 mult_core is drawn by `layout/mult_core.py`, a KLayout script on the kit's
@@ -168,6 +176,14 @@ therefore near 1 MHz rather than the 400 kHz of the first plan.
 margin was 54 degrees. 150 kohm puts the zero near crossover and gives 63 to 69
 degrees in scratch runs with an ideal sink.
 
+**Tone on VCM.** VCM carries about 5 mV of the tone, put there by the gates
+of the mult_core signal pairs. With VCM on the TIA's input, IPD followed that
+tone, and the sink, whose output conductance grows with the DC current, took
+more tone current at 400 uA than at 20 uA. The TIA now takes VCM through a
+2 kHz low-pass (8 Mohm rhigh, 10 pF), which alone cut the DC-step change at
+tt from 1.52% to 0.27% (dcstep bench, schematic, 9773e2f without the gate
+change below). See DR10 in the design review for the runs.
+
 ## restore
 
 **No DC solution with EN high.** Newton, gmin stepping and source stepping all
@@ -198,6 +214,22 @@ in-phase term Rf G_sink / (R_int gm) on the sink current, now cancelled by
 **C_int loop margin.** Without extra load the integrator's own loop crossed near
 430 kHz, close to the TIA's dynamics, with 62 degrees. 3 pF on the OTA output
 moves it to about 150 kHz.
+
+**Sink gate tone.** After the low-pass on the TIA's VCM input, fast_hot kept
+1.3% of DC-step change, because the sink gate still carried 0.2 mV of tone
+nearly in phase with TIAO, and the sink turns it into current in proportion
+to its conductance. The gate low-pass moved from 6 kHz to 2.8 kHz, which
+halves that tone and turns it further from TIAO. The loop margin at the
+highest corner falls from 77 to 69 degrees.
+
+**Preset at low DC.** The preset copied a 400 uA replica onto the sink gate,
+which at 20 uA with no tone overdrove the sink and held the TIA at its upper
+rail for 320 us at slow_cold. The restore block now acquires instead. It
+waits for its own bias, holds SUM at VREF while asleep so that the OTA wakes
+balanced, and for the length of the one-shot shunts R_int with 1.8 Mohm and
+bypasses the gate low-pass, so that the loop runs about 25 times faster. A
+3 uA boost of the OTA tail during acquisition lets it take back the current
+that a railed TIA drives into SUM (DR15).
 
 ## Large DC steps
 
@@ -249,7 +281,15 @@ restore_loop at tt and 400 uA stopped in its 20 ms transient operating point
 with "timestep too small" in the photodiode junction. A 0.5 us step runs at
 all three corners and both DC levels with the figures unchanged. Ramping the
 sources over 1 ms inside the transient instead left the loop unsettled
-(TIAO at 1.93 V), so that was not used.
+(TIAO at 1.93 V), so that was not used. With the acquisition start of the
+restore block (DR15), the 0.5 us step stopped the same way at slow_cold and
+400 uA, and 0.25 us stopped at fast_hot (both DC levels) and at
+ff_3v6_hot_wcs (400 uA). 1 us, the step of tia_loop and noise, runs at the
+three corners and the four crossings at both DC levels, and where both ran
+it gives the same corner and margin as 0.25 us. The bench now takes 1 us.
+We take these stops as numerical, since another step runs through the same
+start to the same operating point, but the choice of step rests on these
+runs only.
 
 ## Crossings and mismatch corners
 
