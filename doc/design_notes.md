@@ -252,14 +252,14 @@ These are from `signoff sim signoff/detector.toml dcstep --corner CORNER` on
 as schematics.
 
 We do not add a faster path for large steps. The specification judges the
-reading at the new DC level, and the slowest recovery (4.7 ms at slow_cold)
-stays inside the 10 ms settling budget that the channel already meets after
-EN. A slew-boost path would have to act on TIAO, which also carries the tone,
+reading at the new DC level, and the slowest recovery (4.7 ms at slow_cold,
+5.4 ms at the crossing ss_3v6_cold_wcs) stays inside the 10 ms settling
+budget that the channel already meets after EN. A slew-boost path would have to act on TIAO, which also carries the tone,
 so it could only engage on large errors and would add a nonlinear element
 in the signal path. Note that the monitor photodiode is forward biased
 during the step. A step from a laser whose bias jumps by a factor of 20 in
 a microsecond is not a normal operating case, and the link must expect the
-reading to be invalid for 5 ms after one.
+reading to be invalid for about 6 ms after one.
 
 ## Benches
 
@@ -309,27 +309,33 @@ run fails.
 | ff_3v6_hot_wcs | ff | 3.6 V | 85 C | wcs |
 | ss_3v6_cold_wcs | ss | 3.6 V | -40 C | wcs |
 
-Every figure in this section is from the schematic, made by `make crossings`
-on 2026-12-25 on commit 148c50d. Limits are the specification's. The
-supply-current limit holds at typical only and is shown for comparison.
+The figures in this section come from `make crossings` on 2026-12-25 at
+commit fe61110, with mult_core extracted and the other blocks as schematics.
+restore_loop was run again at the corners and crossings after its bench
+moved to a 1 us operating-point step (commit b8e4d20) and gave the same
+figures. Limits are the specification's. The supply-current limit holds at
+typical only and is shown for comparison.
 
 ### Blocks at the crossings
 
 | Bench | Figure | Limit | ss_3v0_cold_bcs | ff_3v0_hot_bcs | ff_3v6_hot_wcs | ss_3v6_cold_wcs |
 |---|---|---|---|---|---|---|
-| supply | supply current (uA) | max 40 at tt | 30.4 | 29.7 | 29.0 | 33.8 |
-| tia_loop | TIA phase margin (deg) | min 55 | 79.2 | 80.1 | 84.5 | 84.2 |
-| restore_loop | restore corner at 20 uA (Hz) | 200 to 2000 | 539 | 571 | 317 | 294 |
-| restore_loop | restore corner at 400 uA (Hz) | 200 to 2000 | 1054 | 1354 | 687 | 532 |
-| restore_loop | restore phase margin at 20 uA (deg) | min 60 | 83.9 | 84.7 | 84.5 | 83.6 |
-| restore_loop | restore phase margin at 400 uA (deg) | min 60 | 78.1 | 77.4 | 77.9 | 78.5 |
+| supply | supply current (uA) | max 40 at tt | 30.4 | 29.7 | 29.0 | 33.7 |
+| tia_loop | TIA phase margin (deg) | min 55 | 76.4 | 77.4 | 82.6 | 82.4 |
+| restore_loop | restore corner at 20 uA (Hz) | 200 to 2000 | 533 | 567 | 314 | 290 |
+| restore_loop | restore corner at 400 uA (Hz) | 200 to 2000 | 1017 | 1307 | 663 | 513 |
+| restore_loop | restore phase margin at 20 uA (deg) | min 60 | 79.2 | 80.9 | 80.2 | 78.4 |
+| restore_loop | restore phase margin at 400 uA (deg) | min 60 | 69.7 | 69.2 | 69.5 | 69.9 |
 | follower_loop | follower phase margin (deg) | min 60 | 73.2 | 73.6 | 78.4 | 78.7 |
 | startup | bias start-up (us) | max 100 | 27.6 | 19.9 | 38.1 | 52.3 |
-| hd3 | multiplier HD3 (dBc) | max -40 | -46.0 | -47.3 | -49.6 | -49.0 |
-| dcstep | DC-step change (% of reading) | max 2 | 1.53 | 1.99 | 1.49 | 1.68 |
+| hd3 | multiplier HD3 (dBc) | max -40 | -45.8 | -47.2 | -49.5 | -48.8 |
+| dcstep | DC-step change (% of reading) | max 2 | 0.24 | 0.54 | 0.03 | 0.34 |
+| dcstep | peak IPD after the step (V) | none | 3.70 | 3.46 | 4.06 | 4.31 |
+| dcstep | recovery after the step (ms) | none | 3.02 | 1.15 | 3.53 | 5.39 |
 
-Every crossing meets its limits. The DC step has the least margin, 1.99% at
-ff_3v0_hot_bcs against 2%.
+Every crossing meets its limits. The DC step, which had 1.99% at
+ff_3v0_hot_bcs before the repair of DR10, now has 0.54% there, and no corner
+or crossing exceeds the 1.0% aimed at in the design review.
 
 ### No-tone start
 
@@ -340,42 +346,51 @@ overshoot is the sink gate's peak above its mean over the last 100 us.
 
 | Corner | DC | Railed (us) | Gate overshoot (mV) | TIAO settled after EN (us) |
 |---|---|---|---|---|
-| tt | 20 uA | 0 | 9.3 | 372 |
-| tt | 400 uA | 78.8 | 5.0 | 462 |
-| slow_cold | 20 uA | 0 | 2.2 | 893 |
-| slow_cold | 400 uA | 177.7 | 3.6 | 863 |
-| fast_hot | 20 uA | 0 | 71.9 | 131 |
-| fast_hot | 400 uA | 32.9 | 1.9 | 239 |
-| ss_3v0_cold_bcs | 20 uA | 0 | 0.2 | 546 |
-| ss_3v0_cold_bcs | 400 uA | 84.0 | 2.3 | 415 |
-| ff_3v0_hot_bcs | 20 uA | 1.1 | 21.8 | 216 |
-| ff_3v0_hot_bcs | 400 uA | 66.0 | 0.8 | 187 |
-| ff_3v6_hot_wcs | 20 uA | 6.6 | 84.3 | 252 |
-| ff_3v6_hot_wcs | 400 uA | 97.6 | 2.6 | 366 |
-| ss_3v6_cold_wcs | 20 uA | 0 | 2.7 | 765 |
-| ss_3v6_cold_wcs | 400 uA | 130.1 | 2.9 | 766 |
+| tt | 20 uA | 31.4 | 93.1 | 1838 |
+| tt | 400 uA | 92.2 | 38.2 | 1463 |
+| slow_cold | 20 uA | 44.5 | 39.6 | 2463 |
+| slow_cold | 400 uA | 193.5 | 19.2 | 1938 |
+| fast_hot | 20 uA | 16.0 | 157.8 | 1213 |
+| fast_hot | 400 uA | 55.2 | 62.9 | 862 |
+| ss_3v0_cold_bcs | 20 uA | 0 | 32.0 | 1262 |
+| ss_3v0_cold_bcs | 400 uA | 90.6 | 16.4 | 988 |
+| ff_3v0_hot_bcs | 20 uA | 20.7 | 112.6 | 1236 |
+| ff_3v0_hot_bcs | 400 uA | 76.7 | 36.8 | 837 |
+| ff_3v6_hot_wcs | 20 uA | 25.7 | 154.5 | 2288 |
+| ff_3v6_hot_wcs | 400 uA | 116.6 | 75.2 | 1663 |
+| ss_3v6_cold_wcs | 20 uA | 53.9 | 75.9 | 2665 |
+| ss_3v6_cold_wcs | 400 uA | 150.5 | 33.0 | 2214 |
 
-Every run reaches its end. At 400 uA the railed time is spent at the lower
-rail after the restore block wakes. While EN is low the photodiode pulls IPD
-above VDD, and the sink must first discharge it at the OTA's slew rate, so
-TIAO stays near VSS until IPD is back at VCM. The longest case is slow_cold,
-where the bias also comes up later at 400 uA than at 20 uA.
+Every run reaches its end, and the TIA rails for at most 194 us. At 400 uA
+the railed time is spent at the lower rail after the restore block wakes.
+While EN is low the photodiode pulls IPD above VDD, and the sink must first
+discharge it at the OTA's slew rate, so TIAO stays near VSS until IPD is
+back at VCM. The longest case is slow_cold, where the bias also comes up
+later at 400 uA than at 20 uA.
+
+The same bench on the restore block alone, before the repairs of DR10
+were merged (commit 148c50d), gave no railed time at 20 uA, at most 84 mV of
+overshoot and settling within 0.9 ms. The repairs slow the start. The TIA's
+VCM input now follows VCM through its 2 kHz low-pass (80 us, 100 us with wcs
+passives), while the integrator already compares TIAO with the fast VREF,
+and the larger sink gate capacitor (5.3 pF) takes longer to charge from the
+OTA once acquisition ends. The start still converges everywhere and settles
+well inside the 10 ms of settle_10ms. A faster start would bypass the TIA's
+low-pass during acquisition, as VREF is bypassed.
 
 ### Offset over mismatch at the outer corners
 
 The offset row of the specification is judged over 30 mismatch samples at
-typical. We run 30 fixed-seed samples at slow_cold and fast_hot as
-well (`signoff sim` with `--samples 30` at that corner), judged the same way.
+typical. We run 30 fixed-seed samples at slow_cold and fast_hot as well,
+judged the same way.
 
-| Corner | Samples | Mean (uA) | Sigma (uA) | Mean - 3 sigma (uA) | Mean + 3 sigma (uA) | Smallest, largest sample (uA) | Gain, mean (mV/uA) | Limit (uA) |
-|---|---|---|---|---|---|---|---|---|
-| slow_cold | 30 | -0.088 | 0.311 | -1.022 | 0.846 | -0.635, 0.656 | 58.5 | -1.5 to 1.5 |
-| fast_hot | 29 of 30 | -0.163 | 0.379 | -1.301 | 0.974 | -0.826, 0.735 | 35.0 | -1.5 to 1.5 |
+| Corner | Samples | Mean - 3 sigma (uA) | Mean + 3 sigma (uA) | Sigma (uA) | Smallest, largest sample (uA) | Limit (uA) | Run |
+|---|---|---|---|---|---|---|---|
+| slow_cold | 30 | -1.136 | 1.120 | 0.376 | -0.578, 0.843 | -1.5 to 1.5 | `make crossings`, fe61110 |
+| fast_hot | 30 | -1.389 | 1.282 | 0.445 | -0.656, 0.886 | -1.5 to 1.5 | `signoff sim signoff/detector.toml offset --corner fast_hot --samples 30`, 982f8b2 |
 
-Both corners stay inside the limit over the samples that ran, with a sigma
-close to the one at typical. At fast_hot, sample 13 stopped in its no-tone
-transient 136 us after EN with "timestep too small" at IPD, while the restore
-block was still in its fast acquisition at 200 uA. signoff therefore gives the
-offset row no value at fast_hot, and `make crossings` failed on this run for
-that sample alone. The fast_hot line above is over the other 29 samples. This
-stop is not mended yet and stays listed here as a miss.
+Both corners meet the limit. fast_hot has the least margin, 0.11 uA, because
+its gain is the lowest (34 mV/uA) and the offset is divided by it. Before the
+repair of DR10, sample 13 at fast_hot stopped in its no-tone transient 136 us
+after EN with "timestep too small" at IPD (commit 148c50d). On 982f8b2 all 30
+samples at fast_hot ran.
