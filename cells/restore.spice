@@ -17,7 +17,7 @@ XMinn AMPO SUM TAIL TAIL sg13_hv_pmos w=10u l=4u ng=1
 XMmd MIR MIR VSS VSS sg13_hv_nmos w=2u l=8u ng=1
 XMmo AMPO MIR VSS VSS sg13_hv_nmos w=2u l=8u ng=1
 
-* VCM carries about 2% of the TIAO tone (gate coupling in the TIA and mult_core).
+* VCM carries some 6% of the TIAO tone, from the mult_core input gates.
 * The sink would turn that into tone current scaled by G_sink, so the OTA
 * takes VCM through a 500 Hz low-pass. The low-pass is bypassed until the
 * end of acquisition, also while asleep, because C_ref switched in at wake-up

@@ -3,7 +3,7 @@
 lunartone is a pilot-tone detector for the monitor photodiode of an IHP SG13G2
 optical transceiver. It takes 20 to 400 uA of DC photocurrent that carries a
 20 kHz dither tone of 0.5 to 10 uA peak, rejects the DC part and gives a DC
-voltage proportional to the tone, read as OUT minus VZ (about 50 mV per uA peak
+voltage proportional to the tone, read as OUT minus VZ (about 43 mV per uA peak
 at typical). It runs from 3.0 to 3.6 V over -40 to 85 C and draws at most
 40 uA. Its core is a four-quadrant multiplier built from two cross-coupled PMOS
 OTAs whose tails are steered in antiphase by the reference tone.
@@ -29,49 +29,63 @@ OTAs whose tails are steered in antiphase by the reference tone.
 
 ## Results
 
-Every figure below is from the schematic, simulated in ngspice 45 with the
-kit's models at the three corners of the specification: tt (3.3 V, 27 C),
+The figures below come from `.ci/run` on a fresh clone of commit b8e4d20 with
+an empty HOME (2026-12-25, 21 minutes), read from `spec/values.csv` of its
+`signoff run signoff/detector.toml` and from the report of `signoff run
+signoff/mult_core.toml`. They are simulated in ngspice 45 with the kit's
+models at the three corners of the specification: tt (3.3 V, 27 C),
 slow_cold (ss, 3.0 V, -40 C, passives wcs) and fast_hot (ff, 3.6 V, 85 C,
-passives bcs). They were copied from `spec/values.csv` of the run
-`signoff run signoff/detector.toml` of 2026-12-24 on the sources of the commit
-that added this table (whose parent is 502aa6b). No
-figure comes from the model or an extracted layout yet.
+passives bcs). mult_core is its extracted layout in every bench, and the
+other blocks are schematics with estimated wire loads. signoff's status
+column says "met on the schematic" for the channel rows although mult_core
+is extracted there, so we state it here. No figure comes from the model yet.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| supply_current | max 40 | uA | 29.3 | row at tt only | row at tt only |
-| linearity | max 2 | % of full scale | 0.297 | 0.393 | 0.215 |
-| function_typ | min 40 max 60 | mV/uA | 45.4 | row at tt only | row at tt only |
-| function_corners | min 25 max 100 | mV/uA | 45.4 | 64.9 | 32 |
-| mult_hd3 | max -40 | dBc | -49.4 | -47.4 | -51.1 |
-| offset | min -1.5 max 1.5 | uA peak equivalent | -0.983 to 0.919 (mean -/+ 3 sigma, 30 samples) | 0.032 (no mismatch, outside CI) | 0.003 (no mismatch, outside CI) |
-| dc_step | max 2 | % of reading | 1.52 | 1.94 | 1.92 |
-| tia_phase_margin | min 55 | deg | 82.2 | 84.7 | 79.4 |
-| settle_10ms | max 2 | % of final reading | 0.00634 (idc=2e-05), 0.000583 (idc=0.0004) | 0.291 (idc=2e-05), 0.00253 (idc=0.0004) | 7.19e-06 (idc=2e-05), 1.3e-06 (idc=0.0004) |
-| restore_corner | min 200 max 2000 | Hz | 399 (idc=2e-05), 828 (idc=0.0004) | 293 (idc=2e-05), 530 (idc=0.0004) | 572 (idc=2e-05), 1360 (idc=0.0004) |
-| restore_phase_margin | min 60 | deg | 84.3 (idc=2e-05), 78 (idc=0.0004) | 83.6 (idc=2e-05), 78.5 (idc=0.0004) | 84.7 (idc=2e-05), 77.4 (idc=0.0004) |
+| supply_current | max 40 | uA | 29.7 | row at tt only | row at tt only |
+| linearity | max 2 | % of full scale | 0.279 | 0.367 | 0.211 |
+| function_typ | min 40 max 60 | mV/uA | 43.1 | row at tt only | row at tt only |
+| function_corners | min 25 max 100 | mV/uA | 43.1 | 55.0 | 34.0 |
+| mult_hd3 (mult_core alone, extracted) | max -40 | dBc | -47.9 | -45.8 | -50.0 |
+| offset | min -1.5 max 1.5 | uA peak equivalent | -1.25 to 1.20 (mean -/+ 3 sigma, 30 samples) | -1.14 to 1.12 (30 samples, outside CI) | -1.39 to 1.28 (30 samples, outside CI) |
+| dc_step | max 2 | % of reading | 0.070 | 0.159 | 0.567 |
+| tia_phase_margin | min 55 | deg | 79.9 | 82.9 | 76.6 |
+| settle_10ms | max 2 | % of final reading | 0.0051 (20 uA), 0.0039 (400 uA) | 0.182 (20 uA), 0.166 (400 uA) | 1.2e-05 (20 uA), 3.8e-06 (400 uA) |
+| restore_corner | min 200 max 2000 | Hz | 395 (20 uA), 798 (400 uA) | 290 (20 uA), 510 (400 uA) | 568 (20 uA), 1313 (400 uA) |
+| restore_phase_margin | min 60 | deg | 79.8 (20 uA), 69.6 (400 uA) | 78.4 (20 uA), 69.9 (400 uA) | 80.9 (20 uA), 69.1 (400 uA) |
 | follower_phase_margin | min 60 | deg | 76.3 | 77.6 | 74.3 |
-| bias_startup | max 100 | us | 33.3 | 54 | 19.5 |
+| bias_startup | max 100 | us | 33.3 | 54.0 | 19.5 |
 | model_agree | max 3 | % of reading | pending: no model yet | | |
-| noise (stretch) | max 20 | nA rms | 3.13 | 3.11 | 3.21 |
+| noise (stretch) | max 20 | nA rms | 2.99 | 3.06 | 2.91 |
 | gain_spread (stretch) | max 20 | % | pending: no model yet | | |
 
+| Drawn mult_core | Figure | Run |
+|---|---|---|
+| area (mult_core.area_um2) | 35324 um2 (181.84 um x 194.26 um) | `signoff run signoff/mult_core.toml` in the same `.ci/run` |
+| extracted wiring capacitance (mult_core.wiring_fF) | 1106 fF | same |
+| DRC, LVS, extraction, planted merged-well fault | pass, 21 devices and 8 ports match, fault caught by LVS | same |
+| largest N+ to substrate-tie distance | 11.23 um (LU.b at most 20 um) | `make layout` in the same `.ci/run` |
+| smallest Metal1 or Metal2 space drawn | 0.60 um (wide-line rule 0.6 um) | same |
+
 The offset row is judged as mean plus and minus 3 sigma over 30 mismatch
-samples at tt. The zero-mismatch offset, run once outside CI with
-`signoff sim signoff/detector.toml offset --corner slow_cold,fast_hot --samples 0`,
-is 0.032 uA at slow_cold and 0.003 uA at fast_hot, so the constant-overdrive
-bias keeps the systematic part small at both ends. dc_step has little margin
-at slow_cold and fast_hot (1.94% and 1.92% against 2%). The
-noise row is an estimate from .noise. It adds the TIA's input noise near
-20 kHz, folded into the 200 Hz band, to the output noise below 200 Hz
-referred to the input with the typical gain of 50 mV/uA.
+samples at tt. The slow_cold and fast_hot columns are the same run at those
+corners, made outside CI (`make crossings` at commit fe61110 and
+`signoff sim signoff/detector.toml offset --corner fast_hot --samples 30` at
+982f8b2). The channel gain at tt moves by +5.3% and -7.0% between -40 C and
+85 C (`signoff sim signoff/detector.toml linearity --corner tt --at
+temp=-40,27,85`, commit 29d4f4f, mult_core extracted). The noise row is an
+estimate from .noise. It adds the TIA's input noise near 20 kHz, folded into
+the 200 Hz band, to the output noise below 200 Hz referred to the input with
+the typical gain of 50 mV/uA. The four crossings of process, supply and
+passives, the no-tone start and the DC-step recovery are in the design
+notes.
 
 Rows without a figure are not built yet and stand in `signoff/pending`
-together with the drawn multiplier core, the model, the datasheet and two of
-the three planted faults. The benches that start from an operating point with
-the restore loop closed take it from a 20 ms transient, and those that run a
-transient start with EN low and raise it at 100 us, so `signoff` notes that
-their operating points came from a transient.
+together with the model, the datasheet and the fault that must move a model
+figure. The benches that start from an operating point with the restore loop
+closed take it from a 20 ms transient, and those that run a transient start
+with EN low and raise it at 100 us, so `signoff` notes that their operating
+points came from a transient.
 
 ## Pins
 
@@ -82,7 +96,7 @@ their operating points came from a transient.
 | EN | input | CMOS to VDD | enable, high active; low turns every bias off and resets the restore integrator |
 | IPD | input | held at VCM, about 1.0 V | photodiode anode, cathode at VDD |
 | REF | input | 200 mV peak, DC level 0.5 to 2.5 V | reference tone in phase with the photodiode tone, coupled on chip |
-| OUT | output | VZ + 50 mV per uA peak at typical | detected output |
+| OUT | output | VZ + 43 mV per uA peak at typical | detected output |
 | VZ | output | about 0.6 V | zero level, read as OUT minus VZ |
 
 ## Blocks

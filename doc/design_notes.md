@@ -243,13 +243,13 @@ reading is back within 2% of its final value and stays there.
 
 | Corner | ipd_peak_v | recovery_ms | dc_step (%) |
 |---|---|---|---|
-| tt | 3.88 | 3.03 | 0.073 |
-| slow_cold | 3.72 | 4.65 | 0.316 |
-| fast_hot | 4.04 | 1.62 | 0.568 |
+| tt | 3.88 | 3.03 | 0.070 |
+| slow_cold | 3.72 | 4.65 | 0.159 |
+| fast_hot | 4.04 | 1.62 | 0.567 |
 
-These are from `signoff sim signoff/detector.toml dcstep --corner CORNER` on
-2026-12-25 at commit 340656a, with mult_core extracted and the other blocks
-as schematics.
+These are from the dcstep bench in `.ci/run` on a fresh clone of commit
+b8e4d20 (2026-12-25), with mult_core extracted and the other blocks as
+schematics.
 
 We do not add a faster path for large steps. The specification judges the
 reading at the new DC level, and the slowest recovery (4.7 ms at slow_cold,
