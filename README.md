@@ -69,9 +69,7 @@ is extracted there, so we state it here. No figure comes from the model yet.
 
 The offset row is judged as mean plus and minus 3 sigma over 30 mismatch
 samples at tt. The slow_cold and fast_hot columns are the same run at those
-corners, made outside CI (`make crossings` at commit fe61110 and
-`signoff sim signoff/detector.toml offset --corner fast_hot --samples 30` at
-982f8b2). The channel gain at tt moves by +5.3% and -7.0% between -40 C and
+corners, made outside CI by `make crossings` at commit fe61110. The channel gain at tt moves by +5.3% and -7.0% between -40 C and
 85 C (`signoff sim signoff/detector.toml linearity --corner tt --at
 temp=-40,27,85`, commit 29d4f4f, mult_core extracted). The noise row is an
 estimate from .noise. It adds the TIA's input noise near 20 kHz, folded into

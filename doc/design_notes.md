@@ -387,10 +387,10 @@ judged the same way.
 | Corner | Samples | Mean - 3 sigma (uA) | Mean + 3 sigma (uA) | Sigma (uA) | Smallest, largest sample (uA) | Limit (uA) | Run |
 |---|---|---|---|---|---|---|---|
 | slow_cold | 30 | -1.136 | 1.120 | 0.376 | -0.578, 0.843 | -1.5 to 1.5 | `make crossings`, fe61110 |
-| fast_hot | 30 | -1.389 | 1.282 | 0.445 | -0.656, 0.886 | -1.5 to 1.5 | `signoff sim signoff/detector.toml offset --corner fast_hot --samples 30`, 982f8b2 |
+| fast_hot | 30 | -1.389 | 1.282 | 0.445 | -0.656, 0.886 | -1.5 to 1.5 | `make crossings`, fe61110 |
 
 Both corners meet the limit. fast_hot has the least margin, 0.11 uA, because
 its gain is the lowest (34 mV/uA) and the offset is divided by it. Before the
 repair of DR10, sample 13 at fast_hot stopped in its no-tone transient 136 us
-after EN with "timestep too small" at IPD (commit 148c50d). On 982f8b2 all 30
-samples at fast_hot ran.
+after EN with "timestep too small" at IPD (commit 148c50d). On fe61110 all 30
+samples at fast_hot ran, and `make crossings` ended without a failure.
