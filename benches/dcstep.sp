@@ -1,4 +1,4 @@
-lunartone dcstep: 5 uA reading before and after a 20 to 400 uA DC step
+lunartone dcstep: 5 uA reading and node tones before and after a 20 to 400 uA DC step
 .include $ROOT/cells/detector.spice
 .include $ROOT/benches/harness.spice
 .param idc=2e-5 itone=5e-6
@@ -22,10 +22,14 @@ Xload_vz VZ 0 adc_load
 .control
 set wr_singlescale
 set wr_vecnames
-save out vz ipd
+save out vz ipd xdut.tiao xdut.xchannel.vcm xdut.xchannel.xtia.vcmf xdut.xchannel.xrestore.gate
 tran 1u 20m 0 1u
 let vo = v(out) - v(vz)
 let ipd_v = v(ipd)
-wrdata dcstep.txt vo ipd_v
+let tiao = v(xdut.tiao)
+let vcm = v(xdut.xchannel.vcm)
+let vcmf = v(xdut.xchannel.xtia.vcmf)
+let gate = v(xdut.xchannel.xrestore.gate)
+wrdata dcstep.txt vo ipd_v tiao vcm vcmf gate
 .endc
 .end

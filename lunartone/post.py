@@ -56,13 +56,14 @@ DRIFT_LIMIT_V = 1e-4
 MULT_VX = 0.05
 MULT_VY = 0.05
 
-# tonepath bench: 20 uA, then 400 uA from 5 ms; 1 ms windows 1.5 ms before and
-# 5.5 ms after the step
-TONEPATH_LOW = 3.5e-3
-TONEPATH_HIGH = 10.5e-3
-TONEPATH_WINDOW = 1e-3
+# dcstep bench: tone at the TIA and restore nodes over 1 ms windows, 1 ms
+# before the step and 8.5 ms after it, where the reading has recovered at
+# every corner and crossing (5.4 ms at most)
+TONE_WINDOWS = (("low", 9e-3), ("high", 18.5e-3))
+TONE_WINDOW = 1e-3
+TONE_NODES = ("tiao", "ipd_v", "vcm", "vcmf", "gate")
 # the 5 uA tone gives some 75 mV at TIAO; below 1 uV the TIA is not working
-TONEPATH_MIN_V = 1e-6
+TONE_MIN_V = 1e-6
 
 
 def reading(path, stop=None):
@@ -116,27 +117,25 @@ def change_pct(path, stop, reference_stop):
 
 def dcstep(folder):
     change, low = change_pct(folder / "dcstep.txt", 20e-3, STEP_TIME)
-    data = read(folder / "dcstep.txt", ["vo", "ipd_v"])
+    data = read(folder / "dcstep.txt", ["vo", *TONE_NODES])
     t = data["scale"]
     recovery = measure.recovery_time(t, data["vo"], STEP_TIME, RECOVERY_BAND, RECOVERY_HOLD)
     return {"change_pct": change, "reading_mv": 1e3 * low,
-            "ipd_peak_v": np.max(data["ipd_v"][t >= STEP_TIME]), "recovery_ms": 1e3 * recovery}
+            "ipd_peak_v": np.max(data["ipd_v"][t >= STEP_TIME]), "recovery_ms": 1e3 * recovery,
+            **tone_paths(data)}
 
 
-def tonepath(folder):
-    """Tone at the TIA and restore nodes at 20 uA and again after the step to 400 uA."""
-    nodes = ["tiao", "ipd", "vcm", "vcmf", "gate"]
-    data = read(folder / "tonepath.txt", nodes)
+def tone_paths(data):
+    """Tone at each node in TONE_NODES at 20 uA and again at 400 uA (DR10)."""
     t = data["scale"]
     figures = {}
-    for label, start in (("low", TONEPATH_LOW), ("high", TONEPATH_HIGH)):
-        tones = {node: measure.phasor(t, data[node], measure.TONE_HZ, start, start + TONEPATH_WINDOW)
-                 for node in nodes}
-        if abs(tones["tiao"]) < TONEPATH_MIN_V:
+    for label, start in TONE_WINDOWS:
+        tones = {node: measure.phasor(t, data[node], measure.TONE_HZ, start, start + TONE_WINDOW)
+                 for node in TONE_NODES}
+        if abs(tones["tiao"]) < TONE_MIN_V:
             raise measure.MeasureError(f"no tone at TIAO at {label} DC")
-        figures[f"tiao_{label}_mv"] = 1e3 * abs(tones["tiao"])
-        for node in nodes[1:]:
-            figures[f"{node}_{label}_mv"] = 1e3 * abs(tones[node])
+        for node, tone in tones.items():
+            figures[f"{node.removesuffix('_v')}_{label}_mv"] = 1e3 * abs(tone)
         # in-phase part of the sink gate's tone against TIAO's, which sets its share of the gain
         figures[f"gate_{label}_inphase_mv"] = 1e3 * (tones["gate"] * np.conj(tones["tiao"])).real / abs(tones["tiao"])
     figures["tiao_change_pct"] = 100 * (figures["tiao_high_mv"] / figures["tiao_low_mv"] - 1)
@@ -334,7 +333,7 @@ BENCHES = {
     "supply": supply, "linearity": linearity, "offset": offset, "dcstep": dcstep,
     "settle": settle, "hd3": hd3, "tia_loop": tia_loop, "follower_loop": follower_loop,
     "restore_loop": restore_loop, "startup": startup, "noise": noise,
-    "tonepath": tonepath, "mult_gain": mult_gain,
+    "mult_gain": mult_gain,
     "start": start,
 }
 

@@ -35,6 +35,15 @@ def write_reading(path, level, stop=10e-3, step=None, **more):
     write(path, "time", {"scale": t, "vo": vo, **{name: column(t) for name, column in more.items()}})
 
 
+# tones at the TIA and restore nodes that the dcstep bench also records
+NODE_TONES = {
+    "tiao": lambda t: 1.0 + 0.08 * np.cos(2 * np.pi * 20e3 * t),
+    "vcm": lambda t: 1.0 + 5e-3 * np.cos(2 * np.pi * 20e3 * t + 0.7),
+    "vcmf": lambda t: 1.0 + 0.5e-3 * np.cos(2 * np.pi * 20e3 * t),
+    "gate": lambda t: 0.6 + 0.1e-3 * np.cos(2 * np.pi * 20e3 * t),
+}
+
+
 def tia_current(na):
     return lambda t: 1e-9 * na * np.sin(2 * np.pi * 20e3 * t) + 20e-9
 
@@ -91,7 +100,7 @@ def test_offset_without_gain_fails(tmp_path):
 
 @pytest.mark.parametrize("after", [0.2475, 0.2525])
 def test_dcstep_change(tmp_path, after):
-    write_reading(tmp_path / "dcstep.txt", 0.25, stop=20e-3, step=(10.2e-3, after), ipd_v=resting_ipd)
+    write_reading(tmp_path / "dcstep.txt", 0.25, stop=20e-3, step=(10.2e-3, after), ipd_v=resting_ipd, **NODE_TONES)
     figures = post.dcstep(tmp_path)
     assert figures["change_pct"] == pytest.approx(1.0, rel=1e-3)
     assert figures["recovery_ms"] == 0
@@ -105,7 +114,8 @@ def test_dcstep_stress_figures(tmp_path):
     recovering = np.exp(-np.clip(t - 12e-3, 0, None) / 1e-3)
     level = np.select([t < 10e-3, t < 12e-3], [0.25, 0.0], 0.25 * (1 - 0.5 * recovering))
     ipd = np.where((t >= 10e-3) & (t < 12e-3), 3.7, 1.007)
-    write(tmp_path / "dcstep.txt", "time", {"scale": t, "vo": tone_reading(t, level), "ipd_v": ipd})
+    write(tmp_path / "dcstep.txt", "time", {"scale": t, "vo": tone_reading(t, level), "ipd_v": ipd,
+                                            **{name: tone(t) for name, tone in NODE_TONES.items()}})
     figures = post.dcstep(tmp_path)
     lag = 1e-3 / 50e-6 * (np.exp(50e-6 / 1e-3) - 1)
     assert figures["recovery_ms"] == pytest.approx(2 + np.log(0.5 * lag / 0.02), abs=0.01)
@@ -115,7 +125,8 @@ def test_dcstep_stress_figures(tmp_path):
 def test_dcstep_fails_without_a_settled_end(tmp_path):
     t = np.linspace(0, 20e-3, 40001)
     level = np.where(t < 10e-3, 0.25, 0.25 * (1 - 0.5 * np.exp(-np.clip(t - 10e-3, 0, None) / 5e-3)))
-    write(tmp_path / "dcstep.txt", "time", {"scale": t, "vo": tone_reading(t, level), "ipd_v": resting_ipd(t)})
+    write(tmp_path / "dcstep.txt", "time", {"scale": t, "vo": tone_reading(t, level), "ipd_v": resting_ipd(t),
+                                            **{name: tone(t) for name, tone in NODE_TONES.items()}})
     with pytest.raises(MeasureError, match="needed to take the last value as final"):
         post.dcstep(tmp_path)
 
@@ -221,21 +232,18 @@ def test_main_fails_on_missing_data(tmp_path, monkeypatch):
 
 
 def test_dcstep_without_a_reading_fails(tmp_path):
-    write_reading(tmp_path / "dcstep.txt", -0.25, stop=20e-3, ipd_v=resting_ipd)
+    write_reading(tmp_path / "dcstep.txt", -0.25, stop=20e-3, ipd_v=resting_ipd, **NODE_TONES)
     with pytest.raises(MeasureError):
         post.dcstep(tmp_path)
 
 
-def test_tonepath_tones_and_change(tmp_path):
-    t = np.linspace(0, 11.5e-3, 23001)
-    w = 2 * np.pi * 20e3 * t
-    high = t >= 5e-3
-    tiao = 1.0 + np.where(high, 0.0808, 0.08) * np.cos(w)
-    gate = 0.6 + np.where(high, 0.2e-3, 0.1e-3) * np.cos(w - np.pi / 3)
-    write(tmp_path / "tonepath.txt", "time", {
-        "scale": t, "tiao": tiao, "ipd": 1.0 + 2e-3 * np.sin(w), "vcm": 1.0 + 5e-3 * np.cos(w + 0.7),
-        "vcmf": 1.0 + 0.5e-3 * np.cos(w), "gate": gate})
-    figures = post.tonepath(tmp_path)
+def test_dcstep_tone_paths(tmp_path):
+    tiao = lambda t: 1.0 + np.where(t >= 10e-3, 0.0808, 0.08) * np.cos(2 * np.pi * 20e3 * t)
+    gate = lambda t: 0.6 + np.where(t >= 10e-3, 0.2e-3, 0.1e-3) * np.cos(2 * np.pi * 20e3 * t - np.pi / 3)
+    write_reading(tmp_path / "dcstep.txt", 0.25, stop=20e-3, ipd_v=resting_ipd,
+                  **{**NODE_TONES, "tiao": tiao, "gate": gate})
+    figures = post.dcstep(tmp_path)
+    # linear interpolation of 0.5 us samples costs about 0.03% of amplitude
     assert figures["tiao_low_mv"] == pytest.approx(80.0, rel=1e-3)
     assert figures["tiao_change_pct"] == pytest.approx(1.0, abs=1e-3)
     assert figures["vcm_high_mv"] == pytest.approx(5.0, rel=1e-3)
@@ -243,20 +251,11 @@ def test_tonepath_tones_and_change(tmp_path):
     assert figures["gate_high_inphase_mv"] == pytest.approx(0.1, rel=1e-3)
 
 
-def test_tonepath_short_run_fails(tmp_path):
-    t = np.linspace(0, 8e-3, 16001)
-    columns = {name: 1e-3 * np.cos(2 * np.pi * 20e3 * t) for name in ("tiao", "ipd", "vcm", "vcmf", "gate")}
-    write(tmp_path / "tonepath.txt", "time", {"scale": t, **columns})
-    with pytest.raises(MeasureError):
-        post.tonepath(tmp_path)
-
-
-def test_tonepath_without_tone_fails(tmp_path):
-    t = np.linspace(0, 11.5e-3, 23001)
-    columns = {name: np.ones_like(t) for name in ("tiao", "ipd", "vcm", "vcmf", "gate")}
-    write(tmp_path / "tonepath.txt", "time", {"scale": t, **columns})
+def test_dcstep_without_tone_at_tiao_fails(tmp_path):
+    write_reading(tmp_path / "dcstep.txt", 0.25, stop=20e-3, ipd_v=resting_ipd,
+                  **{**NODE_TONES, "tiao": lambda t: np.ones_like(t)})
     with pytest.raises(MeasureError, match="no tone"):
-        post.tonepath(tmp_path)
+        post.dcstep(tmp_path)
 
 
 def test_mult_gain_product_constant(tmp_path):
