@@ -31,10 +31,11 @@ RECOVERY_HOLD = 2e-3
 TIA_WINDOW = 1e-3
 
 # Operating-point limits of the loop benches. The values quoted are the extremes
-# that tia_loop, restore_loop and follower_loop print at tt, slow_cold and
-# fast_hot, at 20 and 400 uA where the bench has a DC level.
+# that tia_loop, restore_loop and follower_loop print at the three corners and
+# the four crossings of make crossings, at 20 and 400 uA where the bench has a
+# DC level.
 
-# TIAO sits -0.86 to +0.31 mV from VCM, so 20 mV leaves a factor of 20.
+# TIAO sits -1.04 to +0.31 mV from VCM, so 20 mV leaves a factor of 19.
 TIAO_WINDOW_V = 0.02
 
 # The integrator output and sink gate span 0.49 V (fast_hot, 20 uA) to 1.48 V
@@ -46,7 +47,7 @@ RAIL_MARGIN_V = 0.25
 # OUT and VZ sit 0.06 to 0.41 mV above their inputs, so 5 mV leaves a factor of 12.
 FOLLOWER_ERROR_V = 5e-3
 
-# No node moves more than 0.06 uV along the tail. An unsettled restore loop
+# No node moves more than 1.2 uV along the tail. An unsettled restore loop
 # moves by millivolts within its 0.12 to 0.54 ms time constant, and 0.1 mV is
 # still far below what would change the AC figures.
 DRIFT_LIMIT_V = 1e-4
