@@ -18,7 +18,6 @@ M2_F = 0.6
 LU_B = 20.0
 
 # tail section
-TAIL_SPLIT = True
 TAIL_PAIR_W = 60.0
 TAIL_PAIR_L = 1.0
 TAIL_PAIR_UNITS = 8
@@ -53,9 +52,9 @@ TIE = 1.0
 WELL_GAP = 2.5
 
 PORTS = ['VDD', 'VSS', 'XP', 'XN', 'YP', 'YN', 'IOUT', 'IB']
-TAIL_P = 'TSP' if TAIL_SPLIT else 'TS'
-TAIL_N = 'TSN' if TAIL_SPLIT else 'TS'
-TAIL_NETS = sorted({TAIL_P, TAIL_N})
+TAIL_P = 'TSP'
+TAIL_N = 'TSN'
+TAIL_NETS = [TAIL_N, TAIL_P]
 NETS = PORTS + ['A', 'NA', 'NB', 'T1', 'T2', 'FP', 'FN'] + TAIL_NETS
 
 layout = db.Layout()
@@ -284,10 +283,9 @@ y, _, _ = nmos_row(with_dummies(sources, 'VSS'), y, TAIL_SOURCE_W, TAIL_SOURCE_L
 y += 1.5
 
 # degeneration, dummies outside
-if TAIL_SPLIT:
-    y = ptap_bar(y)
-    y = resistor_row(y, [('VSS', 'VSS'), ('TM', TAIL_P), ('TM', TAIL_N), ('VSS', 'VSS')])
-    y = ptap_bar(y)
+y = ptap_bar(y)
+y = resistor_row(y, [('VSS', 'VSS'), ('TM', TAIL_P), ('TM', TAIL_N), ('VSS', 'VSS')])
+y = ptap_bar(y)
 
 # tail pair, ABBA repeated
 pair = {'p': ('FP', 'YP', TAIL_P), 'n': ('FN', 'YN', TAIL_N)}
