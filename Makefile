@@ -3,7 +3,7 @@ PYTHON := python3
 DEPS := build/deps.stamp
 GDS := build/gds/mult_core.gds
 
-.PHONY: run test deps layout layout-png crossings signoff clean
+.PHONY: run test deps layout layout-png crossings sweeps signoff clean
 
 # channel at typical, 5 uA tone on 200 uA DC: prints idd_ua and reading_mv
 run: $(DEPS) $(GDS)
@@ -54,6 +54,18 @@ crossings: $(DEPS) $(GDS)
 	  signoff sim $(CONFIG) offset --corner $$corner --samples 30 -j 2 \
 	    --out build/crossings/offset_$$corner || status=1; \
 	done; \
+	exit $$status
+
+# the model's long sweeps at the three corners, each corner's parameters taken
+# from the block benches there; doc/results/model_*.csv record the run, and a
+# failed point is written as failed
+SWEEPS_CONFIG := sweeps/model.toml
+SWEEPS_COMMAND := signoff sim $(SWEEPS_CONFIG) sweeps --corner tt,slow_cold,fast_hot -j 2 --out build/sweeps
+
+sweeps: $(DEPS) $(GDS)
+	status=0; \
+	$(SWEEPS_COMMAND) || status=1; \
+	$(PYTHON) -m lunartone.sweeps collect build/sweeps doc/results "$(SWEEPS_COMMAND)" || status=1; \
 	exit $$status
 
 clean:

@@ -8,17 +8,18 @@ class DataError(ValueError):
     """A bench output file is missing, empty or unreadable."""
 
 
-def read(path, names=None):
+def read(path, names=None, min_rows=2):
     """Return {name: array} from a wrdata file; the first column is the scale.
 
     A complex vector takes two columns under the same name and is returned complex.
+    An operating point is one row, so such a file is read with min_rows=1.
     """
     path = Path(path)
     if not path.is_file():
         raise DataError(f"{path}: missing")
     lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise DataError(f"{path}: fewer than two data rows")
+    if len(lines) < 1 + min_rows:
+        raise DataError(f"{path}: fewer than {min_rows} data rows")
     header = lines[0].split()
     if not header or any(_is_number(word) for word in header):
         raise DataError(f"{path}: no header of vector names")
@@ -35,7 +36,7 @@ def read(path, names=None):
         except ValueError:
             raise DataError(f"{path}:{number}: not a number: {line.strip()!r}") from None
     table = np.array(rows)
-    if len(table) < 2 or not np.all(np.isfinite(table)):
+    if len(table) < min_rows or not np.all(np.isfinite(table)):
         raise DataError(f"{path}: too few rows or a non-finite value")
 
     data = {"scale": table[:, 0], header[0]: table[:, 0]}

@@ -33,3 +33,14 @@ def test_bad_files_fail(name):
 def test_missing_vector_fails():
     with pytest.raises(DataError, match="no vector"):
         read(CASES / "wrdata_tran.txt", ["iref"])
+
+
+def test_operating_point_is_one_row():
+    data = read(CASES / "wrdata_op.txt", ["isink", "ampo_v"], min_rows=1)
+    assert data["isink"][0] == pytest.approx(2.0010859398e-05)
+    assert data["ampo_v"][0] == pytest.approx(0.61303041881)
+
+
+def test_one_row_is_too_short_for_a_sweep():
+    with pytest.raises(DataError):
+        read(CASES / "wrdata_op.txt")

@@ -1,0 +1,31 @@
+lunartone model_channel: reading of the channel, transistors or model, for one tone
+.include $ROOT/cells/detector.spice
+.include $ROOT/benches/harness.spice
+.param idc=2e-4 itone=5e-6 ftone=20k fref=20k phase=0
+
+Vsup VDD 0 {vdd}
+Vpin VDD VDDC 0
+Vcath VDD VDDPD 0
+Xpd IPD VDDPD photodiode idc={idc} itone={itone} ftone={ftone}
+* EN rises after the operating point: with EN high the closed restore loop of
+* the transistors has no DC solution that ngspice finds reliably
+Ven ENS 0 pwl(0 0 100u 0 100.1u {vdd})
+Ren ENS EN 1k
+Vref REFS 0 sin(1.5 0.2 {fref} 0 0 {phase})
+Rref REFS REF 10k
+Xdut VDDC 0 EN IPD REF OUT VZ detector
+Xload_out OUT 0 adc_load
+Xload_vz VZ 0 adc_load
+
+.control
+set wr_singlescale
+set wr_vecnames
+save out vz vpin#branch
+* 0.25 us: at 1 us gear integration of the model's C1 node loses 1.5% of the
+* reading (the transistors move by 0.03%)
+tran 0.25u 10.1m 0 0.25u
+let vo = v(out) - v(vz)
+let idd = i(vpin)
+wrdata channel.txt vo idd
+.endc
+.end

@@ -1,0 +1,75 @@
+lunartone model_mult: product constant, cubic term, offset and reference coupling for the channel model
+.include $ROOT/benches/harness.spice
+
+Vsup VDD 0 {vdd}
+Ven ENS 0 {vdd}
+Ren ENS EN 1k
+
+* XN driven as the TIA drives it, VCM through the TIA's 2 kHz
+* low-pass plus a 20 kHz tone against REF, at four tone amplitudes
+.subckt mult_fixture VDD VSS EN REF IOUT IOUTL params: ax=0
+Xbm VDD VSS EN VCM VRY VZ0 IB_TIA IB_RST IB_FOLO IB_FOLZ IB_CORE bias_ref
+Xlm NC_1 IB_RST IB_FOLO NC_2 NC_3 VDD VSS bias_loads
+* an idle TIA, since its VCM input low-pass loads VCM, which carries a tone
+* from the XP gates
+Xtia VDD VSS TIN TOUT TOUT VCM IB_TIA tia
+Ctin TIN VSS 5p
+Ebuf VCMB VSS VCM VSS 1
+Rcmf VCMB VCMF 1k
+Ccmf VCMF VSS 79.577n
+Bxn XN VSS v = v(VCMF) - {ax} * sin(2 * pi * 2e4 * time)
+Xrefin REF VRY YP YN VSS refin
+Xmult VDD VSS VCM XN YP YN IOUT IB_CORE mult_core
+Xlpf IOUTL VZ LPO VSS lpf
+Xfollow_vz VDD VSS VZ0 VZ VZ IB_FOLZ follower
+Xload_vz VZ VSS adc_load
+Cw_vcm VCM VSS 150f
+Cw_yp YP VSS 30f
+Cw_yn YN VSS 30f
+Cw_iout IOUT VSS 50f
+Cw_vz VZ VSS 80f
+.ends
+Vrefm REFSM 0 dc 1.5 ac 1 sin(1.5 0.2 20k)
+Rrefm REFSM REFM 10k
+Xm0 VDD 0 EN REFM IOUTM0 IOUTL0 mult_fixture ax=0
+Vmeas0 IOUTM0 IOUTL0 0
+Xm1 VDD 0 EN REFM IOUTM1 IOUTL1 mult_fixture ax=15m
+Vmeas1 IOUTM1 IOUTL1 0
+Xm2 VDD 0 EN REFM IOUTM2 IOUTL2 mult_fixture ax=75m
+Vmeas2 IOUTM2 IOUTL2 0
+Xm3 VDD 0 EN REFM IOUTM3 IOUTL3 mult_fixture ax=150m
+Vmeas3 IOUTM3 IOUTL3 0
+
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Newton and stepping find a wrong point at -40 C (bias_ref not started),
+* so the operating point comes from a 1 ms transient with EN high.
+optran 0 0 0 1u 1m 0
+* reference coupling by AC, from fixture 0
+ac dec 20 10 1meg
+let hy = v(xm0.yp) - v(xm0.yn)
+wrdata ac.txt hy
+destroy all
+
+* 0.6 ms, the last 4 periods are measured
+save xm0.vcm refm xm0.yp xm0.yn xm1.yp xm1.yn xm2.yp xm2.yn xm3.yp xm3.yn refsm vmeas0#branch vmeas1#branch vmeas2#branch vmeas3#branch xm1.xn xm1.vcmf xm2.xn xm2.vcmf xm3.xn xm3.vcmf
+tran 0.25u 0.6m 0 0.25u
+let refs = v(refsm)
+let vcm0 = v(xm0.vcm)
+let y0 = v(xm0.yp) - v(xm0.yn)
+let y1 = v(xm1.yp) - v(xm1.yn)
+let y2 = v(xm2.yp) - v(xm2.yn)
+let y3 = v(xm3.yp) - v(xm3.yn)
+let x1 = v(xm1.xn) - v(xm1.vcmf)
+let x2 = v(xm2.xn) - v(xm2.vcmf)
+let x3 = v(xm3.xn) - v(xm3.vcmf)
+let i0 = i(vmeas0)
+let i1 = i(vmeas1)
+let i2 = i(vmeas2)
+let i3 = i(vmeas3)
+wrdata mult.txt vcm0 refs y0 y1 y2 y3 x1 x2 x3 i0 i1 i2 i3
+.endc
+.end

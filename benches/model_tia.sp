@@ -1,0 +1,44 @@
+lunartone model_tia: TIA transimpedance and input impedance for the channel model
+.include $ROOT/benches/harness.spice
+.param idc=2e-4
+
+Vsup VDD 0 {vdd}
+Ven ENS 0 {vdd}
+Ren ENS EN 1k
+
+* transimpedance TIAO minus VCMF and input impedance by AC
+* The photocurrent's DC part leaves through an ideal sink, so the restore
+* loop is absent and 10 Hz reads Rf itself. mult_core loads TIAO and VCM.
+Xbt VDD 0 EN VCMT VRYT VZ0T IBT_TIA IBT_RST IBT_FOLO IBT_FOLZ IBT_CORE bias_ref
+Xlt NC_T1 IBT_RST IBT_FOLO IBT_FOLZ NC_T2 VDD 0 bias_loads
+Xt VDD 0 IPDT TIAOT TIAOT VCMT IBT_TIA tia
+Xpdt IPDT VDDPD photodiode idc={idc} itone=0
+Vcath VDD VDDPD 0
+Isinkt IPDT 0 {idc}
+Iact 0 IPDT dc 0 ac 1
+Xmt VDD 0 VCMT TIAOT VRYT VRYT IOUTT IBT_CORE mult_core
+Xlpft IOUTT VZT LPOT 0 lpf
+Vzt VZT 0 0.6
+Cwt_ipd IPDT 0 150f
+Cwt_tiao TIAOT 0 100f
+Cwt_vcm VCMT 0 150f
+
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Newton and stepping find a wrong point at -40 C (bias_ref not started),
+* so the operating point comes from a 1 ms transient with EN high.
+optran 0 0 0 1u 1m 0
+op
+let vcm_v = v(vcmt)
+let ipd_v = v(ipdt)
+let tiao_v = v(tiaot)
+wrdata op.txt vcm_v ipd_v tiao_v
+ac dec 20 10 1meg
+let zt = v(tiaot) - v(xt.vcmf)
+let zin = v(ipdt)
+wrdata ac.txt zt zin
+.endc
+.end

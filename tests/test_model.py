@@ -1,0 +1,230 @@
+import numpy as np
+import pytest
+
+from lunartone import measure, model
+
+
+def ac_data(f, **vectors):
+    return {"scale": np.asarray(f, float), **{k: np.asarray(v, complex) for k, v in vectors.items()}}
+
+
+FREQUENCIES = np.logspace(1, 6, 101)
+
+
+# TIA
+
+def tia_ac(rf=15e3, pole=600e3, rin=500.0):
+    z = -rf / (1 + 1j * FREQUENCIES / pole)
+    return ac_data(FREQUENCIES, zt=z, zin=np.full_like(FREQUENCIES, rin))
+
+
+def test_tia_known_rf_and_pole():
+    values = model.tia_parameters(tia_ac(rf=14.9e3, pole=650e3, rin=510.0))
+    assert values["rf"] == pytest.approx(14.9e3, rel=1e-4)
+    assert values["fp_tia"] == pytest.approx(650e3, rel=1e-2)
+    assert values["rin"] == pytest.approx(510.0)
+
+
+def test_tia_twice_the_pole_is_told_apart():
+    low = model.tia_parameters(tia_ac(pole=300e3))["fp_tia"]
+    high = model.tia_parameters(tia_ac(pole=600e3))["fp_tia"]
+    assert high / low == pytest.approx(2, rel=2e-2)
+
+
+def test_tia_not_inverting_fails():
+    ac = tia_ac()
+    ac["zt"] = -ac["zt"]
+    with pytest.raises(measure.MeasureError):
+        model.tia_parameters(ac)
+
+
+def test_tia_phase_lead_fails():
+    ac = tia_ac()
+    ac["zt"] = np.conj(ac["zt"])
+    with pytest.raises(measure.MeasureError, match="lag"):
+        model.tia_parameters(ac)
+
+
+# restore
+
+def restore_data(tau=1.7e-3, gate_pole=2.5e3, rs=1.2e3, c_sink=0.05, vt=0.6):
+    s = 2j * np.pi * FREQUENCIES
+    points, acs = {}, {}
+    for current in (20e-6, 200e-6, 400e-6):
+        conductance = 1 / (rs + c_sink / np.sqrt(current))
+        ampo = np.ones_like(s)
+        gate = ampo / (1 + s / (2 * np.pi * gate_pole))
+        acs[current] = ac_data(FREQUENCIES, ampo=ampo, sense=-s * tau * ampo, gate=gate, isink=conductance * gate)
+        points[current] = {"isink": current, "ampo_v": vt + rs * current + 2 * c_sink * np.sqrt(current)}
+    return points, acs
+
+
+def test_restore_known_law():
+    values = model.restore_parameters(*restore_data())
+    assert values["tau_int"] == pytest.approx(1.7e-3, rel=1e-3)
+    assert values["fp_gate"] == pytest.approx(2.5e3, rel=1e-2)
+    assert values["rs"] == pytest.approx(1.2e3, rel=1e-6)
+    assert values["c_sink"] == pytest.approx(0.05, rel=1e-6)
+    assert values["vt"] == pytest.approx(0.6, abs=1e-9)
+    assert abs(values["sink_fit_pct"]) < 1e-6
+
+
+def test_restore_middle_current_off_the_law_is_reported():
+    points, acs = restore_data()
+    acs[200e-6]["isink"] = 1.1 * acs[200e-6]["isink"]
+    assert model.restore_parameters(points, acs)["sink_fit_pct"] == pytest.approx(-100 / 11, rel=1e-3)
+
+
+def test_restore_dead_sink_fails():
+    points, acs = restore_data()
+    points[20e-6]["isink"] = -1e-6
+    with pytest.raises(measure.MeasureError, match="conduct"):
+        model.restore_parameters(points, acs)
+
+
+def test_restore_needs_three_currents():
+    points, acs = restore_data()
+    del points[200e-6]
+    with pytest.raises(measure.MeasureError):
+        model.restore_parameters(points, acs)
+
+
+# reference coupling and filter
+
+def test_reference_fit_known_network():
+    ac = ac_data(FREQUENCIES, hy=model.reference_network(FREQUENCIES, 8e-12, 0.55e-12, 20e6))
+    values = model.fit_reference(ac)
+    assert values["c_ref"] == pytest.approx(8e-12, rel=1e-3)
+    assert values["c_yp"] == pytest.approx(0.55e-12, rel=1e-3)
+    assert values["r_ref"] == pytest.approx(20e6, rel=1e-3)
+
+
+def test_reference_fit_rejects_a_resonance():
+    hy = model.reference_network(FREQUENCIES, 8e-12, 0.55e-12, 20e6)
+    hy = hy / (1 - (FREQUENCIES / 50e3) ** 2 + 0.1j * FREQUENCIES / 50e3)
+    with pytest.raises(measure.MeasureError, match="fit"):
+        model.fit_reference(ac_data(FREQUENCIES, hy=hy))
+
+
+def filter_files(r_l=1.79e6, c1=17e-12, r2=17e6, c2=39e-12, gain=0.99998, offset=2e-4, r_out=150.0):
+    current = np.linspace(0, 0.4e-6, 9)
+    load = model.ADC_LOAD_OHM
+    vz = (offset + gain * 0.61 + r_out * current) / (1 + r_out / load)
+    lpo = vz + r_l * current
+    dc = {"scale": current, "rl_v": r_l * current, "lpo_v": lpo,
+          "out_v": (offset + gain * lpo) / (1 + r_out / load), "vz0_v": np.full_like(current, 0.61), "vz_v": vz}
+    z_iout, z_lpo = model.filter_network(FREQUENCIES, r_l, c1, r2, c2)
+    ac = ac_data(FREQUENCIES, zi=z_iout, zf=z_lpo)
+    return dc, ac
+
+
+def test_filter_known_values():
+    values = model.filter_parameters(*filter_files())
+    assert values["r_l"] == pytest.approx(1.79e6, rel=1e-9)
+    assert values["c1"] == pytest.approx(17e-12, rel=1e-3)
+    assert values["r2"] == pytest.approx(17e6, rel=1e-3)
+    assert values["c2"] == pytest.approx(39e-12, rel=1e-3)
+    assert values["g_fol"] == pytest.approx(0.99998, rel=1e-9)
+    assert values["v_fol"] == pytest.approx(2e-4, abs=1e-9)
+    assert values["vz0"] == pytest.approx(0.61)
+    assert values["r_out"] == pytest.approx(150.0, rel=1e-3)
+
+
+def test_filter_followers_that_differ_fail():
+    dc, ac = filter_files()
+    dc["vz_v"] = dc["vz_v"] + 1e-3
+    with pytest.raises(measure.MeasureError, match="VZ follower"):
+        model.filter_parameters(dc, ac)
+
+
+# multiplier
+
+def mult_tran(k0=-17e-6, a3=-0.6, offset=0.5e-9, y_amplitude=0.19, y_phase=0.04):
+    t = np.arange(0, 0.6e-3, 0.25e-6)
+    phase = 2 * np.pi * measure.TONE_HZ * t
+    y = y_amplitude * np.sin(phase + y_phase)
+    data = {"scale": t, "i0": np.full_like(t, offset) + 1e-9 * np.sin(phase)}
+    for k, amplitude in enumerate(model.MULT_AMPLITUDES, start=1):
+        x = -amplitude * np.sin(phase)
+        data[f"x{k}"] = x
+        data[f"y{k}"] = y
+        data[f"i{k}"] = offset + k0 * x * (1 - a3 * x ** 2) * y
+    return data
+
+
+def test_mult_known_constant_cubic_and_offset():
+    values = model.mult_parameters(mult_tran())
+    assert values["k_mult"] == pytest.approx(-17e-6, rel=1e-3)
+    assert values["a3"] == pytest.approx(-0.6, rel=1e-2)
+    assert values["i_off"] == pytest.approx(0.5e-9, rel=1e-3)
+    assert values["mult_fit_pct"] < 1e-3
+
+
+def test_mult_positive_constant_fails():
+    data = mult_tran(k0=17e-6)
+    with pytest.raises(measure.MeasureError, match="negative"):
+        model.mult_parameters(data)
+
+
+def test_mult_without_reference_fails():
+    with pytest.raises(measure.MeasureError, match="no product"):
+        model.mult_parameters(mult_tran(y_amplitude=0.0))
+
+
+# figures
+
+def test_agreement_takes_the_worst_tone_either_order():
+    transistor = {1: 0.0430, 2: 0.0860, 5: 0.215, 10: 0.430}
+    model_a = {1: 0.0434, 2: 0.0860, 5: 0.215, 10: 0.430}
+    model_b = {1: 0.0430, 2: 0.0860, 5: 0.215, 10: 0.4343}
+    assert model.agreement_pct(model_a, transistor) == pytest.approx(100 * 0.0004 / 0.043)
+    assert model.agreement_pct(model_b, transistor) == pytest.approx(100 * 0.0043 / 0.43)
+
+
+def test_agreement_zero_transistor_reading_fails():
+    with pytest.raises(measure.MeasureError):
+        model.agreement_pct({1: 0.01}, {1: 0.0})
+
+
+def test_gain_spread_either_side():
+    assert model.gain_spread_pct({-40: 45.0, 27: 43.0, 85: 41.0}) == pytest.approx(100 * 2 / 43)
+    assert model.gain_spread_pct({-40: 44.0, 27: 43.0, 85: 38.0}) == pytest.approx(100 * 5 / 43)
+
+
+def test_gain_spread_needs_the_reference_temperature():
+    with pytest.raises(measure.MeasureError):
+        model.gain_spread_pct({-40: 45.0, 85: 41.0})
+
+
+# decks
+
+def test_header_temperature_is_replaced():
+    header = "* tt\n.lib x mos_tt\n.temp 27\n.param vdd=3.3\n"
+    assert ".temp -40\n" in model.spice_header(header, -40)
+
+
+def test_header_without_temperature_fails():
+    with pytest.raises(model.ModelError):
+        model.spice_header("* tt\n.param vdd=3.3\n", 85)
+
+
+def test_model_deck_swaps_the_channel_for_the_model():
+    header = "* tt\n.lib kit.lib mos_tt\n.temp 27\n.param vdd=3.3\n"
+    card = model.model_card({name: 1.0 for name in model.MODEL_PARAMETERS})
+    deck = model.channel_deck(header, "cells.spice", "detector.osdi", card, params={"itone": 2e-6})
+    assert "pre_osdi detector.osdi" in deck
+    assert "Ndut VDDC 0 EN IPD REF OUT VZ detector_model" in deck
+    assert "Xdut" not in deck and ".lib" not in deck and "detector.spice" not in deck
+    assert "itone=2e-06" in deck
+
+
+def test_transistor_deck_keeps_the_channel():
+    header = "* tt\n.lib kit.lib mos_tt\n.temp 27\n.param vdd=3.3\n"
+    deck = model.channel_deck(header, "cells.spice", params={"idc": 2e-5}, stop="5m")
+    assert "Xdut VDDC 0 EN IPD REF OUT VZ detector" in deck
+    assert ".include cells.spice" in deck and "idc=2e-05" in deck and "tran 0.25u 5m 0 0.25u" in deck
+
+
+def test_unknown_deck_parameter_fails():
+    with pytest.raises(model.ModelError):
+        model.channel_deck("* tt\n.temp 27\n", "cells.spice", params={"gain": 2.0})
