@@ -28,8 +28,9 @@ set wr_singlescale
 set wr_vecnames
 
 * Newton and stepping find a wrong point at -40 C (bias_ref not started),
-* so the operating point comes from a 10 ms transient with EN high.
-optran 0 0 0 1u 10m 0
+* so the operating point comes from a 10 ms transient with EN high. Its
+* 0.5 us step: at 1 us the transient stops at fast_hot and -40 C.
+optran 0 0 0 0.5u 10m 0
 foreach na 20000 200000 400000
   alterparam idc = {$na}e-9
   reset

@@ -437,14 +437,20 @@ def printed_parameters(values):
     return {f"param_{label}": scale * values[name] for name, label, scale in PRINTED}
 
 
+def command_environment():
+    """Folder, header, netlist and temperature that signoff gives a command bench."""
+    try:
+        return (os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                float(os.environ["SIGNOFF_TEMP"]))
+    except KeyError as missing:
+        raise ModelError(f"{missing} is not set") from None
+
+
 def main(argv=None):
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        temp = float(os.environ["SIGNOFF_TEMP"])
-    except KeyError as missing:
-        print(f"model: {missing} is not set", file=sys.stderr)
+        folder, header, netlist, temp = command_environment()
+    except ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
         return 2
     try:
         figures = bench(folder, header, netlist, temp)

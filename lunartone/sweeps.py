@@ -7,7 +7,6 @@ gathers the corners' CSVs into OUT, each headed by the run that made it.
 """
 import csv
 import datetime
-import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -177,12 +176,9 @@ def main(argv=None):
             print(f"sweeps: {path} is missing; its corner is written as failed", file=sys.stderr)
         return 1 if missing else 0
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        temp = float(os.environ["SIGNOFF_TEMP"])
-    except KeyError as missing:
-        print(f"sweeps: {missing} is not set", file=sys.stderr)
+        folder, header, netlist, temp = model.command_environment()
+    except model.ModelError as error:
+        print(f"sweeps: {error}", file=sys.stderr)
         return 2
     try:
         failed = corner(folder, header, netlist, temp)

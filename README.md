@@ -125,6 +125,45 @@ simulates the extracted core while the other blocks stay schematics. The
 floorplan, matching plan and drawn margins are in the layout section of
 `doc/design_notes.md`, and `doc/mult_core_layout.png` shows the drawn core.
 
+## Model
+
+`models/detector.va` is the channel as the equations of its blocks, in
+Verilog-A that OpenVAF compiles, with the pins of the top cell so that a bench
+can take either. It is continuous in time: every filter is an internal node
+with `ddt`. The command bench `model` (`python3 -m lunartone.model`) runs four
+block benches at its corner, takes the parameters below from them, runs the
+model and the transistor channel on the same deck (`benches/model_channel.sp`)
+at tones of 1, 2, 5 and 10 uA peak on 200 uA DC, and prints `agree_pct`, the
+largest difference in % of the transistor reading. It also runs the block
+benches at -40, 27 and 85 C at the typical process and supply and prints the
+model's `gain_spread_pct`, the largest gain change from 27 C.
+
+| Block | In the model | Parameters from |
+|---|---|---|
+| tia | IPD held at VCM through `rin`; TIAO minus the filtered VCM is `-rf i` behind one pole `fp_tia` | `model_tia.sp`: AC of the TIA with the photodiode, mult_core on TIAO and the DC current through an ideal sink |
+| restore | integrator on TIAO minus VCM (`tau_int`), gate low-pass `fp_gate`, sink law 1/G = `rs` + `c_sink`/sqrt(I) and threshold `vt` | `model_restore.sp`: operating point and AC at 20, 200 and 400 uA with an ideal TIA |
+| refin | REF through `c_ref` into YP, `c_yp` and `r_ref` to ground | AC of `model_mult.sp` |
+| mult_core | IOUT = `i_off` + `k_mult` vx (1 - `a3` vx^2) vy | `model_mult.sp`: XN driven from VCM through the designed 2 kHz low-pass plus 15, 75 and 150 mV of tone against REF |
+| lpf | `r_l` to VZ with `c1`, then `r2` and `c2` | `model_filter.sp`: DC points and AC |
+| follower | gain `g_fol`, offset `v_fol`, output resistance `r_out`, VZ0 level `vz0` | `model_filter.sp` |
+
+The enable is a smooth step of EN at half the supply. After EN the loop runs
+`acq_gain` (24.6) times faster for about `t_acq` (200 us) with the gate
+low-pass bypassed, and the model draws `idd` (30 uA) from VDD. These three
+are design values and are not fitted. The model has no rail other than a soft
+0.9 V limit on the TIA output, and no noise.
+
+`make sweeps` runs the long sweeps on the model at the three corners, each
+with parameters from the block benches at that corner (and at each
+temperature of the temperature sweep), and writes `doc/results/model_*.csv`.
+
+## Logic
+
+The channel has no clocked logic. EN is a static enable, and the acquisition
+one-shot in restore is an RC delay with a Schmitt inverter. There is therefore
+no RTL, no logic bench and no OpenROAD flow. Offset and gain trim, which would
+bring registers, are later work.
+
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design

@@ -291,6 +291,60 @@ We take these stops as numerical, since another step runs through the same
 start to the same operating point, but the choice of step rests on these
 runs only.
 
+## Model
+
+`models/detector.va` holds the channel as the equations of its blocks, and
+the command bench `model` takes their parameters from four block benches at
+the corner it runs. The faults below were met while the model was brought to
+agree with the transistors, in scratch runs of `signoff sim
+signoff/detector.toml model --corner tt` on the tree of the commit that adds
+the model (schematic, mult_core extracted).
+
+**Wrong operating points at -40 C.** Newton found points with bias_ref not
+started at -40 C (VCM at 0.60 V, VZ0 at 0.39 V), and the restore bench at
+400 uA settled with no sink current. Every block bench now takes its operating
+point from a transient with EN high (1 ms, 10 ms for the restore loop and
+20 ms for the filter, whose R2 C2 is 0.9 ms when cold). The model bench
+refuses parameters from a bench whose VCM, VZ0 or sink current is off.
+In the first `make sweeps`, the restore bench's 1 us transient stopped with
+"timestep too small" at fast_hot and -40 C, a pairing outside the corners.
+0.5 us and 2 us both ran there to the same point (400 uA within 0.01 nA), and
+0.5 us ran at all fifteen corner and temperature pairs of the sweeps, so the
+bench takes 0.5 us. As with restore_loop, the choice rests on these runs.
+
+**Ideal TIA without a limit.** The restore bench closes the loop through an
+ideal TIA, SENSE = VCM - Rf i. At 200 and 400 uA Newton found a point with
+SENSE at -14 V and the sink current reversed through forward junctions. The
+ideal TIA now limits at 0.5 V either way of VCM, which is more than the
+loop ever asks of it.
+
+**Filter poles from LPO alone.** R_L, C1, R2 and C2 seen from IOUT to LPO give
+a response with only two free coefficients, so a fit found C1 16% low with no
+residual. The fit now takes the IOUT voltage as well, whose zero at R2 C2
+pins the rest.
+
+**VCM load of the multiplier bench.** With XN driven from VCM through the
+designed 2 kHz low-pass and nothing else on VCM, the model read 0.7% low. VCM
+picks up the tone from the XP gates, in phase 5.7% of X in that bench against
+4.7% in the channel, where the TIA's own VCM low-pass loads it. An idle TIA on
+VCM in the multiplier bench raised the product constant by 0.9%, and the
+model came to within 0.35% of the transistors at 1 uA and 0.001% at 10 uA.
+XN still comes from the designed low-pass, not from that TIA, so a fault in
+the TIA's VCM filter is not followed by the model (the planted fault
+`undersized_vcm_filter_cap.patch` raises the transistor readings by 7.2 to
+7.5% and lowers the model's by 0.8 to 0.9%, agree_pct 7.8%).
+
+**Output resistance of the VZ follower.** The VZ follower sinks the current
+of R_L, and its output moved 63 uV at 0.4 uA against the OUT follower's fit.
+The followers now carry an output resistance in the model (174 ohm at tt,
+from the slope of VZ).
+
+**Time step of the model.** At a 1 us step the model read 1.5% low at 1 uA
+and 0.2% low at 10 uA, while the transistors moved 0.03% between 1 us and
+0.25 us. C1 on IOUT was the cause: with C1 made small, the reading no longer
+depended on the step. `model_channel.sp` therefore runs both at 0.25 us, which
+costs the transistor runs some 110 s each instead of 50 s.
+
 ## Crossings and mismatch corners
 
 The corners of the specification pair slow devices with 3.0 V, cold and wcs
