@@ -3,7 +3,7 @@ PYTHON := python3
 DEPS := build/deps.stamp
 GDS := build/gds/mult_core.gds
 
-.PHONY: run test deps layout layout-png crossings signoff clean
+.PHONY: run test deps layout layout-png crossings results datasheet signoff clean
 
 # channel at typical, 5 uA tone on 200 uA DC: prints idd_ua and reading_mv
 run: $(DEPS) $(GDS)
@@ -32,7 +32,7 @@ layout-png: $(GDS)
 deps: $(DEPS)
 
 $(DEPS): pyproject.toml
-	$(PYTHON) -m pip install --quiet -e ".[test,layout]"
+	$(PYTHON) -m pip install --quiet -e ".[test,layout,plot]"
 	mkdir -p $(dir $@)
 	touch $@
 
@@ -55,6 +55,16 @@ crossings: $(DEPS) $(GDS)
 	    --out build/crossings/offset_$$corner || status=1; \
 	done; \
 	exit $$status
+
+# Transistor results for the datasheet, outside CI. The waveforms stay under
+# build/results and the reduced CSV files go to doc/results. A failed run is
+# written as a failed row and fails the target at the end.
+results: $(DEPS) $(GDS)
+	$(PYTHON) -m lunartone.results
+
+# datasheet curves under doc/ from every CSV in doc/results
+datasheet: $(DEPS)
+	$(PYTHON) -m lunartone.datasheet
 
 clean:
 	rm -rf build

@@ -129,11 +129,11 @@ floorplan, matching plan and drawn margins are in the layout section of
 
 The project needs `signoff`, the sign-off command installed on the design
 machines, together with ngspice 45, KLayout's Python module, the IHP SG13G2
-kit under `$PDK_ROOT` and Python 3. The Python packages (numpy, scipy, pytest
-and klayout) are listed in `pyproject.toml`. `make run`, `make test` and
-`make layout` install them first with `python3 -m pip install -e
-".[test,layout]"`, and again only when `pyproject.toml` changes, so each works
-as the first command in a new clone. Only a `signoff run` whose last line is
+kit under `$PDK_ROOT` and Python 3. The Python packages (numpy, scipy, pytest,
+klayout and matplotlib) are listed in `pyproject.toml`. `make run`, `make test`
+and `make layout` install them first with `python3 -m pip install -e
+".[test,layout,plot]"`, and again only when `pyproject.toml` changes, so each
+works as the first command in a new clone. Only a `signoff run` whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on
 the open list in `signoff/pending`, which CI prints.
 
@@ -143,6 +143,8 @@ the open list in `signoff/pending`, which CI prints.
 | `make test` | the unit tests of the measurement package (`python3 -m pytest -q tests`) |
 | `make layout` | draws mult_core into `build/gds/mult_core.gds` and prints its area and drawn margins |
 | `make layout-png` | redraws `doc/mult_core_layout.png` from that GDS |
+| `make results` | runs the linearity, offset, dcstep and settle benches outside CI and reduces their waveforms into the CSV files in `doc/results` (a few minutes with two ngspice runs at a time) |
+| `make datasheet` | draws the datasheet curves `doc/datasheet_*.png` from the CSV files in `doc/results` |
 | `make signoff` | `signoff run` on every configuration in `signoff/` (`detector.toml` for the channel, `mult_core.toml` for the drawn core) |
 | `.ci/run` | what CI runs: installs the tools and packages, `make test`, `make layout`, `signoff run` on every configuration, and prints `signoff/pending` |
 
