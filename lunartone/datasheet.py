@@ -21,6 +21,7 @@ DPI = 100
 READING_LABEL = "OUT minus VZ (mV)"
 EN_RISE_MS = 0.1
 STEP_MS = 10.0
+VIEW_BEFORE_STEP_MS = 2.0
 
 
 class DatasheetError(ValueError):
@@ -164,8 +165,14 @@ def fit(rows):
 
 def transfer(results, out):
     table = read_table(results / "transfer.csv", ["corner", "tone_ua", "reading_mv", "status"])
-    fits = {corner: fit(table.ok(corner=corner)) for corner in CORNERS if table.ok(corner=corner)}
     require_points(table, len(table.ok()))
+    fits = {}
+    for corner in CORNERS:
+        if table.ok(corner=corner):
+            try:
+                fits[corner] = fit(table.ok(corner=corner))
+            except DatasheetError as error:
+                raise DatasheetError(f"{table.path}: {corner}: {error}") from None
     figure, axes = new_figure()
     for corner in CORNERS:
         color = COLORS[corner]
@@ -234,6 +241,15 @@ def dcstep(results, out):
     figure, axes = new_figure()
     drawn = corner_curves(axes, table, "time_ms", "reading_mv")
     require_points(table, drawn)
+
+    # The start-up transient before the step would set the scale, so the view
+    # begins shortly before the step.
+    shown = [row["reading_mv"] for row in table.ok() if row["time_ms"] >= STEP_MS - VIEW_BEFORE_STEP_MS]
+    if not shown:
+        raise DatasheetError(f"{table.path}: no ok points after {STEP_MS - VIEW_BEFORE_STEP_MS:g} ms")
+    margin = 0.05 * (max(shown) - min(shown)) or 1.0
+    axes.set_xlim(STEP_MS - VIEW_BEFORE_STEP_MS, max(row["time_ms"] for row in table.ok()))
+    axes.set_ylim(min(shown) - margin, max(shown) + margin)
     axes.axvline(STEP_MS, color="0.5", linewidth=0.6, linestyle=":")
     axes.set_xlabel(f"time (ms), DC steps from 20 to 400 uA at {STEP_MS:g} ms")
     axes.set_ylabel(f"{READING_LABEL}, one-period mean")

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, post
-from .wrdata import DataError, read
+from .wrdata import read
 
 CONFIG = "signoff/detector.toml"
 CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -25,6 +25,8 @@ SETTLE_STOP = 20.1e-3
 EN_RISE = 100e-6
 
 FIGURE = re.compile(r"^\s*[A-Za-z_][A-Za-z0-9_]*\s*=\s*\S+\s*$")
+# a run's line in the output of signoff sim: "offset tt temp=-40.0: offset_ua=0.0382, gain_mv_ua=44.9"
+PRINTED = re.compile(r"^(\w+) (\w+)(?: (\w+)=(\S+))?: \w+=[^,\s]+(?:, \w+=[^,\s]+)*$")
 
 
 class ResultError(ValueError):
@@ -33,9 +35,28 @@ class ResultError(ValueError):
 
 # run folders
 
-def run_folder(runs, bench, corner, parameter=None, value=None):
-    """Folder of one run under runs/spec/bench, named corner or corner_parameter_value."""
+def printed_runs(output):
+    """(bench, corner, parameter, value) of every run whose figures signoff sim printed."""
+    runs = set()
+    for line in output.splitlines():
+        match = PRINTED.match(line.strip())
+        if match:
+            bench, corner, parameter, value = match.groups()
+            runs.add((bench, corner, parameter, None if value is None else float(value)))
+    return runs
+
+
+def run_folder(runs, printed, bench, corner, parameter=None, value=None):
+    """Folder of one run under runs/spec/bench, named corner or corner_parameter_value.
+
+    signoff sim must have printed the run's figures. Its exit status cannot tell
+    a failed run from a row missed at a corner that the row does not cover
+    (function_typ at fast_hot), so the printed figures decide.
+    """
     base = Path(runs) / "spec" / bench
+    where = corner if parameter is None else f"{corner} {parameter}={value:g}"
+    if (bench, corner, parameter, value) not in printed:
+        raise ResultError(f"{bench} {where}: signoff sim printed no figures for this run")
     if parameter is None:
         folder = base / corner
         if folder.is_dir():
@@ -49,15 +70,14 @@ def run_folder(runs, bench, corner, parameter=None, value=None):
                         return folder
                 except ValueError:
                     continue
-    where = corner if parameter is None else f"{corner} {parameter}={value:g}"
     raise ResultError(f"{base}: no run folder for {where}")
 
 
 def check_post(folder):
     """The bench's post must have run and printed only `name = number` lines.
 
-    signoff runs post only after a deck that ran cleanly, so a missing or
-    failed post.log also catches an ngspice error in the run.
+    A run that its own post rejects is written as failed too, even where its
+    waveforms can still be read.
     """
     log = Path(folder) / "post.log"
     if not log.is_file():
@@ -78,36 +98,35 @@ def transient(path, names, stop):
 
 # reductions, each returning rows of the CSV and whether every row is ok
 
-def transfer_rows(runs):
+def transfer_rows(runs, printed):
     rows, ok = [], True
     for corner in CORNERS:
+        tones = [na / 1e3 for na in post.LINEARITY_TONES_NA]
         try:
-            folder = run_folder(runs, "linearity", corner)
+            folder = run_folder(runs, printed, "linearity", corner)
             check_post(folder)
         except ValueError as error:
             report(error)
-            folder = None
-        for na in post.LINEARITY_TONES_NA:
-            tone = na / 1e3
+            rows += [[corner, f"{tone:g}", "", "failed"] for tone in tones]
+            ok = False
+            continue
+        for na, tone in zip(post.LINEARITY_TONES_NA, tones):
+            path = folder / f"lin_{na}.txt"
             try:
-                if folder is None:
-                    raise ResultError("no run")
-                path = folder / f"lin_{na}.txt"
                 transient(path, ["vo"], LINEARITY_STOP)
                 rows.append([corner, f"{tone:g}", f"{1e3 * post.reading(path):.6g}", "ok"])
             except ValueError as error:
-                if folder is not None:
-                    report(error)
+                report(error)
                 rows.append([corner, f"{tone:g}", "", "failed"])
                 ok = False
     return rows, ok
 
 
-def gain_temperature_rows(runs):
+def gain_temperature_rows(runs, printed):
     rows, ok = [], True
     for temp in TEMPERATURES_C:
         try:
-            folder = run_folder(runs, "offset", "tt", "temp", temp)
+            folder = run_folder(runs, printed, "offset", "tt", "temp", temp)
             check_post(folder)
             for na in (0, 5000):
                 transient(folder / f"offset_{na}.txt", ["vo"], LINEARITY_STOP)
@@ -129,11 +148,11 @@ def running_reading(path, stop, start):
     return 1e3 * stops, 1e3 * readings
 
 
-def dcstep_rows(runs):
+def dcstep_rows(runs, printed):
     rows, ok = [], True
     for corner in CORNERS:
         try:
-            folder = run_folder(runs, "dcstep", corner)
+            folder = run_folder(runs, printed, "dcstep", corner)
             check_post(folder)
             times, readings = running_reading(folder / "dcstep.txt", DCSTEP_STOP, 0.0)
             rows += [[corner, f"{time:.6g}", f"{value:.6g}", "ok"] for time, value in zip(times, readings)]
@@ -144,12 +163,12 @@ def dcstep_rows(runs):
     return rows, ok
 
 
-def startup_rows(runs):
+def startup_rows(runs, printed):
     rows, ok = [], True
     for idc in STARTUP_IDC_A:
         label = f"{1e6 * idc:g}"
         try:
-            folder = run_folder(runs, "settle", "tt", "idc", idc)
+            folder = run_folder(runs, printed, "settle", "tt", "idc", idc)
             check_post(folder)
             times, readings = running_reading(folder / "settle.txt", SETTLE_STOP, EN_RISE)
             rows += [[label, f"{time:.6g}", f"{value:.6g}", "ok"] for time, value in zip(times, readings)]
@@ -260,10 +279,15 @@ def main(argv=None):
         words = command(bench, corners, out, at)
         comment = header_line(words)
         print(" ".join(words), flush=True)
-        if subprocess.run(words).returncode != 0:
-            report(f"{name}: signoff sim failed")
-            status = 1
-        rows, ok = reduce(out)
+        output = []
+        with subprocess.Popen(words, stdout=subprocess.PIPE, text=True) as sim:
+            for line in sim.stdout:
+                print(line, end="", flush=True)
+                output.append(line)
+        if sim.returncode != 0:
+            print(f"{name}: signoff sim exited with {sim.returncode}, each run is judged by its printed figures",
+                  flush=True)
+        rows, ok = reduce(out, printed_runs("".join(output)))
         if not ok:
             status = 1
         write_csv(args.results / f"{name}.csv", comment, columns, rows)

@@ -7,6 +7,12 @@ from lunartone import post, results
 
 CASES = Path(__file__).parent / "cases"
 
+# every run that the reductions look for, as signoff sim prints it
+PRINTED = ({("linearity", corner, None, None) for corner in results.CORNERS}
+           | {("dcstep", corner, None, None) for corner in results.CORNERS}
+           | {("offset", "tt", "temp", float(temp)) for temp in results.TEMPERATURES_C}
+           | {("settle", "tt", "idc", idc) for idc in results.STARTUP_IDC_A})
+
 
 def run(tmp_path, bench, name, files, log="results_post.log"):
     """A run folder as signoff sim leaves it; files maps the bench's names to cases."""
@@ -30,16 +36,35 @@ def linearity_run(tmp_path, corner, **replace):
 def test_run_folder_matches_the_printed_value(tmp_path):
     run(tmp_path, "offset", "tt_temp_-40.0", {})
     run(tmp_path, "settle", "tt_idc_0.0004", {})
-    assert results.run_folder(tmp_path, "offset", "tt", "temp", -40).name == "tt_temp_-40.0"
-    assert results.run_folder(tmp_path, "settle", "tt", "idc", 4e-4).name == "tt_idc_0.0004"
+    assert results.run_folder(tmp_path, PRINTED, "offset", "tt", "temp", -40).name == "tt_temp_-40.0"
+    assert results.run_folder(tmp_path, PRINTED, "settle", "tt", "idc", 4e-4).name == "tt_idc_0.0004"
 
 
 def test_run_folder_missing_fails(tmp_path):
     run(tmp_path, "offset", "tt_temp_27.0", {})
     with pytest.raises(results.ResultError, match="no run folder"):
-        results.run_folder(tmp_path, "offset", "tt", "temp", 85)
+        results.run_folder(tmp_path, PRINTED, "offset", "tt", "temp", 85)
     with pytest.raises(results.ResultError, match="no run folder"):
-        results.run_folder(tmp_path, "linearity", "tt")
+        results.run_folder(tmp_path, PRINTED, "linearity", "tt")
+
+
+def test_run_without_printed_figures_fails(tmp_path):
+    run(tmp_path, "offset", "tt_temp_27.0", {})
+    with pytest.raises(results.ResultError, match="printed no figures"):
+        results.run_folder(tmp_path, PRINTED - {("offset", "tt", "temp", 27.0)}, "offset", "tt", "temp", 27)
+
+
+def test_printed_runs_from_sim_output():
+    output = "\n".join([
+        "offset tt temp=-40.0: offset_ua=0.038213, gain_mv_ua=44.943",
+        "settle tt idc=2e-05: err_pct=0.0051003",
+        "linearity fast_hot: gain_mv_ua=34.039, nonlin_pct_fs=0.2109",
+        "dcstep slow_cold: failed",
+        "row function_typ, missed on the schematic: 34.0393 mV/uA (at least 40, at most 60) at fast_hot",
+        "Not a sign-off. Schematic of bias_ref, tia, restore, refin, lpf and 1 more; runs in build/x/spec",
+    ])
+    assert results.printed_runs(output) == {("offset", "tt", "temp", -40.0), ("settle", "tt", "idc", 2e-5),
+                                            ("linearity", "fast_hot", None, None)}
 
 
 # transfer
@@ -47,7 +72,7 @@ def test_run_folder_missing_fails(tmp_path):
 def test_transfer_reading_is_the_last_period_mean(tmp_path):
     for corner in results.CORNERS:
         linearity_run(tmp_path, corner)
-    rows, ok = results.transfer_rows(tmp_path)
+    rows, ok = results.transfer_rows(tmp_path, PRINTED)
     assert ok
     assert len(rows) == 3 * len(post.LINEARITY_TONES_NA)
     assert rows[0] == ["tt", "0", "200", "ok"]
@@ -58,7 +83,7 @@ def test_transfer_reading_is_the_last_period_mean(tmp_path):
 def test_transfer_bad_tone_is_written_failed(tmp_path, case):
     for corner in results.CORNERS:
         linearity_run(tmp_path, corner, **({"lin_5000.txt": case} if corner == "slow_cold" else {}))
-    rows, ok = results.transfer_rows(tmp_path)
+    rows, ok = results.transfer_rows(tmp_path, PRINTED)
     assert not ok
     assert ["slow_cold", "5", "", "failed"] in rows
     assert sum(row[-1] == "failed" for row in rows) == 1
@@ -70,7 +95,7 @@ def test_transfer_failed_post_fails_the_corner(tmp_path):
     run(tmp_path, "linearity", "slow_cold",
         {f"lin_{na}.txt": "results_reading.txt" for na in post.LINEARITY_TONES_NA},
         log="results_post_failed.log")
-    rows, ok = results.transfer_rows(tmp_path)
+    rows, ok = results.transfer_rows(tmp_path, PRINTED)
     assert not ok
     assert [row[-1] for row in rows if row[0] == "tt"] == ["ok"] * 6
     assert [row[-1] for row in rows if row[0] == "slow_cold"] == ["failed"] * 6
@@ -96,7 +121,7 @@ def offset_runs(tmp_path, low_at=None, missing_at=None):
 
 def test_gain_from_the_two_readings(tmp_path):
     offset_runs(tmp_path)
-    rows, ok = results.gain_temperature_rows(tmp_path)
+    rows, ok = results.gain_temperature_rows(tmp_path, PRINTED)
     assert ok
     assert [row[0] for row in rows] == ["-40", "0", "27", "55", "85"]
     assert all(float(row[1]) == pytest.approx(43) for row in rows)
@@ -104,7 +129,7 @@ def test_gain_from_the_two_readings(tmp_path):
 
 def test_gain_failures_are_kept(tmp_path):
     offset_runs(tmp_path, low_at=0, missing_at=85)
-    rows, ok = results.gain_temperature_rows(tmp_path)
+    rows, ok = results.gain_temperature_rows(tmp_path, PRINTED)
     assert not ok
     assert rows[1] == ["0", "", "failed"]
     assert rows[4] == ["85", "", "failed"]
@@ -126,7 +151,7 @@ def test_largest_deviation_needs_the_reference():
 
 def test_running_reading_across_a_step(tmp_path):
     run(tmp_path, "dcstep", "tt", {"dcstep.txt": "results_step.txt"})
-    rows, ok = results.dcstep_rows(tmp_path)
+    rows, ok = results.dcstep_rows(tmp_path, PRINTED)
     assert not ok
     tt = [row for row in rows if row[0] == "tt"]
     assert len(tt) == results.POINTS
@@ -142,7 +167,7 @@ def test_running_reading_across_a_step(tmp_path):
 def test_startup_starts_at_en(tmp_path):
     for name in ("tt_idc_2e-05", "tt_idc_0.0004"):
         run(tmp_path, "settle", name, {"settle.txt": "results_settle.txt"})
-    rows, ok = results.startup_rows(tmp_path)
+    rows, ok = results.startup_rows(tmp_path, PRINTED)
     assert ok
     assert [row[0] for row in rows] == ["20"] * results.POINTS + ["400"] * results.POINTS
     assert float(rows[0][1]) == pytest.approx(0.1)

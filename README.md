@@ -143,8 +143,8 @@ the open list in `signoff/pending`, which CI prints.
 | `make test` | the unit tests of the measurement package (`python3 -m pytest -q tests`) |
 | `make layout` | draws mult_core into `build/gds/mult_core.gds` and prints its area and drawn margins |
 | `make layout-png` | redraws `doc/mult_core_layout.png` from that GDS |
-| `make results` | runs the linearity, offset, dcstep and settle benches outside CI and reduces their waveforms into the CSV files in `doc/results` (a few minutes with two ngspice runs at a time) |
-| `make datasheet` | draws the datasheet curves `doc/datasheet_*.png` from the CSV files in `doc/results` |
+| `make results` | runs the linearity, offset, dcstep and settle benches outside CI and reduces their waveforms into the CSV files in `doc/results`, about 14 minutes with two ngspice runs at a time |
+| `make datasheet` | draws the datasheet curves `doc/datasheet_*.png` from the CSV files in `doc/results`, and fails for each curve whose file is missing or unreadable |
 | `make signoff` | `signoff run` on every configuration in `signoff/` (`detector.toml` for the channel, `mult_core.toml` for the drawn core) |
 | `.ci/run` | what CI runs: installs the tools and packages, `make test`, `make layout`, `signoff run` on every configuration, and prints `signoff/pending` |
 
