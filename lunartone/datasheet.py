@@ -194,6 +194,8 @@ def transfer(results, out):
 
 def frequency(results, out):
     table = read_table(results / "model_tone_frequency.csv", ["corner", "frequency_hz", "reading_mv", "status"])
+    if any(row["frequency_hz"] is not None and row["frequency_hz"] <= 0 for row in table.rows):
+        raise DatasheetError(f"{table.path}: a frequency at or below 0 Hz cannot go on a log axis")
     figure, axes = new_figure()
     drawn = corner_curves(axes, table, "frequency_hz", "reading_mv", marker=".")
     require_points(table, drawn)
@@ -226,13 +228,13 @@ def temperature(results, out):
     good = transistors.ok()
     require_points(transistors, len(good))
     axes.plot([row["temp_c"] for row in good], [row["gain_mv_ua"] for row in good], "o",
-              color="black", markersize=5, label="transistors, tt")
+              color="black", markersize=5, label="transistors, tt process at 3.3 V")
     bad = [row["temp_c"] for row in transistors.failed()]
     if bad:
         mark_failed(axes, bad, "black", "transistors, failed")
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("gain (mV/uA)")
-    axes.set_title("Gain over temperature at 3.3 V", fontsize=10)
+    axes.set_title("Gain over temperature", fontsize=10)
     finish(figure, axes, [transistors, model], out / "datasheet_temperature.png")
 
 

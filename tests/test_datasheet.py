@@ -120,6 +120,12 @@ def test_garbled_file_fails(tmp_path, capsys):
     assert "header" in capsys.readouterr().err
 
 
+def test_zero_frequency_fails(tmp_path, capsys):
+    folder = results_folder(tmp_path, **{"model_tone_frequency.csv": "datasheet_zero_frequency.csv"})
+    assert datasheet.main(["--results", str(folder), "--out", str(tmp_path / "doc"), "frequency"]) == 1
+    assert "log axis" in capsys.readouterr().err
+
+
 def test_all_failed_draws_nothing(tmp_path, capsys):
     folder = results_folder(tmp_path, **{"transfer.csv": "datasheet_all_failed.csv"})
     assert datasheet.main(["--results", str(folder), "--out", str(tmp_path / "doc"), "transfer"]) == 1
