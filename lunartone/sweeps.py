@@ -165,6 +165,89 @@ def collect(source, target, command):
     return missing
 
 
+def table(path, columns):
+    """Rows of a recorded results CSV (comment line, header, rows) as dicts of strings."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3 or not lines[0].startswith("#") or lines[1].split(",")[:len(columns)] != list(columns):
+        raise measure.MeasureError(f"{path}: no comment line and header {','.join(columns)}")
+    header = lines[1].split(",")
+    return [dict(zip(header, line.split(","))) for line in lines[2:] if line.strip()]
+
+
+def difference_pct(model_value, transistor_value):
+    if not abs(transistor_value) > 0:
+        raise measure.MeasureError("zero transistor value")
+    return 100 * (model_value / transistor_value - 1)
+
+
+def compare(results):
+    """Model sweeps against the recorded transistor results, one row a shared point.
+
+    Returns (rows, failed): a point that either side records as failed is
+    written as failed.
+    """
+    results = Path(results)
+    rows, failed = [], 0
+
+    def add(figure, corner_name, x, model_row, model_key, transistor_value):
+        nonlocal failed
+        if model_row is None or model_row["status"] != "ok" or transistor_value is None:
+            rows.append((figure, corner_name, x, "", "", "", "failed"))
+            failed += 1
+            return
+        value = float(model_row[model_key])
+        rows.append((figure, corner_name, x, f"{value:.6g}", f"{transistor_value:.6g}",
+                     f"{difference_pct(value, transistor_value):.3g}", "ok"))
+
+    amplitude = {(r["corner"], float(r["tone_ua"])): r
+                 for r in table(results / "model_tone_amplitude.csv", ("corner", "tone_ua"))}
+    for row in table(results / "transfer.csv", ("corner", "tone_ua", "reading_mv", "status")):
+        tone = float(row["tone_ua"])
+        if tone > 0:
+            add("reading_mv", row["corner"], f"{tone:g} uA", amplitude.get((row["corner"], tone)), "reading_mv",
+                float(row["reading_mv"]) if row["status"] == "ok" else None)
+
+    temperature = {float(r["temp_c"]): r for r in table(results / "model_temperature.csv", ("corner", "temp_c"))
+                   if r["corner"] == "tt"}
+    for row in table(results / "gain_temperature.csv", ("temp_c", "gain_mv_ua", "status")):
+        temp = float(row["temp_c"])
+        add("gain_mv_ua", "tt", f"{temp:g} C", temperature.get(temp), "gain_mv_ua",
+            float(row["gain_mv_ua"]) if row["status"] == "ok" else None)
+
+    # change of the reading from 20 to 400 uA: the dcstep run just before its
+    # step at 10 ms and at its end, and the model's DC sweep at both ends
+    step = table(results / "dcstep_response.csv", ("corner", "time_ms", "reading_mv", "status"))
+    dc = {(r["corner"], float(r["idc_ua"])): r for r in table(results / "model_dc_current.csv", ("corner", "idc_ua"))}
+    for corner_name in CORNERS:
+        points = [r for r in step if r["corner"] == corner_name]
+        before = [r for r in points if float(r["time_ms"]) <= 10.0]
+        low, high = dc.get((corner_name, 20.0)), dc.get((corner_name, 400.0))
+        transistor_change = None
+        if before and points and all(r["status"] == "ok" for r in (before[-1], points[-1])):
+            transistor_change = 100 * (float(points[-1]["reading_mv"]) / float(before[-1]["reading_mv"]) - 1)
+        if low is None or high is None or "ok" != low["status"] or "ok" != high["status"] or transistor_change is None:
+            rows.append(("dc_change_pct", corner_name, "20 to 400 uA", "", "", "", "failed"))
+            failed += 1
+            continue
+        model_change = 100 * (float(high["reading_mv"]) / float(low["reading_mv"]) - 1)
+        rows.append(("dc_change_pct", corner_name, "20 to 400 uA", f"{model_change:.3g}",
+                     f"{transistor_change:.3g}", f"{model_change - transistor_change:.3g}", "ok"))
+    return rows, failed
+
+
+def write_comparison(results, command):
+    rows, failed = compare(results)
+    lines = [f"# model against transistors written by `make sweeps` (lunartone/sweeps.py) from `{command}` and "
+             f"the transistor CSVs of `make results`; difference in % of the transistor value (for "
+             f"dc_change_pct in points of %)", "figure,corner,point,model,transistor,difference,status"]
+    lines += [",".join(row) for row in rows]
+    (Path(results) / "model_vs_transistor.csv").write_text("\n".join(lines) + "\n")
+    return failed
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv[:1] == ["collect"]:
@@ -174,7 +257,14 @@ def main(argv=None):
         missing = collect(*argv[1:])
         for path in missing:
             print(f"sweeps: {path} is missing; its corner is written as failed", file=sys.stderr)
-        return 1 if missing else 0
+        try:
+            failed = write_comparison(argv[2], argv[3])
+        except (ValueError, OSError) as error:
+            print(f"sweeps: no comparison with the transistors: {error}", file=sys.stderr)
+            return 1
+        if failed:
+            print(f"sweeps: {failed} compared points failed", file=sys.stderr)
+        return 1 if missing or failed else 0
     try:
         folder, header, netlist, temp = model.command_environment()
     except model.ModelError as error:
