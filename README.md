@@ -29,16 +29,18 @@ OTAs whose tails are steered in antiphase by the reference tone.
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of commit b8e4d20 with
-an empty HOME (2026-12-25, 21 minutes), read from `spec/values.csv` of its
+The figures below come from `.ci/run` on a fresh clone of commit fc0d1c5 with
+an empty HOME (2026-12-25, 17 minutes), read from `spec/values.csv` of its
 `signoff run signoff/detector.toml` and from the report of `signoff run
-signoff/mult_core.toml`. They are simulated in ngspice 45 with the kit's
-models at the three corners of the specification: tt (3.3 V, 27 C),
+signoff/mult_core.toml`. The circuits and these benches have not changed
+since. The two model rows come from `signoff sim signoff/detector.toml model
+--corner tt` at commit 4976b7d. They are simulated in ngspice 45 with the
+kit's models at the three corners of the specification: tt (3.3 V, 27 C),
 slow_cold (ss, 3.0 V, -40 C, passives wcs) and fast_hot (ff, 3.6 V, 85 C,
 passives bcs). mult_core is its extracted layout in every bench, and the
 other blocks are schematics with estimated wire loads. signoff's status
 column says "met on the schematic" for the channel rows although mult_core
-is extracted there, so we state it here. No figure comes from the model yet.
+is extracted there, so we state it here.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -55,9 +57,9 @@ is extracted there, so we state it here. No figure comes from the model yet.
 | restore_phase_margin | min 60 | deg | 79.8 (20 uA), 69.6 (400 uA) | 78.4 (20 uA), 69.9 (400 uA) | 80.9 (20 uA), 69.1 (400 uA) |
 | follower_phase_margin | min 60 | deg | 76.3 | 77.6 | 74.3 |
 | bias_startup | max 100 | us | 33.3 | 54.0 | 19.5 |
-| model_agree | max 3 | % of reading | pending: no model yet | | |
+| model_agree (model against transistors) | max 3 | % of reading | 0.316 | row at tt only | row at tt only |
 | noise (stretch) | max 20 | nA rms | 2.99 | 3.06 | 2.91 |
-| gain_spread (stretch) | max 20 | % | pending: no model yet | | |
+| gain_spread (stretch, model) | max 20 | % | 7.08 (+5.28 at -40 C, -7.08 at 85 C) | row at tt only | row at tt only |
 
 | Drawn mult_core | Figure | Run |
 |---|---|---|
@@ -69,21 +71,27 @@ is extracted there, so we state it here. No figure comes from the model yet.
 
 The offset row is judged as mean plus and minus 3 sigma over 30 mismatch
 samples at tt. The slow_cold and fast_hot columns are the same run at those
-corners, made outside CI by `make crossings` at commit fe61110. The channel gain at tt moves by +5.3% and -7.0% between -40 C and
-85 C (`signoff sim signoff/detector.toml linearity --corner tt --at
-temp=-40,27,85`, commit 29d4f4f, mult_core extracted). The noise row is an
-estimate from .noise. It adds the TIA's input noise near 20 kHz, folded into
-the 200 Hz band, to the output noise below 200 Hz referred to the input with
-the typical gain of 50 mV/uA. The four crossings of process, supply and
-passives, the no-tone start and the DC-step recovery are in the design
-notes.
+corners, made outside CI by `make crossings` at commit fe61110. The noise row
+is an estimate from .noise. It adds the TIA's input noise near 20 kHz, folded
+into the 200 Hz band, to the output noise below 200 Hz referred to the input
+with the typical gain of 50 mV/uA. The four crossings of process, supply and
+passives, the no-tone start and the DC-step recovery are in the design notes.
 
-Rows without a figure are not built yet and stand in `signoff/pending`
-together with the model, the datasheet and the fault that must move a model
-figure. The benches that start from an operating point with the restore loop
-closed take it from a 20 ms transient, and those that run a transient start
-with EN low and raise it at 100 us, so `signoff` notes that their operating
-points came from a transient.
+The model bench compares the model with the transistors at 1, 2, 5 and
+10 uA on 200 uA DC, and the model's gain over -40 to 85 C at tt with
+parameters from the block benches at each temperature gives the gain-spread
+row. The long sweeps on the model and their comparison with recorded
+transistor runs are in `doc/results` (`make sweeps`, `make results`), and
+the datasheet, `doc/datasheet.md`, collects the figures and curves. The
+transistor gain over temperature at tt is 44.94, 42.68 and 39.67 mV/uA at
+-40, 27 and 85 C (`make results` at 7179233), and the model's is within
+0.11% of it at every point of `doc/results/model_vs_transistor.csv`.
+
+Every row of the specification is built, and `signoff/pending` holds only
+what is open. The benches that start from an operating point with the restore
+loop closed take it from a 20 ms transient, and those that run a transient
+start with EN low and raise it at 100 us, so `signoff` notes that their
+operating points came from a transient.
 
 ## Pins
 

@@ -345,6 +345,21 @@ and 0.2% low at 10 uA, while the transistors moved 0.03% between 1 us and
 depended on the step. `model_channel.sp` therefore runs both at 0.25 us, which
 costs the transistor runs some 110 s each instead of 50 s.
 
+**Against the recorded transistor runs.** `make sweeps` at 4976b7d writes
+`doc/results/model_vs_transistor.csv` from its sweeps and the transistor CSVs
+of `make results`. At tt the model reads 0.49% high at 0.5 uA and agrees at
+10 uA, and at fast_hot it stays within 0.25% at every tone. At slow_cold it
+reads some 0.8 mV low at every tone, 2.98% of the 0.5 uA reading and 0.20% of
+the 10 uA one. Its offset from the block benches there is 1.36 mV, while the
+transistors read 1.89 mV with no tone, so part of the channel's offset at
+slow_cold comes from an interaction that no block bench holds. We have not
+found which. The gain over temperature at tt agrees within 0.11% from -40 to
+85 C. The reading changes from 20 to 400 uA by 0.25, 0.08 and 0.78% in the
+model against 0.07, 0.16 and 0.57% in the transistors (tt, slow_cold,
+fast_hot). The model holds the restore loop's high-pass but no path for the
+tone that the sink takes from VCM (DR10), so we do not expect these two to
+match closely.
+
 ## Crossings and mismatch corners
 
 The corners of the specification pair slow devices with 3.0 V, cold and wcs

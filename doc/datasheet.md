@@ -1,0 +1,186 @@
+# lunartone pilot-tone detector
+
+lunartone is an analog IP block for IHP SG13G2 that measures the 20 kHz pilot
+tone on the monitor photodiode of an optical transceiver. It takes 20 to
+400 uA of DC photocurrent carrying a tone of 0.5 to 10 uA peak, rejects the
+DC part, multiplies the tone by a reference tone in a four-quadrant
+multiplier of two cross-coupled OTAs, and gives a DC voltage proportional to
+the tone amplitude, read as OUT minus VZ. It runs from 3.0 to 3.6 V over -40
+to 85 C and draws about 30 uA.
+
+## Features
+
+- 43 mV per uA peak at typical, 34 to 55 mV/uA over process, supply and temperature
+- within 0.37% of full scale of a straight line from 0.5 to 10 uA
+- DC photocurrent from 20 to 400 uA removed by a DC-restore loop, with the
+  reading moving at most 0.57% for a 20 to 400 uA step
+- output within 2% of final 10 ms after EN
+- reference tone coupled on chip, driven through 10 kohm at any DC level
+  from 0.5 to 2.5 V
+- pseudo-differential output into an ADC (OUT against the zero level VZ)
+- no clocked logic: EN is a static enable
+- a Verilog-A model of the channel that agrees with the transistors within
+  0.32% at typical
+
+## Block diagram
+
+```
+  IPD --+-- tia (Rf 15 kohm) -- TIAO --> XN                         +--> follower --> OUT
+        |                      VCM ----> XP   mult_core --> IOUT --> lpf (R_L, 200 Hz)
+        +-- restore: integrator on TIAO - VCM,        YP/YN          +--> VZ --> follower --> VZ
+            degenerated NMOS sink                       ^
+                                                      refin <-- REF (200 mV pk through 10 kohm)
+  bias_ref: reference, start-up, EN, constant-overdrive core bias, VCM, VRY, VZ0 --> every block
+```
+
+The TIA holds IPD at VCM (about 1.0 V) and turns the tone into a voltage at
+TIAO. The restore loop compares TIAO with VCM and sinks the DC part of the
+photocurrent, so only the tone passes through Rf. The multiplier's tail
+transconductor takes the reference, the two cross-coupled PMOS pairs take
+TIAO against VCM, and the DC part of their crosswise sum flows through R_L
+into the VZ follower. The 200 Hz filter removes the 40 kHz product term.
+
+## Pins
+
+| Pin | Direction | Level | Description |
+|---|---|---|---|
+| VDD | supply | 3.0 to 3.6 V | analog supply |
+| VSS | ground | 0 V | ground and substrate |
+| EN | input | CMOS to VDD | enable, high active; low turns every bias off and resets the restore loop |
+| IPD | input | held at VCM, about 1.0 V | photodiode anode, cathode at VDD |
+| REF | input | 200 mV peak, DC level 0.5 to 2.5 V | reference tone in phase with the photodiode tone, through 10 kohm |
+| OUT | output | VZ + 43 mV per uA peak at typical | detected output |
+| VZ | output | about 0.6 V | zero level, read as OUT minus VZ |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 3.0 | 3.3 | 3.6 | V |
+| Temperature | -40 | 27 | 85 | C |
+| DC photocurrent | 20 | 200 | 400 | uA |
+| Tone amplitude | 0.5 | | 10 | uA peak |
+| Tone and reference frequency | | 20 | | kHz |
+| Reference amplitude, through 10 kohm | | 200 | | mV peak |
+| Photodiode capacitance | | 5 | | pF |
+| Load on OUT and on VZ | | 10 pF and 10 Mohm | | |
+
+## Electrical characteristics
+
+Minimum and maximum are taken over the three corners of the specification:
+tt (3.3 V, 27 C), slow_cold (ss devices, 3.0 V, -40 C, passives wcs) and
+fast_hot (ff devices, 3.6 V, 85 C, passives bcs). Typical is tt. The source
+column says which run made the figure and whether it comes from the
+schematic, the extracted mult_core or the model. "CI" is `.ci/run` on a fresh
+clone of fc0d1c5 (2026-12-25), whose channel benches simulate the extracted
+mult_core with the other blocks as schematics with estimated wire loads.
+Nothing in the circuits or in these benches has changed since.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Supply current | EN high, photocurrent excluded | | 29.7 | | uA | CI, tt only |
+| Gain, OUT minus VZ | 0.5 to 10 uA, 200 uA DC | 34.0 | 43.1 | 55.0 | mV/uA | CI (linearity bench) |
+| Nonlinearity | 0.5 to 10 uA, of full scale | | 0.279 | 0.367 | % | CI |
+| Offset before trim | no tone, mean -/+ 3 sigma of 30 samples | -1.39 | -1.25 to 1.20 | 1.28 | uA peak equivalent | CI at tt; `make crossings` at fe61110 for slow_cold and fast_hot |
+| Multiplier HD3 | 150 mV peak on XN, 100 mV reference imbalance | -50.0 | -47.9 | -45.8 | dBc | CI, extracted mult_core alone |
+| Reading change for a DC step | 5 uA tone, 20 to 400 uA in 1 us | | 0.070 | 0.567 | % of reading | CI (dcstep bench) |
+| Recovery after that step | reading within 2% | 1.62 | 3.03 | 4.65 | ms | CI |
+| Settling after EN | error at 10 ms, 20 and 400 uA | | 0.004 to 0.005 | 0.182 | % of final | CI |
+| Restore-loop corner | 20 to 400 uA | 290 | 395 to 798 | 1313 | Hz | CI |
+| TIA phase margin | 5 pF photodiode, 400 uA | 76.6 | 79.9 | 82.9 | deg | CI |
+| Restore-loop phase margin | 20 and 400 uA | 69.1 | 69.6 | | deg | CI |
+| Follower phase margin | ADC load | 74.3 | 76.3 | 77.6 | deg | CI |
+| Bias start-up | after EN or a slow supply ramp | 19.5 | 33.3 | 54.0 | us | CI |
+| Input-referred noise | 200 Hz output bandwidth, estimate from .noise | 2.91 | 2.99 | 3.06 | nA rms | CI |
+| Gain over temperature | tt process and supply, -40 to 85 C, from 27 C | -7.06 | | +5.30 | % | `make results` at 7179233 (offset bench) |
+| Gain over temperature, model | same | -7.08 | | +5.28 | % | model bench, `signoff sim signoff/detector.toml model --corner tt` at 4976b7d |
+| Model against transistors | 1, 2, 5 and 10 uA at tt | | 0.32 | | % of reading | same run |
+| Reading against tone frequency | 10 to 50 kHz, REF at the tone frequency, from 20 kHz | -0.7 | | +1.8 | % | model, `make sweeps` at 4976b7d |
+
+## Typical performance curves
+
+Transfer at the three corners, with the straight line fitted to each
+(`make results`, linearity bench, schematic with the extracted mult_core):
+
+![transfer](datasheet_transfer.png)
+
+Reading against tone frequency with REF at the same frequency, 5 uA tone
+(model, `make sweeps`). Near 2 kHz the restore loop's peaking lifts the
+reading by up to 8% at tt, and at 1 kHz its high-pass and the reference
+coupling take it 21% below the 20 kHz reading. Above 50 kHz the TIA's pole
+takes it down by 2.3% at 100 kHz and 8% at 200 kHz. The model's multiplier
+has no frequency response of its own, so the curve far from 20 kHz is an
+estimate.
+
+![frequency](datasheet_frequency.png)
+
+Reading against the phase of REF, 5 uA tone (model, `make sweeps`). It follows
+the cosine of the phase, shifted by about 4 degrees, so a reference 90
+degrees off reads -14 mV at tt instead of zero.
+
+![phase](datasheet_phase.png)
+
+Gain over temperature at tt process and supply. The points are transistor
+runs (`make results`, offset bench), the line is the model with parameters
+from the block benches at each temperature (`make sweeps`). The two agree
+within 0.11%.
+
+![temperature](datasheet_temperature.png)
+
+Reading after a 20 to 400 uA step of the DC photocurrent at 10 ms, 5 uA tone
+(`make results`, dcstep bench):
+
+![dcstep](datasheet_dcstep.png)
+
+Reading after EN rises at 0.1 ms, 5 uA tone on 20 and 400 uA at tt
+(`make results`, settle bench). The reading swings to about -270 mV while
+the restore loop acquires, and settles well inside 10 ms.
+
+![startup](datasheet_startup.png)
+
+## Layout
+
+Only the multiplier core, mult_core, is drawn. It measures 181.84 um by
+194.26 um (35324 um2) with 1106 fF of extracted wiring, passes the kit's DRC
+and LVS, and holds its signal pairs in a cross-coupled common-centroid quad
+(CI, `signoff run signoff/mult_core.toml`).
+
+![mult_core](mult_core_layout.png)
+
+## Application notes
+
+**Reference drive.** REF takes the reference tone through an external
+10 kohm and couples it on chip, so any DC level from 0.5 to 2.5 V serves.
+The reading is proportional to the reference amplitude and to the cosine of
+the phase between reference and photodiode tone, so the reference should be
+in phase with the tone at the photodiode. A reference at a different
+frequency from the tone gives no DC reading: 0.5 to 2 kHz away, the model
+reads the offset (about 1 mV at tt) with a beat of 72 mV (0.5 kHz) down to
+18 mV (2 kHz) peak for a 5 uA tone, which the ADC must average away.
+
+**ADC load.** OUT and VZ are buffered, each rated for 10 pF and 10 Mohm.
+Read OUT minus VZ. The output bandwidth is 200 Hz at typical and about
+125 Hz at slow_cold.
+
+**EN and start-up.** EN is a static level. After EN rises, the bias starts
+within 54 us, the restore loop acquires with a faster loop for 0.1 to 0.3 ms,
+and the reading is within 2% of final by 10 ms at every corner. While it
+acquires, the reading can swing several hundred millivolts negative.
+
+**DC steps.** A fast step of the DC photocurrent pushes IPD up, briefly
+above VDD (3.7 to 4.0 V, so the photodiode conducts forward for a moment),
+and the reading recovers within 2% in at most 4.65 ms. In steady state the
+reading moves at most 0.57% between 20 and 400 uA.
+
+## Not covered
+
+- Only mult_core is drawn and extracted. The other blocks are schematics with
+  estimated wire loads, and there is no top-level layout, pad ring or ESD.
+- Offset and gain trim and a second tone channel are later work. The offset
+  figures are before trim.
+- Supply rejection, substrate coupling, ageing and the photodiode's own
+  noise are not simulated. The noise figure is an estimate from .noise.
+- Mismatch runs at tt in CI, and at slow_cold and fast_hot only in the
+  recorded `make crossings` run.
+- The model holds no noise and no rails other than a soft limit on the TIA
+  output, and its acquisition after EN uses design values, not fitted ones.
