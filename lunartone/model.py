@@ -15,6 +15,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from . import measure
+from .post import print_figures
 from .wrdata import read
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -457,12 +458,7 @@ def main(argv=None):
     except (ModelError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            print(f"model: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("model", figures)
 
 
 if __name__ == "__main__":

@@ -353,10 +353,16 @@ def main(argv=None):
     except (ValueError, OSError) as error:
         print(f"{argv[0]}: {error}", file=sys.stderr)
         return 1
+    return print_figures(argv[0], figures)
+
+
+def print_figures(bench, figures):
+    """Print `name = number` lines for signoff; a non-finite figure fails the bench."""
     for name, value in figures.items():
         if not np.isfinite(value):
-            print(f"{argv[0]}: {name} is not finite", file=sys.stderr)
+            print(f"{bench}: {name} is not finite", file=sys.stderr)
             return 1
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -274,3 +274,15 @@ def test_mult_gain_wrong_sweep_fails(tmp_path):
     write(tmp_path / "mult_gain.txt", "v-sweep", {"scale": vx, "iout_yp": vx, "iout_yn": -vx})
     with pytest.raises(MeasureError):
         post.mult_gain(tmp_path)
+
+
+def test_print_figures_in_order(capsys):
+    assert post.print_figures("model", {"agree_pct": 0.316099, "gain_spread_pct": 7.08269}) == 0
+    assert capsys.readouterr().out == "agree_pct = 0.316099\ngain_spread_pct = 7.08269\n"
+
+
+def test_print_figures_refuses_a_non_finite_figure_and_prints_none(capsys):
+    assert post.print_figures("model", {"agree_pct": 0.3, "gain_spread_pct": float("nan")}) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "gain_spread_pct is not finite" in captured.err
