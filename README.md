@@ -29,12 +29,11 @@ OTAs whose tails are steered in antiphase by the reference tone.
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of commit fc0d1c5 with
+The figures below come from `.ci/run` on a fresh clone of commit e5e1989 with
 an empty HOME (2026-12-25, 17 minutes), read from `spec/values.csv` of its
 `signoff run signoff/detector.toml` and from the report of `signoff run
-signoff/mult_core.toml`. The circuits and these benches have not changed
-since. The two model rows come from `signoff sim signoff/detector.toml model
---corner tt` at commit 4976b7d. They are simulated in ngspice 45 with the
+signoff/mult_core.toml`. The model rows compare the Verilog-A model with the
+transistors in the same run. They are simulated in ngspice 45 with the
 kit's models at the three corners of the specification: tt (3.3 V, 27 C),
 slow_cold (ss, 3.0 V, -40 C, passives wcs) and fast_hot (ff, 3.6 V, 85 C,
 passives bcs). mult_core is its extracted layout in every bench, and the

@@ -72,9 +72,9 @@ tt (3.3 V, 27 C), slow_cold (ss devices, 3.0 V, -40 C, passives wcs) and
 fast_hot (ff devices, 3.6 V, 85 C, passives bcs). Typical is tt. The source
 column says which run made the figure and whether it comes from the
 schematic, the extracted mult_core or the model. "CI" is `.ci/run` on a fresh
-clone of fc0d1c5 (2026-12-25), whose channel benches simulate the extracted
-mult_core with the other blocks as schematics with estimated wire loads.
-Nothing in the circuits or in these benches has changed since.
+clone of e5e1989 (2026-12-25), whose channel benches simulate the extracted
+mult_core with the other blocks as schematics with estimated wire loads, and
+whose model bench runs the Verilog-A model beside them.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -93,8 +93,8 @@ Nothing in the circuits or in these benches has changed since.
 | Bias start-up | after EN or a slow supply ramp | 19.5 | 33.3 | 54.0 | us | CI |
 | Input-referred noise | 200 Hz output bandwidth, estimate from .noise | 2.91 | 2.99 | 3.06 | nA rms | CI |
 | Gain over temperature | tt process and supply, -40 to 85 C, from 27 C | -7.06 | | +5.30 | % | `make results` at 7179233 (offset bench) |
-| Gain over temperature, model | same | -7.08 | | +5.28 | % | model bench, `signoff sim signoff/detector.toml model --corner tt` at 4976b7d |
-| Model against transistors | 1, 2, 5 and 10 uA at tt | | 0.32 | | % of reading | same run |
+| Gain over temperature, model | same | -7.08 | | +5.28 | % | model, CI (model bench) |
+| Model against transistors | 1, 2, 5 and 10 uA at tt | | 0.32 | | % of reading | model and schematic, CI (model bench) |
 | Reading against tone frequency | 10 to 50 kHz, REF at the tone frequency, from 20 kHz | -0.7 | | +1.8 | % | model, `make sweeps` at 4976b7d |
 
 ## Typical performance curves
