@@ -8,19 +8,33 @@ Xchannel VDD VSS EN IPD REF OUT VZ TIAO TIAO TIAO RAMP RAMP channel
 * the loop benches open them with a probe, the top ties them
 .subckt channel VDD VSS EN IPD REF OUT VZ AMP TIAO SENSE AMPO CINT
 
-Xbias VDD VSS EN VCM VRY VZ0 IB_TIA IB_RST IB_FOLO IB_FOLZ IB_CORE bias_ref
+Xbias VDD VSS EN VCM VRY VZ0 BIAS_TIA BIAS_RST BIAS_FOLO BIAS_FOLZ BIAS_CORE bias_ref
 Xtia VDD VSS IPD AMP TIAO VCM IB_TIA tia
 Xrestore VDD VSS EN IPD SENSE VCM IB_RST AMPO CINT restore
 Xrefin REF VRY YP YN VSS refin
-Xmult VDD VSS VCM TIAO YP YN IOUT IB_CORE mult_core
+Xmult VDD VSS VCMX TIAO YP YN IOUT IB_CORE mult_core
 Xlpf IOUT VZ LPO VSS lpf
 Xfollow_out VDD VSS LPO OUT OUT IB_FOLO follower
 Xfollow_vz VDD VSS VZ0 VZ VZ IB_FOLZ follower
+
+* bias current probes, read by the start-up bench
+Vib_tia BIAS_TIA IB_TIA 0
+Vib_rst BIAS_RST IB_RST 0
+Vib_folo BIAS_FOLO IB_FOLO 0
+Vib_folz BIAS_FOLZ IB_FOLZ 0
+Vib_core BIAS_CORE IB_CORE 0
+
+* XP takes VCM through a copy of the TIA's own VCM low-pass, so supply ripple
+* on VCM reaches both multiplier inputs alike and cancels (DR23). Taking XP
+* from VCMF instead would put the XP gates' tone on the TIA reference (DR10).
+XRxp VCM VCMX VSS rhigh w=0.5u l=270u b=9
+XCxp VCMX VSS cap_cmim w=81.6u l=81.6u
 
 * wire loads, estimated from a 300 um by 300 um floorplan
 Cw_ipd IPD VSS 150f
 Cw_tiao TIAO VSS 100f
 Cw_vcm VCM VSS 150f
+Cw_vcmx VCMX VSS 30f
 Cw_vry VRY VSS 50f
 Cw_yp YP VSS 30f
 Cw_yn YN VSS 30f

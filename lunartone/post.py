@@ -330,12 +330,22 @@ def start(folder):
     }
 
 
+def ripple(folder):
+    raise SystemExit("ripple: post not written yet")
+
+
+def phase(folder):
+    raise SystemExit("phase: post not written yet")
+
+
 BENCHES = {
     "supply": supply, "linearity": linearity, "offset": offset, "dcstep": dcstep,
     "settle": settle, "hd3": hd3, "tia_loop": tia_loop, "follower_loop": follower_loop,
     "restore_loop": restore_loop, "startup": startup, "noise": noise,
     "mult_gain": mult_gain,
     "start": start,
+    "ripple": ripple,
+    "phase": phase,
 }
 
 
