@@ -1,9 +1,9 @@
 * bench sources and loads shared by the channel benches
 
 * photodiode: DC plus tone, 5 pF, junction and shunt
-.subckt photodiode A K params: idc=2e-4 itone=0 ftone=20k
+.subckt photodiode A K params: idc=2e-4 itone=0 ftone=20k tonedelay=0
 Idc K A {idc}
-Itone K A sin(0 {itone} {ftone})
+Itone K A sin(0 {itone} {ftone} {tonedelay})
 Cj A K 5p
 Dj A K pd_junction
 Rsh A K 100meg

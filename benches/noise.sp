@@ -1,17 +1,19 @@
-lunartone noise: TIA input noise near 20 kHz and output noise below 200 Hz
+lunartone noise: TIA input noise near 20 kHz and output noise below 200 Hz, and the gain that refers it
 .include $ROOT/cells/detector.spice
 .include $ROOT/benches/harness.spice
-.param idc=2e-4 itone=0
+.param idc=2e-4
 
 Vsup VDD 0 {vdd}
 Vpin VDD VDDC 0
 Vcath VDD VDDPD 0
-Xpd IPD VDDPD photodiode idc={idc} itone={itone}
+* the 5 uA tone starts at 1 ms of the gain transient; the operating point and
+* the noise analyses see the DC values of both sines
+Xpd IPD VDDPD photodiode idc={idc} itone=5u tonedelay=1m
 * noise input: a zero-value current in parallel with the photodiode
 Iin VDDPD IPD dc 0 ac 1
 Ven ENS 0 {vdd}
 Ren ENS EN 1k
-Vref REFS 0 dc 1.5
+Vref REFS 0 sin(1.5 0.2 20k)
 Rref REFS REF 10k
 Xdut VDDC 0 EN IPD REF OUT VZ detector
 Xload_out OUT 0 adc_load
@@ -32,5 +34,10 @@ noise v(out, vz) Iin dec 20 1 250
 setplot noise3
 let out_v = onoise_spectrum
 wrdata noise_out.txt out_v
+
+* gain from the settled operating point: no tone, then 5 uA from 1 ms
+tran 1u 7m 0 1u
+let vo = v(out) - v(vz)
+wrdata noise_gain.txt vo
 .endc
 .end

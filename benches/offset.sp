@@ -1,12 +1,14 @@
-lunartone offset: output with no tone and with 5 uA, for the sample's own gain
+lunartone offset: output with no tone, then with 5 uA, for the sample's own gain
 .include $ROOT/cells/detector.spice
 .include $ROOT/benches/harness.spice
-.param idc=2e-4 itone=0
+.param idc=2e-4
 
 Vsup VDD 0 {vdd}
 Vpin VDD VDDC 0
 Vcath VDD VDDPD 0
-Xpd IPD VDDPD photodiode idc={idc} itone={itone}
+* the tone starts at 10.1 ms, in phase with REF; the reading 6 ms later is
+* within 0.12% of its final value, far closer than the gain needs
+Xpd IPD VDDPD photodiode idc={idc} itone=5u tonedelay=10.1m
 * EN rises after the operating point: with EN high the closed restore loop has
 * no DC solution that ngspice finds reliably
 Ven ENS 0 pwl(0 0 100u 0 100.1u {vdd})
@@ -21,13 +23,8 @@ Xload_vz VZ 0 adc_load
 set wr_singlescale
 set wr_vecnames
 save out vz
-foreach na 0 5000
-  alterparam itone = {$na}e-9
-  reset
-  tran 1u 10.1m 0 1u
-  let vo = v(out) - v(vz)
-  wrdata offset_{$na}.txt vo
-  destroy all
-end
+tran 1u 16.1m 0 1u
+let vo = v(out) - v(vz)
+wrdata offset.txt vo
 .endc
 .end

@@ -128,8 +128,7 @@ def gain_temperature_rows(runs, printed):
         try:
             folder = run_folder(runs, printed, "offset", "tt", "temp", temp)
             check_post(folder)
-            for na in (0, 5000):
-                transient(folder / f"offset_{na}.txt", ["vo"], LINEARITY_STOP)
+            transient(folder / "offset.txt", ["vo"], post.OFFSET_STOP)
             gain = post.offset(folder)["gain_mv_ua"]
             rows.append([f"{temp:g}", f"{gain:.6g}", "ok"])
         except ValueError as error:

@@ -114,9 +114,8 @@ def offset_runs(tmp_path, low_at=None, missing_at=None):
     for temp in results.TEMPERATURES_C:
         if temp == missing_at:
             continue
-        tone = "results_offset_5000_low.txt" if temp == low_at else "results_offset_5000.txt"
-        run(tmp_path, "offset", f"tt_temp_{float(temp)}",
-            {"offset_0.txt": "results_offset_0.txt", "offset_5000.txt": tone})
+        case = "results_offset_low.txt" if temp == low_at else "results_offset.txt"
+        run(tmp_path, "offset", f"tt_temp_{float(temp)}", {"offset.txt": case})
 
 
 def test_gain_from_the_two_readings(tmp_path):
