@@ -35,6 +35,50 @@ XRd3 VZ0 VOV VSS rhigh w=0.5u l=182.1u b=0
 XRd4 VOV VSS VSS rhigh w=0.5u l=223.7u b=0
 XCcm VCM VSS cap_cmim w=58u l=58u
 
+* VCM fast path
+* In the channel VCM carries restore's C_ref and C_int while restore is
+* asleep, some 53 pF behind the divider's 1.3 Mohm, and the core bias follows
+* VCM. We drive VCM from a replica divider of a fiftieth of the resistance
+* until the timer runs out, then let go, so that VCM keeps its own impedance
+* and filtering once started. A twentieth was too weak: the TIA and XP
+* low-passes charging through their 8 Mohm held VCM 1.5% low for 0.5 ms.
+* XMvt's current into VOV lifts VCM 1.5% above the bare ratio, so the replica
+* tap sits at 0.3055 of FT instead of 0.3011, within 0.7% of VCM's final
+* value at every corner and crossing. A 50x copy of XMvt_i into the
+* replica did the same, but its gate on VP kicked every sink at the switching.
+* XMdiv scaled by 50, so that both tops drop alike
+XMfs_p FT FASTB VDD VDD sg13_hv_pmos w=100u l=1u ng=10
+XRf1 FT FTAP VSS rhigh w=2u l=132.94u b=0
+XRf2 FTAP VSS VSS rhigh w=2u l=58.49u b=0
+* well under the replica's 26 kohm at slow_cold
+XMfs_n FTAP FAST VCM VSS sg13_hv_nmos w=4u l=1u ng=1
+
+* fast-path timer
+* TM is held at VSS while EN is low and charged by a copy of the bias, so the
+* timer runs from the moment the reference is up, 0.8 to 1.7 ms. With EN tied
+* to VDD the reference is up 0.4 ms into a 1 ms supply ramp at fast_hot, and
+* the fast path must still hold VCM when the ramp ends.
+* 12.5 nA, a twentieth of a branch
+XMtc TM VP VDD VDD sg13_hv_pmos w=0.5u l=40u ng=1
+XMtr TM ENB VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+XCtm TM VSS cap_cmim w=70u l=70u
+
+* Schmitt inverter on the slow timer ramp
+XMtp1 TX TM VDD VDD sg13_hv_pmos w=1u l=2u ng=1
+XMtp2 RUN TM TX VDD sg13_hv_pmos w=1u l=2u ng=1
+XMtp3 VSS RUN TX VDD sg13_hv_pmos w=1u l=1u ng=1
+XMtn1 TY TM VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1
+XMtn2 RUN TM TY VSS sg13_hv_nmos w=0.5u l=2u ng=1
+XMtn3 VDD RUN TY VSS sg13_hv_nmos w=0.5u l=1u ng=1
+
+* FAST = EN and RUN
+XMfa_p1 FASTB RUN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XMfa_p2 FASTB EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XMfa_n1 FASTB RUN FN VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XMfa_n2 FN EN VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XMfb_p FAST FASTB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XMfb_n FAST FASTB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
+
 * VRY rides on two thresholds, so it follows the tail-pair Vgs rather than VDD
 * and holds mult_core's tail node near 0.53 V at every corner.
 XRy1 DT VRY VSS rhigh w=0.5u l=2918u b=0
@@ -65,4 +109,13 @@ Cw_nd ND VSS 10f
 Cw_nm NM VSS 10f
 Cw_g G VSS 15f
 Cw_pc PC VSS 10f
+Cw_ft FT VSS 20f
+Cw_ftap FTAP VSS 10f
+Cw_tm TM VSS 5f
+Cw_tx TX VSS 5f
+Cw_ty TY VSS 5f
+Cw_run RUN VSS 5f
+Cw_fn FN VSS 5f
+Cw_fastb FASTB VSS 10f
+Cw_fast FAST VSS 10f
 .ends
