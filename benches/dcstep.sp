@@ -7,8 +7,8 @@ Vsup VDD 0 {vdd}
 Vpin VDD VDDC 0
 Vcath VDD VDDPD 0
 Xpd IPD VDDPD photodiode idc={idc} itone={itone}
-* 380 uA more at 10 ms with a 1 us edge
-Istep VDDPD IPD pwl(0 0 10m 0 10.001m 380u)
+* 380 uA more at 14 ms with a 1 us edge, once the reading has settled after EN
+Istep VDDPD IPD pwl(0 0 14m 0 14.001m 380u)
 * EN rises after the operating point: with EN high the closed restore loop has
 * no DC solution that ngspice finds reliably
 Ven ENS 0 pwl(0 0 100u 0 100.1u {vdd})
@@ -22,14 +22,15 @@ Xload_vz VZ 0 adc_load
 .control
 set wr_singlescale
 set wr_vecnames
-save out vz ipd xdut.tiao xdut.xchannel.vcm xdut.xchannel.xtia.vcmf xdut.xchannel.xrestore.gate
-tran 1u 20m 0 1u
+save vdd out vz ipd xdut.tiao xdut.xchannel.vcm xdut.xchannel.xtia.vcmf xdut.xchannel.xrestore.gate
+tran 1u 24m 0 1u
 let vo = v(out) - v(vz)
+let supply = v(vdd)
 let ipd_v = v(ipd)
 let tiao = v(xdut.tiao)
 let vcm = v(xdut.xchannel.vcm)
 let vcmf = v(xdut.xchannel.xtia.vcmf)
 let gate = v(xdut.xchannel.xrestore.gate)
-wrdata dcstep.txt vo ipd_v tiao vcm vcmf gate
+wrdata dcstep.txt vo supply ipd_v tiao vcm vcmf gate
 .endc
 .end

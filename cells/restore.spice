@@ -1,12 +1,12 @@
 * restore: DC-restore integrator, photocurrent sink and enable-time acquisition
 .subckt restore VDD VSS EN IN SENSE VCM IB AMPO CINT
 
-* bias mirror, 0.25 uA in
+* bias mirror, 0.25 uA in, 0.5 uA tail
 XMpb IB IB VDD VDD sg13_hv_pmos w=2u l=10u ng=1
 XMtail TAIL IB VDD VDD sg13_hv_pmos w=4u l=10u ng=2
 
-* tail boost during acquisition, 3 uA
-* A railed TIA drives up to 1.3 uA into SUM through R_acq. The 1 uA tail alone
+* tail boost during acquisition, 1.5 uA
+* A railed TIA drives up to 1.3 uA into SUM through R_acq. The 0.5 uA tail alone
 * cannot sink that, and the sink gate then rose with SUM instead of falling.
 XMboost BOOST IB VDD VDD sg13_hv_pmos w=12u l=10u ng=6
 XSboost TAIL PREB BOOST VDD sg13_hv_pmos w=2u l=0.5u ng=1
@@ -41,10 +41,10 @@ XRz CZ CINT VSS rppd w=0.5u l=72u b=3
 * well below the TIA's, which it would otherwise meet at about 400 kHz
 XCload AMPO VSS cap_cmim w=45u l=45u
 
-* sink gate low-pass near 2.8 kHz: the integrator output still carries
+* sink gate low-pass near 2.5 kHz: the integrator output still carries
 * about 0.6 mV of tone, which the sink turns into tone current in proportion
 * to G_sink, so the reading would move with the DC current (DR10). The pole
-* leaves at least 69 degrees of loop margin at the highest corner.
+* leaves about 69 degrees of loop margin at 400 uA (68.7 at fast_hot).
 XRg AMPO GATE VSS rhigh w=0.5u l=306u b=11
 XCg GATE VSS cap_cmim w=59.4u l=59.4u
 
@@ -104,8 +104,8 @@ XMpbn PREB PRE VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
 * fast acquisition while PRE is high
 * A fixed sink preset from a 400 uA replica overdrove the sink at 20 uA and
 * held the TIA at its upper rail for about 400 us at slow_cold. Instead,
-* 1.8 Mohm in parallel with R_int makes the loop about 25 times faster for
-* the length of the one-shot, and the sink gate low-pass is bypassed.
+* R_acq (1.97 Mohm) in parallel with R_int makes the loop 22.6 times faster
+* for the length of the one-shot, and the sink gate low-pass is bypassed.
 XSacq SENSE PRE ACQ VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XRacq ACQ SUM VSS rhigh w=0.5u l=304u b=1
 XSgate AMPO PRE GATE VSS sg13_hv_nmos w=2u l=0.5u ng=1

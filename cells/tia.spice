@@ -45,6 +45,15 @@ XRz2 XP CC2 VSS rppd w=1u l=580u b=0
 XRcm VCM VCMF VSS rhigh w=0.5u l=270u b=9
 XCcm VCMF VSS cap_cmim w=81.6u l=81.6u
 
+* IN clamp and standby path
+* Nothing else takes the photocurrent while the restore sink is off (EN low,
+* wake-up, or a large DC step before the sink catches up), and IN would rise
+* onto the photodiode's forward junction above VDD. The clamp conducts from
+* about 1.1 V above VCMF, so with EN low (VCMF near VSS) it holds IN at 1.5 to
+* 1.9 V, and through a 400 uA step at 2.6 V at most. The body at VDD adds
+* threshold, so at rest it leaks 10 pA at fast_hot and adds no tone or noise.
+XMcl VSS VCMF IN VDD sg13_hv_pmos w=40u l=0.5u ng=4
+
 * feedback, Rf = 15 kohm
 XRf FB IN VSS rppd w=1u l=58u b=0
 XCf FB IN cap_cmim w=12u l=12u

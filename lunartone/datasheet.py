@@ -10,7 +10,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from . import measure  # noqa: E402
+from . import measure, post  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 COLORS = {"tt": "tab:blue", "slow_cold": "tab:purple", "fast_hot": "tab:red"}
@@ -20,7 +20,7 @@ DPI = 100
 
 READING_LABEL = "OUT minus VZ (mV)"
 EN_RISE_MS = 0.1
-STEP_MS = 10.0
+STEP_MS = 1e3 * post.STEP_TIME
 VIEW_BEFORE_STEP_MS = 2.0
 
 

@@ -20,7 +20,6 @@ POINTS = 400
 
 # stop times of the bench decks' tran lines and the EN edge they share
 LINEARITY_STOP = 10.1e-3
-DCSTEP_STOP = 20e-3
 SETTLE_STOP = 20.1e-3
 EN_RISE = 100e-6
 
@@ -153,7 +152,7 @@ def dcstep_rows(runs, printed):
         try:
             folder = run_folder(runs, printed, "dcstep", corner)
             check_post(folder)
-            times, readings = running_reading(folder / "dcstep.txt", DCSTEP_STOP, 0.0)
+            times, readings = running_reading(folder / "dcstep.txt", post.STEP_STOP, 0.0)
             rows += [[corner, f"{time:.6g}", f"{value:.6g}", "ok"] for time, value in zip(times, readings)]
         except ValueError as error:
             report(error)

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, model
+from . import measure, model, post
 from .wrdata import read
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -218,12 +218,12 @@ def compare(results):
             float(row["gain_mv_ua"]) if row["status"] == "ok" else None)
 
     # change of the reading from 20 to 400 uA: the dcstep run just before its
-    # step at 10 ms and at its end, and the model's DC sweep at both ends
+    # step and at its end, and the model's DC sweep at both ends
     step = table(results / "dcstep_response.csv", ("corner", "time_ms", "reading_mv", "status"))
     dc = {(r["corner"], float(r["idc_ua"])): r for r in table(results / "model_dc_current.csv", ("corner", "idc_ua"))}
     for corner_name in CORNERS:
         points = [r for r in step if r["corner"] == corner_name]
-        before = [r for r in points if float(r["time_ms"]) <= 10.0]
+        before = [r for r in points if float(r["time_ms"]) <= 1e3 * post.STEP_TIME]
         low, high = dc.get((corner_name, 20.0)), dc.get((corner_name, 400.0))
         transistor_change = None
         if before and points and all(r["status"] == "ok" for r in (before[-1], points[-1])):

@@ -155,9 +155,9 @@ def test_running_reading_across_a_step(tmp_path):
     tt = [row for row in rows if row[0] == "tt"]
     assert len(tt) == results.POINTS
     assert float(tt[0][1]) == pytest.approx(0.05)
-    assert float(tt[-1][1]) == pytest.approx(20)
-    before = [float(row[2]) for row in tt if float(row[1]) <= 9.99]
-    after = [float(row[2]) for row in tt if float(row[1]) >= 10.06]
+    assert float(tt[-1][1]) == pytest.approx(24)
+    before = [float(row[2]) for row in tt if float(row[1]) <= 13.99]
+    after = [float(row[2]) for row in tt if float(row[1]) >= 14.06]
     assert before == pytest.approx([100] * len(before))
     assert after == pytest.approx([300] * len(after))
     assert ["slow_cold", "", "", "failed"] in rows and ["fast_hot", "", "", "failed"] in rows
@@ -177,7 +177,7 @@ def test_startup_starts_at_en(tmp_path):
 def test_short_transient_fails(tmp_path):
     run(tmp_path, "dcstep", "tt", {"dcstep.txt": "results_reading_short.txt"})
     with pytest.raises(results.ResultError, match="run ends"):
-        results.running_reading(tmp_path / "spec/dcstep/tt/dcstep.txt", results.DCSTEP_STOP, 0.0)
+        results.running_reading(tmp_path / "spec/dcstep/tt/dcstep.txt", post.STEP_STOP, 0.0)
 
 
 # files

@@ -22,6 +22,8 @@ def test_clean_start(tmp_path):
     assert figures["gate_final_v"] == pytest.approx(0.73002, abs=1e-5)
     assert figures["settle_us"] == pytest.approx(400)
     assert figures["ipd_min_v"] == pytest.approx(0.8)
+    assert figures["ipd_over_vdd_v"] == pytest.approx(-1.32)
+    assert figures["tiao_over_vdd_v"] == pytest.approx(-1.65)
 
 
 def test_railed_start(tmp_path):
@@ -31,6 +33,21 @@ def test_railed_start(tmp_path):
     assert figures["gate_overshoot_mv"] == pytest.approx(493.5, abs=0.1)
     assert figures["settle_us"] == pytest.approx(3000)
     assert figures["ipd_min_v"] == pytest.approx(0.25)
+    assert figures["tiao_over_vdd_v"] == pytest.approx(-0.15)
+
+
+def test_forward_photodiode_with_en_low(tmp_path):
+    figures = run_case(tmp_path, "start_forward.txt")
+    assert figures["ipd_over_vdd_v"] == pytest.approx(0.606)
+    assert figures["tiao_over_vdd_v"] == pytest.approx(-1.55)
+    assert figures["ipd_min_v"] == pytest.approx(0.736)
+
+
+def test_overshoot_on_the_en_edge(tmp_path):
+    # TIAO above VDD with EN low, IPD above VDD only after EN rises
+    figures = run_case(tmp_path, "start_edge.txt")
+    assert figures["ipd_over_vdd_v"] == pytest.approx(0.12)
+    assert figures["tiao_over_vdd_v"] == pytest.approx(0.05)
 
 
 def test_stopped_run_fails(tmp_path, capsys):

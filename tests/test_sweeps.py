@@ -71,7 +71,7 @@ def write_results(folder, model_reading=214.0, transistor_reading=200.0, step_st
             f"{c},20,200.0,ok\n{c},400,201.0,ok\n" for c in sweeps.CORNERS))
     (folder / "dcstep_response.csv").write_text(
         head + "corner,time_ms,reading_mv,status\n" + "".join(
-            f"{c},9.95,100.0,ok\n{c},10,100.0,ok\n{c},15,90.0,ok\n{c},20,102.0,{step_status}\n"
+            f"{c},13.95,100.0,ok\n{c},14,100.0,ok\n{c},19,90.0,ok\n{c},24,102.0,{step_status}\n"
             for c in sweeps.CORNERS))
 
 
