@@ -22,7 +22,8 @@ set wr_singlescale
 set wr_vecnames
 save out vz vpin#branch
 * 0.25 us: at 1 us gear integration of the model's C1 node loses 1.5% of the
-* reading (the transistors move by 0.03%)
+* reading. The transistors move by 0.03% between the two, so the model
+* command runs them at 1 us.
 tran 0.25u 10.1m 0 0.25u
 let vo = v(out) - v(vz)
 let idd = i(vpin)

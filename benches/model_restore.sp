@@ -11,7 +11,7 @@ Ren ENS EN 1k
 * gate low-pass and the sink transconductance at each DC current. SENSE is
 * limited to 0.5 V either way of VCM because Newton otherwise finds a point
 * with SENSE at -14 V and every junction on it forward.
-Xbr VDD 0 EN VCMR VRYR VZ0R IBR_TIA IBR_RST IBR_FOLO IBR_FOLZ IBR_CORE bias_ref
+Xbr VDD 0 EN VCMR VRYR VZ0R IBR_TIA IBR_RST IBR_FOLO IBR_FOLZ IBR_CORE FAST bias_ref
 Xlr IBR_TIA NC_R1 IBR_FOLO IBR_FOLZ IBR_CORE VDD 0 bias_loads
 Xr VDD 0 EN SINKR SENSER VCMR IBR_RST AMPOR AMPOR restore
 Idcr VDD INR {idc}
@@ -29,8 +29,10 @@ set wr_vecnames
 
 * Newton and stepping find a wrong point at -40 C (bias_ref not started),
 * so the operating point comes from a 10 ms transient with EN high. Its
-* 0.5 us step: at 1 us the transient stops at fast_hot and -40 C.
-optran 0 0 0 0.5u 10m 0
+* 1 us step: with the timed VCM start in bias_ref, 0.5 us stops at tt and
+* -40 C, while 1 us and 0.25 us reach the same sink currents at every pair
+* of corner and temperature that the model and the sweeps use.
+optran 0 0 0 1u 10m 0
 foreach na 20000 200000 400000
   alterparam idc = {$na}e-9
   reset

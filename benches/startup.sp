@@ -19,7 +19,7 @@ Xload_vz VZ 0 adc_load
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd en xdut.xchannel.xbias.fast
+save vdd en xdut.xchannel.fast
 + v.xdut.xchannel.vib_tia#branch v.xdut.xchannel.vib_rst#branch v.xdut.xchannel.vib_folo#branch
 + v.xdut.xchannel.vib_folz#branch v.xdut.xchannel.vib_core#branch
 
@@ -30,7 +30,7 @@ reset
 tran 0.5u 2.2m 0 0.5u
 let supply = v(vdd)
 let enable = v(en)
-let fast_path = v(xdut.xchannel.xbias.fast)
+let fast_path = v(xdut.xchannel.fast)
 let ib_tia = i(v.xdut.xchannel.vib_tia)
 let ib_rst = i(v.xdut.xchannel.vib_rst)
 let ib_folo = i(v.xdut.xchannel.vib_folo)
@@ -44,7 +44,7 @@ reset
 tran 0.5u 3m 0 0.5u
 let supply = v(vdd)
 let enable = v(en)
-let fast_path = v(xdut.xchannel.xbias.fast)
+let fast_path = v(xdut.xchannel.fast)
 let ib_tia = i(v.xdut.xchannel.vib_tia)
 let ib_rst = i(v.xdut.xchannel.vib_rst)
 let ib_folo = i(v.xdut.xchannel.vib_folo)

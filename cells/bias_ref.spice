@@ -1,5 +1,5 @@
 * bias_ref: beta-multiplier reference, constant-overdrive core bias and reference taps
-.subckt bias_ref VDD VSS EN VCM VRY VZ0 IB_TIA IB_RST IB_FOLO IB_FOLZ IB_CORE
+.subckt bias_ref VDD VSS EN VCM VRY VZ0 IB_TIA IB_RST IB_FOLO IB_FOLZ IB_CORE FAST
 
 * enable inverter
 XMen_p ENB EN VDD VDD sg13_hv_pmos w=1u l=1u ng=1

@@ -8,8 +8,8 @@ Xchannel VDD VSS EN IPD REF OUT VZ TIAO TIAO TIAO RAMP RAMP channel
 * the loop benches open them with a probe, the top ties them
 .subckt channel VDD VSS EN IPD REF OUT VZ AMP TIAO SENSE AMPO CINT
 
-Xbias VDD VSS EN VCM VRY VZ0 BIAS_TIA BIAS_RST BIAS_FOLO BIAS_FOLZ BIAS_CORE bias_ref
-Xtia VDD VSS IPD AMP TIAO VCM IB_TIA tia
+Xbias VDD VSS EN VCM VRY VZ0 BIAS_TIA BIAS_RST BIAS_FOLO BIAS_FOLZ BIAS_CORE FAST bias_ref
+Xtia VDD VSS IPD AMP TIAO VCM IB_TIA FAST tia
 Xrestore VDD VSS EN IPD SENSE VCM IB_RST AMPO CINT restore
 Xrefin REF VRY YP YN VSS refin
 Xmult VDD VSS VCMX TIAO YP YN IOUT IB_CORE mult_core
@@ -29,12 +29,14 @@ Vib_core BIAS_CORE IB_CORE 0
 * from VCMF instead would put the XP gates' tone on the TIA reference (DR10).
 XRxp VCM VCMX VSS rhigh w=0.5u l=270u b=9
 XCxp VCMX VSS cap_cmim w=81.6u l=81.6u
+XSxp VCM FAST VCMX VSS sg13_hv_nmos w=1u l=1u ng=1
 
 * wire loads, estimated from a 300 um by 300 um floorplan
 Cw_ipd IPD VSS 150f
 Cw_tiao TIAO VSS 100f
 Cw_vcm VCM VSS 150f
 Cw_vcmx VCMX VSS 30f
+Cw_fast FAST VSS 30f
 Cw_vry VRY VSS 50f
 Cw_yp YP VSS 30f
 Cw_yn YN VSS 30f

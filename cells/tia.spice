@@ -1,5 +1,5 @@
 * tia: two-stage Miller transimpedance amplifier with class-AB output
-.subckt tia VDD VSS IN OUT FB VCM IB
+.subckt tia VDD VSS IN OUT FB VCM IB FAST
 
 * bias, 1 uA pulled from IB
 XMb IB IB VDD VDD sg13_hv_pmos w=2u l=4u ng=1
@@ -44,6 +44,10 @@ XRz2 XP CC2 VSS rppd w=1u l=580u b=0
 * conductance, which grows with the DC current, would add tone current (DR10)
 XRcm VCM VCMF VSS rhigh w=0.5u l=270u b=9
 XCcm VCMF VSS cap_cmim w=81.6u l=81.6u
+* VCM comes up in a few us while bias_ref's fast path holds it; without the
+* bypass VCMF lagged by 80 us and the TIA woke railed, so the acquisition
+* overdrove the sink
+XScm VCM FAST VCMF VSS sg13_hv_nmos w=1u l=1u ng=1
 
 * IN clamp and standby path
 * Nothing else takes the photocurrent while the restore sink is off (EN low,

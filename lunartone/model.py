@@ -1,7 +1,8 @@
 """Channel model: parameters from the block benches, readings against the transistors.
 
 `python3 -m lunartone.model` is the command bench `model`: it prints agree_pct,
-gain_spread_pct and the parameters of the typical temperature.
+gain_spread_pct, phase_err_deg against the phase bench and the parameters of
+the typical temperature.
 """
 import os
 import re
@@ -15,22 +16,30 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from . import measure
-from .post import print_figures
+from .post import channel_phase, phase, print_figures
+from .post import reading as post_reading
 from .wrdata import read
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK_DECKS = ("tia", "restore", "mult", "filter")
 CHANNEL_DECK = ROOT / "benches" / "model_channel.sp"
+PHASE_DECK = ROOT / "benches" / "phase.sp"
 MODEL_SOURCE = ROOT / "models" / "detector.va"
 
 AGREE_TONES_UA = (1, 2, 5, 10)
 SPREAD_TEMPS = (-40, 27, 85)
 SPREAD_TONE_UA = 5
+# the phase bench's tone; the model's quadrature run has REF 90 degrees ahead
+PHASE_TONE_UA = 5
+QUADRATURE_DEG = 90
+TRANSISTOR_STEP = "1u"
 DC_CURRENTS_NA = (20000, 200000, 400000)
 FILTER_CURRENTS_NA = (0, 100, 200, 400)
 
 # the multiplier fixture drives these tone amplitudes at XN, V
 MULT_AMPLITUDES = (15e-3, 75e-3, 150e-3)
+# fixture 4 repeats fixture 2 with X a quarter period ahead
+QUADRATURE_FIXTURE = 4
 MULT_PERIODS = 4
 REF_SOURCE_OHM = 10e3
 # adc_load of the harness on OUT and VZ
@@ -148,22 +157,53 @@ def fit_reference(ac):
     return {"c_ref": c_ref, "c_yp": c_yp, "r_ref": r_ref}
 
 
+def product_constant(tran, start, stop):
+    """Complex product constant K from fixtures 2 and 4, IOUT = i_off + Re(K x conj(y)) / 2.
+
+    Both drive X at the same amplitude, fixture 4 a quarter period ahead, so
+    their mean currents give the real and the imaginary part of K.
+    """
+    t = tran["scale"]
+    offset = measure.window_mean(t, tran["i0"], start, stop)
+    rows, currents = [], []
+    for k in (2, QUADRATURE_FIXTURE):
+        x = measure.phasor(t, tran[f"x{k}"], measure.TONE_HZ, start, stop)
+        y = measure.phasor(t, tran[f"y{k}"], measure.TONE_HZ, start, stop)
+        product = 0.5 * x * np.conj(y)
+        if abs(product) < 1e-6:
+            raise measure.MeasureError(f"fixture {k}: no product of X and Y")
+        rows.append([product.real, -product.imag])
+        currents.append(measure.window_mean(t, tran[f"i{k}"], start, stop) - offset)
+    real, imaginary = np.linalg.solve(rows, currents)
+    return complex(real, imaginary)
+
+
 def mult_parameters(tran):
-    """Product constant, its cubic term and the output offset.
+    """Product constant, its cubic term, its phase and the output offset.
 
     Each fixture k drives X at one amplitude, and the current into the filter
     is averaged over the last MULT_PERIODS tone periods. Fixture 0 has no X
-    and gives the offset with the reference running.
+    and gives the offset with the reference running. The multiplier lags Y at
+    its tail nodes, so the product constant is turned by a small positive
+    angle from the negative axis. The model holds that lag as a pole fp_mult
+    on Y, whose loss at the tone is taken out of the constant.
     """
     t = tran["scale"]
     stop = t[-1]
     start = stop - MULT_PERIODS * measure.PERIOD
+    constant = product_constant(tran, start, stop)
+    if not constant.real < 0:
+        raise measure.MeasureError("the product constant must be negative, X being TIAO minus VCM")
+    lag = np.angle(-constant)
+    if not 0 < lag < np.pi / 4:
+        raise measure.MeasureError(f"product phase {np.degrees(lag):.3g} deg is no lag of a pole")
+    turn = np.exp(1j * lag) * np.cos(lag)
     offset = measure.window_mean(t, tran["i0"], start, stop)
     amplitudes, constants = [], []
     for k in range(1, len(MULT_AMPLITUDES) + 1):
         x = measure.phasor(t, tran[f"x{k}"], measure.TONE_HZ, start, stop)
         y = measure.phasor(t, tran[f"y{k}"], measure.TONE_HZ, start, stop)
-        product = 0.5 * (x * np.conj(y)).real
+        product = 0.5 * (x * np.conj(y) * turn).real
         if abs(product) < 1e-6:
             raise measure.MeasureError(f"fixture {k}: no product of X and Y")
         amplitudes.append(abs(x))
@@ -177,6 +217,7 @@ def mult_parameters(tran):
     slope, k0 = np.polyfit(amplitudes ** 2, constants, 1)
     fitted = k0 + slope * amplitudes ** 2
     return {"k_mult": k0, "a3": -slope / (0.75 * k0), "i_off": offset,
+            "fp_mult": measure.TONE_HZ / np.tan(lag), "mult_phase_deg": np.degrees(lag),
             "mult_fit_pct": 100 * np.max(np.abs(fitted / constants - 1))}
 
 
@@ -249,7 +290,8 @@ def parameters(folder):
 
     mult = folder / "mult"
     values.update(fit_reference(read(mult / "ac.txt", ["hy"])))
-    tran = read(mult / "mult.txt", ["vcm0", "i0", "i1", "i2", "i3", "x1", "x2", "x3", "y1", "y2", "y3"])
+    tran = read(mult / "mult.txt", ["vcm0", "i0", "i1", "i2", "i3", "i4", "x1", "x2", "x3", "x4",
+                                    "y1", "y2", "y3", "y4"])
     check_level("VCM of the multiplier bench", float(np.mean(tran["vcm0"])), *VCM_RANGE)
     values.update(mult_parameters(tran))
 
@@ -265,7 +307,7 @@ def parameters(folder):
 
 # the model's own parameters; the rest are checks
 MODEL_PARAMETERS = ("vcm", "rin", "rf", "fp_tia", "tau_int", "fp_gate", "vt", "rs", "c_sink",
-                    "c_ref", "c_yp", "r_ref", "k_mult", "a3", "i_off", "r_l", "c1", "r2", "c2",
+                    "c_ref", "c_yp", "r_ref", "k_mult", "a3", "i_off", "fp_mult", "r_l", "c1", "r2", "c2",
                     "g_fol", "v_fol", "r_out", "vz0")
 
 
@@ -316,7 +358,12 @@ def channel_deck(header_text, netlist, osdi=None, card=None, params=None, stop="
 
 
 def block_deck(name, header_text, netlist):
-    lines = (ROOT / "benches" / f"model_{name}.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
+    return bench_deck(ROOT / "benches" / f"model_{name}.sp", header_text, netlist)
+
+
+def bench_deck(path, header_text, netlist):
+    """A deck of the project with the corner's header and the cells, as signoff builds it."""
+    lines = Path(path).read_text().replace("$ROOT", str(ROOT)).splitlines()
     return "\n".join([lines[0], *header_text.splitlines(), f".include {netlist}", *lines[1:]]) + "\n"
 
 
@@ -393,27 +440,46 @@ def bench(folder, header, netlist, temp):
     osdi = compile_model(folder)
 
     with ThreadPoolExecutor(WORKERS) as pool:
+        # the phase bench itself, longest first
+        transistor_phase = pool.submit(run_deck, folder / "transistor_phase",
+                                       bench_deck(PHASE_DECK, spice_header(header_text, temp), netlist))
+        # the transistors at 1 us, where they read within 0.03% of 0.25 us; the
+        # phase bench's in-phase run is the same channel at the phase tone
         transistor = {ua: pool.submit(run_deck, folder / f"transistor_{ua}uA",
                                       channel_deck(spice_header(header_text, temp), netlist,
-                                                   params={"itone": ua * 1e-6}))
-                      for ua in AGREE_TONES_UA}
+                                                   params={"itone": ua * 1e-6}, step=TRANSISTOR_STEP))
+                      for ua in AGREE_TONES_UA if ua != PHASE_TONE_UA}
         blocks = {t: pool.submit(block_parameters, folder / f"blocks_{t:g}C", header_text, netlist, t)
                   for t in temps}
         values = {t: future.result() for t, future in blocks.items()}
 
-        def model_reading(name, t, ua):
-            return reading(run_model(folder / name, header_text, osdi, values[t], t, {"itone": ua * 1e-6}))
+        def model_reading(name, t, ua, phase_deg=0):
+            return reading(run_model(folder / name, header_text, osdi, values[t], t,
+                                     {"itone": ua * 1e-6, "phase": phase_deg}))
 
         model = {ua: pool.submit(model_reading, f"model_{ua}uA", temp, ua) for ua in AGREE_TONES_UA}
         spread = {(t, ua): pool.submit(model_reading, f"model_{t:g}C_{ua}uA", t, ua)
                   for t in SPREAD_TEMPS for ua in (0, SPREAD_TONE_UA)}
+        quadrature_name = f"model_{PHASE_TONE_UA}uA_{QUADRATURE_DEG}deg"
+        quadrature = {"offset": spread[temp, 0] if (temp, 0) in spread
+                      else pool.submit(model_reading, "model_0uA", temp, 0),
+                      "quadrature": pool.submit(model_reading, quadrature_name, temp, PHASE_TONE_UA,
+                                                QUADRATURE_DEG)}
         transistor = {ua: reading(future.result()) for ua, future in transistor.items()}
+        transistor[PHASE_TONE_UA] = post_reading(transistor_phase.result() / "phase_in.txt")
         model = {ua: future.result() for ua, future in model.items()}
         spread = {key: future.result() for key, future in spread.items()}
+        quadrature = {key: future.result() for key, future in quadrature.items()}
+        transistor_phase = phase(transistor_phase.result())["phase_signed_deg"]
+    transistor = {ua: transistor[ua] for ua in AGREE_TONES_UA}
 
+    model_phase = channel_phase(quadrature["offset"], model[PHASE_TONE_UA],
+                                quadrature["quadrature"])["phase_signed_deg"]
     gains = {t: (spread[t, SPREAD_TONE_UA] - spread[t, 0]) / SPREAD_TONE_UA for t in SPREAD_TEMPS}
     figures = {"agree_pct": agreement_pct(model, transistor),
-               "gain_spread_pct": gain_spread_pct(gains)}
+               "gain_spread_pct": gain_spread_pct(gains),
+               "phase_err_deg": abs(model_phase - transistor_phase),
+               "model_phase_deg": model_phase, "transistor_phase_deg": transistor_phase}
     for ua in AGREE_TONES_UA:
         figures[f"transistor_{ua}ua_mv"] = 1e3 * transistor[ua]
         figures[f"model_{ua}ua_mv"] = 1e3 * model[ua]
@@ -429,6 +495,7 @@ PRINTED = (("vcm", "vcm_v", 1), ("rin", "rin_ohm", 1), ("rf", "rf_kohm", 1e-3), 
            ("g400_ms", "g400_ms", 1), ("sink_fit_pct", "sink_fit_pct", 1), ("c_ref", "c_ref_pf", 1e12),
            ("c_yp", "c_yp_pf", 1e12), ("r_ref", "r_ref_mohm", 1e-6), ("k_mult", "k_mult_ua_v2", 1e6),
            ("a3", "a3_per_v2", 1), ("mult_fit_pct", "mult_fit_pct", 1), ("i_off", "i_off_na", 1e9),
+           ("fp_mult", "fp_mult_mhz", 1e-6), ("mult_phase_deg", "mult_phase_deg", 1),
            ("r_l", "r_l_mohm", 1e-6), ("c1", "c1_pf", 1e12), ("r2", "r2_mohm", 1e-6), ("c2", "c2_pf", 1e12),
            ("g_fol", "g_fol", 1), ("v_fol", "v_fol_mv", 1e3), ("r_out", "r_out_ohm", 1),
            ("vz0", "vz0_v", 1))

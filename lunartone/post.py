@@ -14,15 +14,26 @@ from .wrdata import read
 # tones of the linearity bench, nA peak; 0 is the offset point
 LINEARITY_TONES_NA = (0, 500, 1000, 2000, 5000, 10000)
 
-# the noise bench has no transient, so its input referral uses the typical design gain
-NOMINAL_GAIN_V_PER_A = 50e-3 / 1e-6
+# The noise bench refers its baseband noise with its own gain, read 6 ms after
+# a 5 uA tone starts from the settled operating point (within 0.2% of final).
 NOISE_BANDWIDTH_HZ = 200.0
+NOISE_TONE = 5e-6
+NOISE_TONE_START = 1e-3
+NOISE_GAIN_STOP = 7e-3
 
-# dcstep bench: 20 to 400 uA at 10 ms, reading back within 2% of its final value
-STEP_TIME = 10e-3
+# dcstep bench: 20 to 400 uA at 14 ms, reading back within 2% of its final value
+# and compared with the one at the end of the run, 10 ms after the step
+STEP_TIME = 14e-3
+STEP_STOP = 24e-3
 RECOVERY_BAND = 0.02
+# The reading settles after EN with a time constant of about 1.4 ms at
+# slow_cold, and was still 0.24% from final at 10 ms. Its change over the last
+# 2 ms before the step, some three times its remaining error, must stay within
+# a tenth of the 2% dc_step limit.
+STEP_DRIFT_WINDOW = 2e-3
+STEP_DRIFT_PCT = 0.2
 # The last reading is taken as final only if the recovered reading holds for 2 ms
-# before the 20 ms run ends.
+# before the run ends.
 RECOVERY_HOLD = 2e-3
 
 # tia_peak_ua is the largest current from the TIA output stage into TIAO (Rf with
@@ -53,6 +64,12 @@ FOLLOWER_ERROR_V = 5e-3
 DRIFT_LIMIT_V = 1e-4
 
 
+# offset bench: no tone up to 10.1 ms, then 5 uA read at 16.1 ms
+OFFSET_TONE_START = 10.1e-3
+OFFSET_STOP = 16.1e-3
+# every corner reads 25 to 100 mV/uA; below 1 mV/uA the channel is not detecting
+OFFSET_MIN_GAIN = 1e-3
+
 # mult_gain bench: X and Y at -+50 mV
 MULT_VX = 0.05
 MULT_VY = 0.05
@@ -60,7 +77,7 @@ MULT_VY = 0.05
 # dcstep bench: tone at the TIA and restore nodes over 1 ms windows, 1 ms
 # before the step and 8.5 ms after it, where the reading has recovered at
 # every corner and crossing (5.4 ms at most)
-TONE_WINDOWS = (("low", 9e-3), ("high", 18.5e-3))
+TONE_WINDOWS = (("low", STEP_TIME - 1e-3), ("high", STEP_TIME + 8.5e-3))
 TONE_WINDOW = 1e-3
 TONE_NODES = ("tiao", "ipd_v", "vcm", "vcmf", "gate")
 # the 5 uA tone gives some 75 mV at TIAO; below 1 uV the TIA is not working
@@ -99,11 +116,15 @@ def linearity(folder):
 
 
 def offset(folder):
-    zero = reading(folder / "offset_0.txt")
-    tone = reading(folder / "offset_5000.txt")
+    data = read(folder / "offset.txt", ["vo"])
+    t = data["scale"]
+    if t[-1] < OFFSET_STOP * (1 - 1e-6):
+        raise measure.MeasureError(f"offset run ends at {1e3 * t[-1]:.4g} ms of {1e3 * OFFSET_STOP:g} ms")
+    zero = measure.period_mean(t, data["vo"], OFFSET_TONE_START)
+    tone = measure.period_mean(t, data["vo"], OFFSET_STOP)
     gain = (tone - zero) / 5.0
-    if gain <= 0:
-        raise measure.MeasureError(f"no positive gain: {gain:g} V/uA")
+    if gain < OFFSET_MIN_GAIN:
+        raise measure.MeasureError(f"no gain: {1e3 * gain:g} mV/uA")
     return {"offset_ua": zero / gain, "gain_mv_ua": 1e3 * gain}
 
 
@@ -117,12 +138,20 @@ def change_pct(path, stop, reference_stop):
 
 
 def dcstep(folder):
-    change, low = change_pct(folder / "dcstep.txt", 20e-3, STEP_TIME)
-    data = read(folder / "dcstep.txt", ["vo", *TONE_NODES])
+    path = folder / "dcstep.txt"
+    drift, _ = change_pct(path, STEP_TIME - STEP_DRIFT_WINDOW, STEP_TIME)
+    if drift > STEP_DRIFT_PCT:
+        raise measure.MeasureError(f"reading drifts {drift:.3g}% in the {1e3 * STEP_DRIFT_WINDOW:g} ms before "
+                                   f"the step, {STEP_DRIFT_PCT:g}% allowed")
+    change, low = change_pct(path, STEP_STOP, STEP_TIME)
+    data = read(path, ["vo", "supply", *TONE_NODES])
     t = data["scale"]
     recovery = measure.recovery_time(t, data["vo"], STEP_TIME, RECOVERY_BAND, RECOVERY_HOLD)
-    return {"change_pct": change, "reading_mv": 1e3 * low,
-            "ipd_peak_v": np.max(data["ipd_v"][t >= STEP_TIME]), "recovery_ms": 1e3 * recovery,
+    after = t >= STEP_TIME
+    return {"change_pct": change, "reading_mv": 1e3 * low, "drift_pct": drift,
+            "ipd_peak_v": np.max(data["ipd_v"][after]),
+            "ipd_over_vdd_v": np.max((data["ipd_v"] - data["supply"])[after]),
+            "recovery_ms": 1e3 * recovery,
             **tone_paths(data)}
 
 
@@ -269,28 +298,109 @@ def restore_loop(folder):
             "pm_outer_deg": margin, "pm_int_deg": margin_int, **operating_point}
 
 
+# startup bench: design currents into the blocks, from bias_ref's 0.25 uA a
+# branch with sinks 4:1:2:2 and mult_core's 1.25 uA tail bias
+STARTUP_DESIGN_A = {"ib_tia": 1e-6, "ib_rst": 0.25e-6, "ib_folo": 0.5e-6, "ib_folz": 0.5e-6,
+                    "ib_core": 1.25e-6}
+STARTUP_BAND = 0.05
+# the ramp case is timed from VDD crossing 95% of the corner's supply
+STARTUP_SUPPLY_SHARE = 0.95
+# Both runs go on past the release of the VCM fast path, so that the last
+# tone period is the steady state. It is taken as final only if the fast path
+# has let go and every current has held its band for 200 us before the end.
+STARTUP_STOP = {"en": 2.2e-3, "ramp": 3e-3}
+STARTUP_HOLD = 200e-6
+
+
 def startup(folder):
-    times = []
-    for name, trigger in (("startup_en.txt", 20e-6), ("startup_ramp.txt", 1e-3)):
-        data = read(folder / name, ["iref"])
-        current = np.abs(data["iref"])
-        times.append(measure.settle_time(data["scale"], current, trigger, 0.05))
-    return {"t_us": 1e6 * max(times), "t_en_us": 1e6 * times[0], "t_ramp_us": 1e6 * times[1]}
+    """Later of all bias currents into 5% of final, after EN rises and after a supply ramp."""
+    def crossing(t, y, level):
+        above = np.nonzero(y >= level)[0]
+        if len(above) == 0 or above[0] == 0:
+            return None
+        k = above[0]
+        return t[k - 1] + (level - y[k - 1]) * (t[k] - t[k - 1]) / (y[k] - y[k - 1])
+
+    times = {}
+    for case in ("en", "ramp"):
+        data = read(folder / f"startup_{case}.txt", ["supply", "enable", "fast_path", *STARTUP_DESIGN_A])
+        t = data["scale"]
+        if t[-1] < STARTUP_STOP[case] * (1 - 1e-6):
+            raise measure.MeasureError(f"{case} run stopped at {1e6 * t[-1]:.1f} us "
+                                       f"of {1e6 * STARTUP_STOP[case]:g} us")
+        supply = data["supply"][-1]
+        held = t[data["fast_path"] > supply / 2]
+        if len(held) and t[-1] - held[-1] < STARTUP_HOLD:
+            raise measure.MeasureError(f"{case} run: the VCM fast path lets go only "
+                                       f"{1e6 * (t[-1] - held[-1]):.1f} us before the end")
+
+        # EN edge, or the supply ramp's start and its 95% point
+        if case == "en":
+            trigger = crossing(t, data["enable"], supply / 2)
+            start = trigger
+        else:
+            trigger = crossing(t, data["supply"], STARTUP_SUPPLY_SHARE * supply)
+            start = t[0]
+        if trigger is None:
+            raise measure.MeasureError(f"{case} run: no rising trigger")
+
+        later = 0.0
+        for name, design in STARTUP_DESIGN_A.items():
+            current = np.abs(data[name])
+            final = measure.window_mean(t, current, t[-1] - measure.PERIOD, t[-1])
+            if not 0.5 * design <= final <= 2 * design:
+                raise measure.MeasureError(f"{case} run: {name} ends at {1e6 * final:.4g} uA, "
+                                           f"outside 0.5 to 2 times {1e6 * design:g} uA")
+            if np.interp(start, t, current) > final / 2:
+                raise measure.MeasureError(f"{case} run: {name} is already on at "
+                                           f"{1e6 * start:.1f} us and does not rise")
+            outside = np.nonzero((t >= trigger) & (np.abs(current - final) > STARTUP_BAND * final))[0]
+            if len(outside) == 0:
+                settled = trigger
+            elif outside[-1] == len(t) - 1:
+                raise measure.MeasureError(f"{case} run: {name} never settles within the data")
+            else:
+                settled = t[outside[-1] + 1]
+            if t[-1] - settled < STARTUP_HOLD:
+                raise measure.MeasureError(f"{case} run: {name} holds its band only "
+                                           f"{1e6 * (t[-1] - settled):.1f} us before the end")
+            later = max(later, settled - trigger)
+        times[case] = later
+
+    return {"t_us": 1e6 * max(times.values()), "t_en_us": 1e6 * times["en"],
+            "t_ramp_us": 1e6 * times["ramp"]}
 
 
 def noise(folder):
     tia = read(folder / "noise_tia.txt", ["tia_in"])
     out = read(folder / "noise_out.txt", ["out_v"])
+    gain = noise_gain(folder / "noise_gain.txt")
     density = np.abs(tia["tia_in"])
     near_tone = np.interp(measure.TONE_HZ, tia["scale"], density)
     mixed = np.sqrt(2 * near_tone ** 2 * NOISE_BANDWIDTH_HZ)
     baseband = measure.band_rms(out["scale"], out["out_v"], out["scale"][0], NOISE_BANDWIDTH_HZ)
-    total = np.hypot(mixed, baseband / NOMINAL_GAIN_V_PER_A)
-    return {"in_rms_na": 1e9 * total, "tia_pa_rthz": 1e12 * near_tone}
+    total = np.hypot(mixed, baseband / gain)
+    return {"in_rms_na": 1e9 * total, "tia_pa_rthz": 1e12 * near_tone, "gain_mv_ua": 1e-3 * gain}
+
+
+def noise_gain(path):
+    """Detection gain in V/A from the 5 uA tone that starts at NOISE_TONE_START."""
+    data = read(path, ["vo"])
+    t = data["scale"]
+    if t[-1] < NOISE_GAIN_STOP * (1 - 1e-6):
+        raise measure.MeasureError(f"gain run ends at {1e3 * t[-1]:.4g} ms of {1e3 * NOISE_GAIN_STOP:g} ms")
+    zero = measure.period_mean(t, data["vo"], NOISE_TONE_START)
+    gain = (measure.period_mean(t, data["vo"], NOISE_GAIN_STOP) - zero) / NOISE_TONE
+    if gain < OFFSET_MIN_GAIN / 1e-6:
+        raise measure.MeasureError(f"no gain: {1e-3 * gain:g} mV/uA")
+    return gain
 
 
 def start(folder):
-    """No-tone start after EN: TIA time at a rail, sink-gate overshoot, TIAO settling."""
+    """No-tone start after EN: TIA time at a rail, sink-gate overshoot, TIAO settling.
+
+    IPD and TIAO against VDD are taken over the whole run, EN low included.
+    """
     enable = 100e-6
     stop = 3.1e-3
     band = 10e-3
@@ -327,15 +437,51 @@ def start(folder):
         "gate_final_v": final,
         "settle_us": 1e6 * (settled - enable),
         "ipd_min_v": data["pd"][after].min(),
+        "ipd_over_vdd_v": np.max(data["pd"] - data["supply"]),
+        "tiao_over_vdd_v": np.max(tiao - data["supply"]),
     }
 
 
+# ripple and phase benches: tone of the channel that gives the gain, uA peak
+RIPPLE_TONE_UA = 5.0
+PHASE_TONE_UA = 5.0
+# The 5 uA tone reads at least 125 mV at the lowest gain that any corner
+# allows (25 mV/uA), so a tone reading under 10 mV means the channel is dead
+# and its phase has no meaning.
+PHASE_MIN_V = 10e-3
+
+
 def ripple(folder):
-    raise SystemExit("ripple: post not written yet")
+    """Reading change from supply ripple, in uA of tone, against the clean supply's offset."""
+    rippled = reading(folder / "ripple_on.txt")
+    offset = reading(folder / "ripple_off.txt")
+    gain = (reading(folder / "ripple_tone.txt") - offset) / RIPPLE_TONE_UA
+    if not gain > 0:
+        raise measure.MeasureError(f"no positive gain: {gain:g} V/uA")
+    change = rippled - offset
+    return {"change_ua": abs(change) / gain, "change_signed_ua": change / gain,
+            "change_mv": 1e3 * change, "gain_mv_ua": 1e3 * gain, "offset_mv": 1e3 * offset}
+
+
+def channel_phase(offset, inphase, quadrature):
+    """Phase figures from the no-tone, in-phase and quadrature readings, in V.
+
+    REF of the quadrature reading leads by 90 degrees. A negative in-phase
+    reading gives a phase near 180 degrees.
+    """
+    inphase -= offset
+    quadrature -= offset
+    if np.hypot(inphase, quadrature) < PHASE_MIN_V:
+        raise measure.MeasureError(f"tone reads {1e3 * np.hypot(inphase, quadrature):.3g} mV, "
+                                   f"under {1e3 * PHASE_MIN_V:g} mV: no channel phase")
+    signed = np.degrees(np.arctan2(quadrature, inphase))
+    return {"phase_deg": abs(signed), "phase_signed_deg": signed,
+            "inphase_mv": 1e3 * inphase, "quadrature_mv": 1e3 * quadrature,
+            "gain_mv_ua": 1e3 * inphase / PHASE_TONE_UA, "offset_mv": 1e3 * offset}
 
 
 def phase(folder):
-    raise SystemExit("phase: post not written yet")
+    return channel_phase(*(reading(folder / f"phase_{name}.txt") for name in ("off", "in", "quad")))
 
 
 BENCHES = {

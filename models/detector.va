@@ -8,8 +8,9 @@ module detector_va(VDD, VSS, EN, IPD, REF, OUT, VZ);
     electrical VDD, VSS, EN, IPD, REF, OUT, VZ;
 
     // TIA output against its filtered VCM, integrator output, sink gate,
-    // one-shot, reference at the tail pair, multiplier output and filter
-    electrical tz, ampo, gate, dly, yp, iout, lpo;
+    // one-shot, reference at the tail pair and inside the multiplier,
+    // multiplier output and filter
+    electrical tz, ampo, gate, dly, yp, ym, iout, lpo;
 
     // TIA: IPD held at vcm through rin, transimpedance rf with one pole
     parameter real vcm = 1.0;
@@ -27,7 +28,8 @@ module detector_va(VDD, VSS, EN, IPD, REF, OUT, VZ);
     parameter real c_sink = 0.1 from (0:inf);
 
     // acquisition after EN: loop faster by acq_gain, gate low-pass bypassed
-    parameter real acq_gain = 24.6 from [1:inf);
+    // 1 + R_int / R_acq as built: 1 + 42.5 Mohm / 1.97 Mohm
+    parameter real acq_gain = 22.6 from [1:inf);
     parameter real t_acq = 200e-6 from (0:inf);
 
     // reference coupling from REF into the tail pair
@@ -35,10 +37,12 @@ module detector_va(VDD, VSS, EN, IPD, REF, OUT, VZ);
     parameter real r_ref = 18e6 from (0:inf);
     parameter real c_yp = 0.5e-12 from [0:inf);
 
-    // multiplier: IOUT = i_off + k_mult vx (1 - a3 vx^2) vy
+    // multiplier: IOUT = i_off + k_mult vx (1 - a3 vx^2) vy, with vy
+    // through the pole fp_mult of the tail nodes
     parameter real k_mult = -17.5e-6;
     parameter real a3 = 0;
     parameter real i_off = 0;
+    parameter real fp_mult = 1.5e6 from (0:inf);
 
     // filter: R_L from IOUT to VZ with C1, then R2 and C2
     parameter real r_l = 1.8e6 from (0:inf);
@@ -88,7 +92,8 @@ module detector_va(VDD, VSS, EN, IPD, REF, OUT, VZ);
         I(yp) <+ V(yp) / r_ref + ddt(c_yp * V(yp));
 
         // multiplier into the filter, R_L returns to VZ
-        vy = V(yp);
+        I(ym) <+ V(ym) - V(yp) + ddt(V(ym) / (`M_TWO_PI * fp_mult));
+        vy = V(ym);
         imult = en * (i_off + k_mult * V(tz) * (1 - a3 * V(tz) * V(tz)) * vy);
         I(iout, VSS) <+ -imult;
         I(iout, VZ) <+ V(iout, VZ) / r_l;

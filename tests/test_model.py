@@ -139,16 +139,19 @@ def test_filter_followers_that_differ_fail():
 
 # multiplier
 
-def mult_tran(k0=-17e-6, a3=-0.6, offset=0.5e-9, y_amplitude=0.19, y_phase=0.04):
+def mult_tran(k0=-17e-6, a3=-0.6, offset=0.5e-9, y_amplitude=0.19, y_phase=0.04, lag=0.01):
+    """Fixtures 0 to 4; the multiplier sees Y through a pole that lags it by lag at the tone."""
     t = np.arange(0, 0.6e-3, 0.25e-6)
     phase = 2 * np.pi * measure.TONE_HZ * t
     y = y_amplitude * np.sin(phase + y_phase)
+    inside = y_amplitude * np.cos(lag) * np.sin(phase + y_phase - lag)
     data = {"scale": t, "i0": np.full_like(t, offset) + 1e-9 * np.sin(phase)}
-    for k, amplitude in enumerate(model.MULT_AMPLITUDES, start=1):
-        x = -amplitude * np.sin(phase)
+    drives = [(amplitude, 0.0) for amplitude in model.MULT_AMPLITUDES] + [(model.MULT_AMPLITUDES[1], np.pi / 2)]
+    for k, (amplitude, lead) in enumerate(drives, start=1):
+        x = -amplitude * np.sin(phase + lead)
         data[f"x{k}"] = x
         data[f"y{k}"] = y
-        data[f"i{k}"] = offset + k0 * x * (1 - a3 * x ** 2) * y
+        data[f"i{k}"] = offset + k0 * x * (1 - a3 * x ** 2) * inside
     return data
 
 
@@ -157,6 +160,7 @@ def test_mult_known_constant_cubic_and_offset():
     assert values["k_mult"] == pytest.approx(-17e-6, rel=1e-3)
     assert values["a3"] == pytest.approx(-0.6, rel=1e-2)
     assert values["i_off"] == pytest.approx(0.5e-9, rel=1e-3)
+    assert values["mult_phase_deg"] == pytest.approx(np.degrees(0.01), rel=1e-2)
     assert values["mult_fit_pct"] < 1e-3
 
 
@@ -189,6 +193,8 @@ def test_agreement_zero_transistor_reading_fails():
 def test_gain_spread_either_side():
     assert model.gain_spread_pct({-40: 45.0, 27: 43.0, 85: 41.0}) == pytest.approx(100 * 2 / 43)
     assert model.gain_spread_pct({-40: 44.0, 27: 43.0, 85: 38.0}) == pytest.approx(100 * 5 / 43)
+    assert model.gain_spread_pct({-40: 48.0, 27: 43.0, 85: 42.0}) == pytest.approx(100 * 5 / 43)
+    assert model.gain_spread_pct({-40: 37.0, 27: 43.0, 85: 44.0}) == pytest.approx(100 * 6 / 43)
 
 
 def test_gain_spread_needs_the_reference_temperature():

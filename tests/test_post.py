@@ -52,6 +52,10 @@ def resting_ipd(t):
     return np.full(len(t), 1.007)
 
 
+def steady_supply(t):
+    return np.full(len(t), 3.3)
+
+
 def test_linearity_gain_and_bow(tmp_path):
     # 50 mV/uA with a 1 mV bow at 5 uA
     for na in post.LINEARITY_TONES_NA:
@@ -86,21 +90,26 @@ def test_linearity_missing_tone_fails(tmp_path):
 
 @pytest.mark.parametrize("zero, expected", [(0.010, 0.2), (-0.010, -0.2)])
 def test_offset_is_divided_by_own_gain(tmp_path, zero, expected):
-    write_reading(tmp_path / "offset_0.txt", zero)
-    write_reading(tmp_path / "offset_5000.txt", zero + 0.25)
+    write_reading(tmp_path / "offset.txt", zero, stop=post.OFFSET_STOP,
+                  step=(post.OFFSET_TONE_START + 1e-6, zero + 0.25))
     assert post.offset(tmp_path)["offset_ua"] == pytest.approx(expected, rel=1e-3)
 
 
 def test_offset_without_gain_fails(tmp_path):
-    write_reading(tmp_path / "offset_0.txt", 0.01)
-    write_reading(tmp_path / "offset_5000.txt", 0.01)
+    write_reading(tmp_path / "offset.txt", 0.01, stop=post.OFFSET_STOP)
     with pytest.raises(MeasureError):
+        post.offset(tmp_path)
+
+
+def test_offset_short_run_fails(tmp_path):
+    write_reading(tmp_path / "offset.txt", 0.01, stop=12e-3, step=(post.OFFSET_TONE_START + 1e-6, 0.26))
+    with pytest.raises(MeasureError, match="ends at"):
         post.offset(tmp_path)
 
 
 @pytest.mark.parametrize("after", [0.2475, 0.2525])
 def test_dcstep_change(tmp_path, after):
-    write_reading(tmp_path / "dcstep.txt", 0.25, stop=20e-3, step=(10.2e-3, after), ipd_v=resting_ipd, **NODE_TONES)
+    write_reading(tmp_path / "dcstep.txt", 0.25, stop=post.STEP_STOP, step=(post.STEP_TIME + 0.2e-3, after), ipd_v=resting_ipd, supply=steady_supply, **NODE_TONES)
     figures = post.dcstep(tmp_path)
     assert figures["change_pct"] == pytest.approx(1.0, rel=1e-3)
     assert figures["recovery_ms"] == 0
@@ -110,11 +119,12 @@ def test_dcstep_change(tmp_path, after):
 def test_dcstep_stress_figures(tmp_path):
     # TIA railed for 2 ms with IPD at 3.7 V, then the reading recovers from
     # 0.5 of its value with 1 ms; the one-period mean lags by 1.025
-    t = np.linspace(0, 20e-3, 40001)
-    recovering = np.exp(-np.clip(t - 12e-3, 0, None) / 1e-3)
-    level = np.select([t < 10e-3, t < 12e-3], [0.25, 0.0], 0.25 * (1 - 0.5 * recovering))
-    ipd = np.where((t >= 10e-3) & (t < 12e-3), 3.7, 1.007)
-    write(tmp_path / "dcstep.txt", "time", {"scale": t, "vo": tone_reading(t, level), "ipd_v": ipd,
+    t = np.linspace(0, post.STEP_STOP, 48001)
+    step = post.STEP_TIME
+    recovering = np.exp(-np.clip(t - step - 2e-3, 0, None) / 1e-3)
+    level = np.select([t < step, t < step + 2e-3], [0.25, 0.0], 0.25 * (1 - 0.5 * recovering))
+    ipd = np.where((t >= step) & (t < step + 2e-3), 3.7, 1.007)
+    write(tmp_path / "dcstep.txt", "time", {"scale": t, "vo": tone_reading(t, level), "ipd_v": ipd, "supply": steady_supply(t),
                                             **{name: tone(t) for name, tone in NODE_TONES.items()}})
     figures = post.dcstep(tmp_path)
     lag = 1e-3 / 50e-6 * (np.exp(50e-6 / 1e-3) - 1)
@@ -123,9 +133,10 @@ def test_dcstep_stress_figures(tmp_path):
 
 
 def test_dcstep_fails_without_a_settled_end(tmp_path):
-    t = np.linspace(0, 20e-3, 40001)
-    level = np.where(t < 10e-3, 0.25, 0.25 * (1 - 0.5 * np.exp(-np.clip(t - 10e-3, 0, None) / 5e-3)))
-    write(tmp_path / "dcstep.txt", "time", {"scale": t, "vo": tone_reading(t, level), "ipd_v": resting_ipd(t),
+    t = np.linspace(0, post.STEP_STOP, 48001)
+    step = post.STEP_TIME
+    level = np.where(t < step, 0.25, 0.25 * (1 - 0.5 * np.exp(-np.clip(t - step, 0, None) / 5e-3)))
+    write(tmp_path / "dcstep.txt", "time", {"scale": t, "vo": tone_reading(t, level), "ipd_v": resting_ipd(t), "supply": steady_supply(t),
                                             **{name: tone(t) for name, tone in NODE_TONES.items()}})
     with pytest.raises(MeasureError, match="needed to take the last value as final"):
         post.dcstep(tmp_path)
@@ -145,19 +156,6 @@ def test_supply_current_and_reading(tmp_path):
     figures = post.supply(tmp_path)
     assert figures["idd_ua"] == pytest.approx(31, rel=1e-4)
     assert figures["reading_mv"] == pytest.approx(250, rel=1e-4)
-
-
-def write_startup(folder, en_delay, ramp_delay):
-    for name, trigger, delay in (("startup_en.txt", 20e-6, en_delay), ("startup_ramp.txt", 1e-3, ramp_delay)):
-        t = np.linspace(0, trigger + 10 * delay + 100e-6, 20001)
-        iref = -1.25e-6 * (1 - np.exp(-np.clip(t - trigger, 0, None) / (delay / np.log(20))))
-        write(folder / name, "time", {"scale": t, "iref": iref})
-
-
-@pytest.mark.parametrize("en_delay, ramp_delay", [(10e-6, 40e-6), (40e-6, 10e-6)])
-def test_startup_takes_the_later(tmp_path, en_delay, ramp_delay):
-    write_startup(tmp_path, en_delay, ramp_delay)
-    assert post.startup(tmp_path)["t_us"] == pytest.approx(40, rel=0.02)
 
 
 def use_case(folder, case):
@@ -203,14 +201,36 @@ def test_hd3_bench(tmp_path):
     assert post.hd3(tmp_path)["hd3_dbc"] == pytest.approx(-40, abs=0.05)
 
 
-def test_noise_estimate(tmp_path):
+def write_noise(folder, gain_step):
     frequency = np.linspace(19e3, 21e3, 41)
-    write(tmp_path / "noise_tia.txt", "frequency", {"scale": frequency, "tia_in": np.full(41, 1e-12)})
+    write(folder / "noise_tia.txt", "frequency", {"scale": frequency, "tia_in": np.full(41, 1e-12)})
     low = np.geomspace(1, 200, 47)
-    write(tmp_path / "noise_out.txt", "frequency", {"scale": low, "out_v": np.full(47, 1e-6)})
+    write(folder / "noise_out.txt", "frequency", {"scale": low, "out_v": np.full(47, 1e-6)})
+    write_reading(folder / "noise_gain.txt", 0.001, stop=post.NOISE_GAIN_STOP,
+                  step=(post.NOISE_TONE_START + 1e-6, 0.001 + gain_step))
+
+
+def test_noise_estimate_uses_own_gain(tmp_path):
+    # 0.2 V for 5 uA: 40 mV/uA
+    write_noise(tmp_path, 0.2)
+    figures = post.noise(tmp_path)
     mixed = np.sqrt(2 * 200) * 1e-12
-    baseband = 1e-6 * np.sqrt(199) / post.NOMINAL_GAIN_V_PER_A
-    assert post.noise(tmp_path)["in_rms_na"] == pytest.approx(1e9 * np.hypot(mixed, baseband), rel=1e-3)
+    baseband = 1e-6 * np.sqrt(199) / 40e3
+    assert figures["gain_mv_ua"] == pytest.approx(40, rel=1e-3)
+    assert figures["in_rms_na"] == pytest.approx(1e9 * np.hypot(mixed, baseband), rel=1e-3)
+
+
+def test_noise_without_gain_fails(tmp_path):
+    write_noise(tmp_path, 0.0)
+    with pytest.raises(MeasureError, match="no gain"):
+        post.noise(tmp_path)
+
+
+def test_noise_without_gain_run_fails(tmp_path):
+    write_noise(tmp_path, 0.2)
+    (tmp_path / "noise_gain.txt").unlink()
+    with pytest.raises(ValueError, match="missing"):
+        post.noise(tmp_path)
 
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
@@ -232,15 +252,15 @@ def test_main_fails_on_missing_data(tmp_path, monkeypatch):
 
 
 def test_dcstep_without_a_reading_fails(tmp_path):
-    write_reading(tmp_path / "dcstep.txt", -0.25, stop=20e-3, ipd_v=resting_ipd, **NODE_TONES)
+    write_reading(tmp_path / "dcstep.txt", -0.25, stop=post.STEP_STOP, ipd_v=resting_ipd, supply=steady_supply, **NODE_TONES)
     with pytest.raises(MeasureError):
         post.dcstep(tmp_path)
 
 
 def test_dcstep_tone_paths(tmp_path):
-    tiao = lambda t: 1.0 + np.where(t >= 10e-3, 0.0808, 0.08) * np.cos(2 * np.pi * 20e3 * t)
-    gate = lambda t: 0.6 + np.where(t >= 10e-3, 0.2e-3, 0.1e-3) * np.cos(2 * np.pi * 20e3 * t - np.pi / 3)
-    write_reading(tmp_path / "dcstep.txt", 0.25, stop=20e-3, ipd_v=resting_ipd,
+    tiao = lambda t: 1.0 + np.where(t >= post.STEP_TIME, 0.0808, 0.08) * np.cos(2 * np.pi * 20e3 * t)
+    gate = lambda t: 0.6 + np.where(t >= post.STEP_TIME, 0.2e-3, 0.1e-3) * np.cos(2 * np.pi * 20e3 * t - np.pi / 3)
+    write_reading(tmp_path / "dcstep.txt", 0.25, stop=post.STEP_STOP, ipd_v=resting_ipd, supply=steady_supply,
                   **{**NODE_TONES, "tiao": tiao, "gate": gate})
     figures = post.dcstep(tmp_path)
     # linear interpolation of 0.5 us samples costs about 0.03% of amplitude
@@ -252,7 +272,7 @@ def test_dcstep_tone_paths(tmp_path):
 
 
 def test_dcstep_without_tone_at_tiao_fails(tmp_path):
-    write_reading(tmp_path / "dcstep.txt", 0.25, stop=20e-3, ipd_v=resting_ipd,
+    write_reading(tmp_path / "dcstep.txt", 0.25, stop=post.STEP_STOP, ipd_v=resting_ipd, supply=steady_supply,
                   **{**NODE_TONES, "tiao": lambda t: np.ones_like(t)})
     with pytest.raises(MeasureError, match="no tone"):
         post.dcstep(tmp_path)

@@ -218,18 +218,21 @@ moves it to about 150 kHz.
 **Sink gate tone.** After the low-pass on the TIA's VCM input, fast_hot kept
 1.3% of DC-step change, because the sink gate still carried 0.2 mV of tone
 nearly in phase with TIAO, and the sink turns it into current in proportion
-to its conductance. The gate low-pass moved from 6 kHz to 2.8 kHz, which
-halves that tone and turns it further from TIAO. The loop margin at the
+to its conductance. The gate low-pass moved from 6 kHz to about 2.5 kHz (Rg
+Cg as built), which halves that tone and turns it further from TIAO. The loop margin at the
 highest corner falls from 77 to 69 degrees.
 
 **Preset at low DC.** The preset copied a 400 uA replica onto the sink gate,
 which at 20 uA with no tone overdrove the sink and held the TIA at its upper
 rail for 320 us at slow_cold. The restore block now acquires instead. It
 waits for its own bias, holds SUM at VREF while asleep so that the OTA wakes
-balanced, and for the length of the one-shot shunts R_int with 1.8 Mohm and
-bypasses the gate low-pass, so that the loop runs about 25 times faster. A
-3 uA boost of the OTA tail during acquisition lets it take back the current
-that a railed TIA drives into SUM (DR15).
+balanced, and for the length of the one-shot shunts R_int with R_acq
+(1.97 Mohm) and bypasses the gate low-pass, so that the loop runs 22.6 times
+faster. A 1.5 uA boost of the 0.5 uA OTA tail during acquisition lets it take
+back the current, up to 1.3 uA, that a railed TIA drives into SUM (DR15).
+Earlier text here and in the block's comments gave a 1 uA tail, a 3 uA
+boost, a 2.8 kHz gate pole, 1.8 Mohm and 25 times; those were plan values,
+not what is built (DR20).
 
 ## Large DC steps
 
@@ -310,7 +313,14 @@ In the first `make sweeps`, the restore bench's 1 us transient stopped with
 "timestep too small" at fast_hot and -40 C, a pairing outside the corners.
 0.5 us and 2 us both ran there to the same point (400 uA within 0.01 nA), and
 0.5 us ran at all fifteen corner and temperature pairs of the sweeps, so the
-bench takes 0.5 us. As with restore_loop, the choice rests on these runs.
+bench took 0.5 us. With the timed VCM start of bias_ref (DR17) the 0.5 us
+transient stopped the same way at tt and -40 C. A 100 us supply ramp inside
+it ran, but at tt and 27 C left the sink at 202 uA of 400 with SENSE at its
+limit, so that was not used. Scratch runs of the block deck at the
+three processes, each with its supply and passives, and at -40, 0, 27, 55
+and 85 C ran at 1 us and at 0.25 us to the same sink currents (20.02, 200
+and 400 uA within 0.1 uA), so the bench takes 1 us, a quarter of the
+0.25 us run's time. As with restore_loop, the choice rests on these runs.
 
 **Ideal TIA without a limit.** The restore bench closes the loop through an
 ideal TIA, SENSE = VCM - Rf i. At 200 and 400 uA Newton found a point with
