@@ -43,15 +43,17 @@ CROSSINGS := ss_3v0_cold_bcs,ff_3v0_hot_bcs,ff_3v6_hot_wcs,ss_3v6_cold_wcs
 CROSSING_BENCHES := supply tia_loop restore_loop follower_loop startup hd3 dcstep
 
 # Every run goes ahead even after a failure, so that the tables are complete,
-# and the target fails at the end. -j 2 keeps two ngspice runs at a time.
+# and the target fails at the end. JOBS ngspice runs at a time, two unless
+# given (make crossings JOBS=8 on an idle machine).
+JOBS := 2
 crossings: $(DEPS) $(GDS)
 	status=0; \
-	signoff sim $(SWEEP) $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 \
+	signoff sim $(SWEEP) $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) \
 	  --out build/crossings/blocks || status=1; \
 	signoff sim $(SWEEP) start --corner tt,slow_cold,fast_hot,$(CROSSINGS) \
-	  --at idc=2e-5,4e-4 -j 2 --out build/crossings/start || status=1; \
+	  --at idc=2e-5,4e-4 -j $(JOBS) --out build/crossings/start || status=1; \
 	for corner in slow_cold fast_hot; do \
-	  signoff sim $(CONFIG) offset --corner $$corner --samples 30 -j 2 \
+	  signoff sim $(CONFIG) offset --corner $$corner --samples 30 -j $(JOBS) \
 	    --out build/crossings/offset_$$corner || status=1; \
 	done; \
 	exit $$status

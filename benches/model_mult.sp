@@ -66,9 +66,13 @@ let hy = v(xm0.yp) - v(xm0.yn)
 wrdata ac.txt hy
 destroy all
 
-* 0.6 ms, the last 4 periods are measured
+* 2.6 ms, the last 4 periods are measured. The 16 pF refin high-pass
+* (0.29 ms) turns on with the reference and moves the tails, and the XP gates
+* carry that start on VCMX: at 0.6 ms fixture 0 read -0.67 nA against
+* +0.47 nA at 2.6 ms and 3 ms (tt). 0.5 us gives the product constant,
+* the cubic term and the offset within 0.05% of 0.25 us.
 save xm0.vcm refm xm0.yp xm0.yn xm1.yp xm1.yn xm2.yp xm2.yn xm3.yp xm3.yn refsm vmeas0#branch vmeas1#branch vmeas2#branch vmeas3#branch xm1.xn xm1.vcmf xm2.xn xm2.vcmf xm3.xn xm3.vcmf xm4.yp xm4.yn xm4.xn xm4.vcmf vmeas4#branch
-tran 0.25u 0.6m 0 0.25u
+tran 0.5u 2.6m 0 0.5u
 let refs = v(refsm)
 let vcm0 = v(xm0.vcm)
 let y0 = v(xm0.yp) - v(xm0.yn)
