@@ -25,8 +25,11 @@ set wr_vecnames
 save vdd tiao amp ramp xdut.vcm xdut.xrestore.gate vprobe#branch
 
 * the closed restore loop defeats Newton and stepping, so the operating
-* point comes from a 20 ms transient
-optran 0 0 0 1u 20m 0
+* point comes from a 20 ms transient. Its 0.5 us step: with the IPD clamp,
+* 1 us stops at fast_hot in its first step at the photodiode junction, while
+* 0.5 us runs at the three corners and the four crossings with the same
+* margin as 1 us wherever both ran.
+optran 0 0 0 0.5u 20m 0
 
 * This tail starts from the operating point that the AC runs use. The post
 * fails if that point is off or still drifts along the tail.

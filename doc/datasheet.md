@@ -26,7 +26,7 @@ to 85 C and draws about 30 uA.
 
 ```
   IPD --+-- tia (Rf 15 kohm) -- TIAO --> XN                         +--> follower --> OUT
-        |                      VCM ----> XP   mult_core --> IOUT --> lpf (R_L, 200 Hz)
+        |                     VCMX ----> XP   mult_core --> IOUT --> lpf (R_L, 200 Hz)
         +-- restore: integrator on TIAO - VCM,        YP/YN          +--> VZ --> follower --> VZ
             degenerated NMOS sink                       ^
                                                       refin <-- REF (200 mV pk through 10 kohm)

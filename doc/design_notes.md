@@ -163,6 +163,39 @@ pull-up cuts this to 1.7 nA.
 7 mV and left the mult_core tail node at 0.36 V at slow_cold. VRY now has its
 own branch over two NMOS diodes, so it follows the tail-pair Vgs.
 
+**Start-up in the channel (DR17).** The startup bench first judged bias_ref
+alone with 5 pF on VCM. In the channel VCM also carries restore's C_ref and
+C_int while restore is asleep, some 53 pF behind the divider's 1.3 Mohm, and
+the constant-overdrive core bias follows VCM, so mult_core's bias came within
+5% of final 313 us after EN at tt, 564 us at slow_cold and 141 us at fast_hot
+(0 V ammeter in series with its IB pin, design review of the channel). Parking
+the capacitors elsewhere while asleep shares their charge with VCM at wake-up
+and does not help. VCM is now driven from a replica divider for a timed
+interval after the reference is up, and then let go, so that it keeps its own
+impedance and filtering afterwards. The attempts, in scratch runs of the
+startup bench on the channel:
+
+1. A replica of a twentieth of the divider's resistance was too weak: the
+   TIA's and XP's VCM low-passes, charging through their 8 Mohm rhigh, held
+   VCM 1.5% low for some 0.5 ms.
+2. A 50 times copy of the divider's overdrive branch into the replica put the
+   replica tap at the right level, but its gate on VP kicked every bias sink
+   when the fast path let go.
+3. A replica of a fiftieth, tapped at 0.3055 of its top instead of the bare
+   0.3011 so that it lands within 0.7% of VCM's final value (XMvt's current
+   into VOV lifts VCM by 1.5%), with a timer of 0.8 to 1.7 ms that starts
+   when the reference is up. The timer runs from the reference so that on a
+   slow supply ramp with EN tied high the fast path still holds VCM when the
+   ramp ends.
+4. As 3, with FAST also closing a switch across the TIA's VCM low-pass and
+   across XP's copy of it, so that VCMF and VCMX come up with VCM. Without it
+   the TIA woke railed, since VCMF lagged VCM by 80 us, and the acquisition
+   overdrove the sink.
+
+The bench now runs the whole channel, reads all five bias currents through
+0 V sources in the top cell, and times the later of EN rising and a 1 ms
+supply ramp from VDD passing 95% of the corner's supply (DR16).
+
 ## tia and follower
 
 **Output resistance against Rf.** The first TIA had 4.1 degrees of lag at
@@ -293,6 +326,14 @@ it gives the same corner and margin as 0.25 us. The bench now takes 1 us.
 We take these stops as numerical, since another step runs through the same
 start to the same operating point, but the choice of step rests on these
 runs only.
+
+**Transient operating point of tia_loop.** With the clamp on IPD (DR19), the
+tia_loop bench at fast_hot stopped in the first step of its 1 us transient
+operating point with "timestep too small" in the photodiode junction
+(`.ci/run` of a5f0899). Scratch runs of its deck at the three corners and
+the four crossings ran at 0.5 us everywhere, and gave the same phase margin
+and crossover as 1 us to the printed digit at the six where 1 us ran. The
+bench now takes 0.5 us, and as above the choice rests on these runs.
 
 ## Model
 
