@@ -2,6 +2,9 @@ CONFIG := signoff/detector.toml
 PYTHON := python3
 DEPS := build/deps.stamp
 GDS := build/gds/mult_core.gds
+# ngspice runs at a time for crossings, sweeps and results, two unless given
+# (make crossings JOBS=8 on an idle machine)
+JOBS := 2
 
 .PHONY: run test deps layout layout-png crossings sweeps results datasheet signoff clean
 
@@ -43,9 +46,7 @@ CROSSINGS := ss_3v0_cold_bcs,ff_3v0_hot_bcs,ff_3v6_hot_wcs,ss_3v6_cold_wcs
 CROSSING_BENCHES := supply tia_loop restore_loop follower_loop startup hd3 dcstep
 
 # Every run goes ahead even after a failure, so that the tables are complete,
-# and the target fails at the end. JOBS ngspice runs at a time, two unless
-# given (make crossings JOBS=8 on an idle machine).
-JOBS := 2
+# and the target fails at the end.
 crossings: $(DEPS) $(GDS)
 	status=0; \
 	signoff sim $(SWEEP) $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) \
@@ -62,7 +63,7 @@ crossings: $(DEPS) $(GDS)
 # from the block benches there; doc/results/model_*.csv record the run, and a
 # failed point is written as failed
 SWEEPS_CONFIG := sweeps/model.toml
-SWEEPS_COMMAND := signoff sim $(SWEEPS_CONFIG) sweeps --corner tt,slow_cold,fast_hot -j 2 --out build/sweeps
+SWEEPS_COMMAND := signoff sim $(SWEEPS_CONFIG) sweeps --corner tt,slow_cold,fast_hot -j $(JOBS) --out build/sweeps
 
 sweeps: $(DEPS) $(GDS)
 	status=0; \
@@ -74,7 +75,7 @@ sweeps: $(DEPS) $(GDS)
 # build/results and the reduced CSV files go to doc/results. A failed run is
 # written as a failed row and fails the target at the end.
 results: $(DEPS) $(GDS)
-	$(PYTHON) -m lunartone.results
+	$(PYTHON) -m lunartone.results --jobs $(JOBS)
 
 # datasheet curves under doc/ from every CSV in doc/results
 datasheet: $(DEPS)

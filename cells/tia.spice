@@ -53,8 +53,8 @@ XScm VCM FAST VCMF VSS sg13_hv_nmos w=1u l=1u ng=1
 * Nothing else takes the photocurrent while the restore sink is off (EN low,
 * wake-up, or a large DC step before the sink catches up), and IN would rise
 * onto the photodiode's forward junction above VDD. The clamp conducts from
-* about 1.1 V above VCMF, so with EN low (VCMF near VSS) it holds IN at 1.5 to
-* 1.9 V, and through a 400 uA step at 2.6 V at most. The body at VDD adds
+* about 1.1 V above VCMF, so with EN low (VCMF near VSS) it holds IN at 0.6 to
+* 1.8 V at 20 and 400 uA, and through a 400 uA step at 2.43 V at most. The body at VDD adds
 * threshold, so at rest it leaks 10 pA at fast_hot and adds no tone or noise.
 XMcl VSS VCMF IN VDD sg13_hv_pmos w=40u l=0.5u ng=4
 

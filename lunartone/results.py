@@ -219,7 +219,7 @@ def summary(name, rows):
 
 # commands and files
 
-def command(bench, corners, out, at=None):
+def command(bench, corners, out, at=None, jobs=2):
     words = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners)]
     if at:
         words += ["--at", at]
@@ -227,7 +227,7 @@ def command(bench, corners, out, at=None):
         # The offset row asks for 30 mismatch samples at every point, and the gain
         # curve wants the nominal circuit alone.
         words += ["--samples", "0"]
-    return words + ["--out", str(out), "-j", "2"]
+    return words + ["--out", str(out), "-j", str(jobs)]
 
 
 def header_line(words):
@@ -265,6 +265,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lunartone.results")
     parser.add_argument("--results", type=Path, default=Path("doc/results"), help="folder for the CSV files")
     parser.add_argument("--runs", type=Path, default=Path("build/results"), help="folder for the bench runs")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
     parser.add_argument("names", nargs="*", metavar="NAME", help=f"some of {', '.join(RESULTS)} (default all)")
     args = parser.parse_args(argv)
     unknown = [name for name in args.names if name not in RESULTS]
@@ -275,7 +276,7 @@ def main(argv=None):
     for name in args.names or RESULTS:
         (bench, corners, at), columns, reduce = RESULTS[name]
         out = args.runs / name
-        words = command(bench, corners, out, at)
+        words = command(bench, corners, out, at, args.jobs)
         comment = header_line(words)
         print(" ".join(words), flush=True)
         output = []

@@ -29,8 +29,8 @@ OTAs whose tails are steered in antiphase by the reference tone.
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of commit e5e1989 with
-an empty HOME (2026-12-25, 17 minutes), read from `spec/values.csv` of its
+The figures below come from `.ci/run` on a fresh clone of commit RUNCOMMIT with
+an empty HOME (2026-12-25, RUNMIN minutes), read from `spec/values.csv` of its
 `signoff run signoff/detector.toml` and from the report of `signoff run
 signoff/mult_core.toml`. The model rows compare the Verilog-A model with the
 transistors in the same run. They are simulated in ngspice 45 with the
@@ -39,26 +39,32 @@ slow_cold (ss, 3.0 V, -40 C, passives wcs) and fast_hot (ff, 3.6 V, 85 C,
 passives bcs). mult_core is its extracted layout in every bench, and the
 other blocks are schematics with estimated wire loads. signoff's status
 column says "met on the schematic" for the channel rows although mult_core
-is extracted there, so we state it here.
+is extracted there, so we state it here. The last five rows are the
+project's own, with aims from the design review (DR19, DR23, DR24).
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | supply_current | max 40 | uA | 29.7 | row at tt only | row at tt only |
-| linearity | max 2 | % of full scale | 0.279 | 0.367 | 0.211 |
-| function_typ | min 40 max 60 | mV/uA | 43.1 | row at tt only | row at tt only |
-| function_corners | min 25 max 100 | mV/uA | 43.1 | 55.0 | 34.0 |
-| mult_hd3 (mult_core alone, extracted) | max -40 | dBc | -47.9 | -45.8 | -50.0 |
-| offset | min -1.5 max 1.5 | uA peak equivalent | -1.25 to 1.20 (mean -/+ 3 sigma, 30 samples) | -1.14 to 1.12 (30 samples, outside CI) | -1.39 to 1.28 (30 samples, outside CI) |
-| dc_step | max 2 | % of reading | 0.070 | 0.159 | 0.567 |
-| tia_phase_margin | min 55 | deg | 79.9 | 82.9 | 76.6 |
-| settle_10ms | max 2 | % of final reading | 0.0051 (20 uA), 0.0039 (400 uA) | 0.182 (20 uA), 0.166 (400 uA) | 1.2e-05 (20 uA), 3.8e-06 (400 uA) |
-| restore_corner | min 200 max 2000 | Hz | 395 (20 uA), 798 (400 uA) | 290 (20 uA), 510 (400 uA) | 568 (20 uA), 1313 (400 uA) |
-| restore_phase_margin | min 60 | deg | 79.8 (20 uA), 69.6 (400 uA) | 78.4 (20 uA), 69.9 (400 uA) | 80.9 (20 uA), 69.1 (400 uA) |
+| linearity | max 2 | % of full scale | 0.265 | 0.367 | 0.193 |
+| function_typ | min 40 max 60 | mV/uA | 44.1 | row at tt only | row at tt only |
+| function_corners | min 25 max 100 | mV/uA | 44.1 | 57.4 | 34.0 |
+| mult_hd3 (mult_core alone, extracted) | max -40 | dBc | -47.9 | -47.2 | -50.0 |
+| offset | min -1.5 max 1.5 | uA peak equivalent | -1.35 to 1.19 (mean -/+ 3 sigma, 30 samples) | OFFSC (30 samples, outside CI) | OFFFH (30 samples, outside CI) |
+| dc_step | max 2 | % of reading | 0.087 | 0.020 | 0.567 |
+| tia_phase_margin | min 55 | deg | TIAPM |
+| settle_10ms | max 2 | % of final reading | 0.0035 (20 uA), 0.0026 (400 uA) | 0.190 (20 uA), 0.180 (400 uA) | 9.1e-06 (20 uA), 9.4e-06 (400 uA) |
+| restore_corner | min 200 max 2000 | Hz | 395 (20 uA), 796 (400 uA) | 290 (20 uA), 509 (400 uA) | 568 (20 uA), 1309 (400 uA) |
+| restore_phase_margin | min 60 | deg | 79.6 (20 uA), 69.1 (400 uA) | 78.3 (20 uA), 69.5 (400 uA) | 80.8 (20 uA), 68.7 (400 uA) |
 | follower_phase_margin | min 60 | deg | 76.3 | 77.6 | 74.3 |
-| bias_startup | max 100 | us | 33.3 | 54.0 | 19.5 |
-| model_agree (model against transistors) | max 3 | % of reading | 0.316 | row at tt only | row at tt only |
-| noise (stretch) | max 20 | nA rms | 2.99 | 3.06 | 2.91 |
-| gain_spread (stretch, model) | max 20 | % | 7.08 (+5.28 at -40 C, -7.08 at 85 C) | row at tt only | row at tt only |
+| bias_startup (whole channel, all bias currents) | max 100 | us | 29.7 | 34.8 | 24.6 |
+| model_agree (model against transistors) | max 3 | % of reading | 0.218 | row at tt only | row at tt only |
+| noise (stretch) | max 20 | nA rms | 3.41 | 2.74 | 4.17 |
+| gain_spread (stretch, model) | max 20 | % | 7.69 (+6.08 at -40 C, -7.69 at 85 C) | row at tt only | row at tt only |
+| ipd_standby (own): IPD minus VDD, EN low and rising | max 0 | V | -1.58 (20 uA), -0.91 (400 uA) | -1.33 (20 uA), -0.66 (400 uA) | -2.48 (20 uA), -1.17 (400 uA) |
+| ipd_overload (own): IPD minus VDD after the 20 to 400 uA step | max 0 | V | -0.91 | -0.68 | -1.17 |
+| supply_ripple (own): 10 mV of 20 kHz on VDD | max 0.02 | uA peak equivalent | 0.0073 | 0.0033 | 0.0170 |
+| channel_phase (own) | max 5 | deg | 2.73 | 2.37 | 3.67 |
+| model_phase (own): model against transistors | max 1 | deg | 0.61 | row at tt only | row at tt only |
 
 | Drawn mult_core | Figure | Run |
 |---|---|---|
@@ -70,14 +76,18 @@ is extracted there, so we state it here.
 
 The offset row is judged as mean plus and minus 3 sigma over 30 mismatch
 samples at tt. The slow_cold and fast_hot columns are the same run at those
-corners, made outside CI by `make crossings` at commit fe61110. The noise row
+corners, made outside CI by `make crossings` at commit CROSSCOMMIT. The noise row
 is an estimate from .noise. It adds the TIA's input noise near 20 kHz, folded
 into the 200 Hz band, to the output noise below 200 Hz referred to the input
-with the typical gain of 50 mV/uA. The four crossings of process, supply and
-passives, the no-tone start and the DC-step recovery are in the design notes.
+with the gain that the same bench measures with a 5 uA tone (43.7, 56.0 and
+33.8 mV/uA at tt, slow_cold and fast_hot). The four crossings of process,
+supply and passives, the no-tone start and the DC-step recovery are in the
+design notes.
 
 The model bench compares the model with the transistors at 1, 2, 5 and
-10 uA on 200 uA DC, and the model's gain over -40 to 85 C at tt with
+10 uA on 200 uA DC (44.59 against 44.62 mV at 1 uA, 442.06 against
+441.10 mV at 10 uA), the phase of both from the phase bench's readings
+(-2.73 degrees on the transistors, -2.12 in the model), and the model's gain over -40 to 85 C at tt with
 parameters from the block benches at each temperature gives the gain-spread
 row. The long sweeps on the model and their comparison with recorded
 transistor runs are in `doc/results` (`make sweeps`, `make results`), and

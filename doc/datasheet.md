@@ -10,17 +10,21 @@ to 85 C and draws about 30 uA.
 
 ## Features
 
-- 43 mV per uA peak at typical, 34 to 55 mV/uA over process, supply and temperature
+- 44 mV per uA peak at typical, 34 to 57 mV/uA over process, supply and temperature
 - within 0.37% of full scale of a straight line from 0.5 to 10 uA
 - DC photocurrent from 20 to 400 uA removed by a DC-restore loop, with the
   reading moving at most 0.57% for a 20 to 400 uA step
+- the photodiode node held below VDD with EN low, while waking and through
+  large DC steps
+- channel phase within 3.7 degrees at 20 kHz, and 10 mV of 20 kHz supply
+  ripple in phase with the reference reads at most 0.017 uA of tone
 - output within 2% of final 10 ms after EN
 - reference tone coupled on chip, driven through 10 kohm at any DC level
   from 0.5 to 2.5 V
 - pseudo-differential output into an ADC (OUT against the zero level VZ)
 - no clocked logic: EN is a static enable
 - a Verilog-A model of the channel that agrees with the transistors within
-  0.32% at typical
+  0.22% and 0.61 degrees at typical
 
 ## Block diagram
 
@@ -28,7 +32,8 @@ to 85 C and draws about 30 uA.
   IPD --+-- tia (Rf 15 kohm) -- TIAO --> XN                         +--> follower --> OUT
         |                     VCMX ----> XP   mult_core --> IOUT --> lpf (R_L, 200 Hz)
         +-- restore: integrator on TIAO - VCM,        YP/YN          +--> VZ --> follower --> VZ
-            degenerated NMOS sink                       ^
+        |   degenerated NMOS sink                       ^
+        +-- clamp to VSS, gate on the TIA's filtered VCM  |
                                                       refin <-- REF (200 mV pk through 10 kohm)
   bias_ref: reference, start-up, EN, constant-overdrive core bias, VCM, VRY, VZ0 --> every block
 ```
@@ -49,7 +54,7 @@ into the VZ follower. The 200 Hz filter removes the 40 kHz product term.
 | EN | input | CMOS to VDD | enable, high active; low turns every bias off and resets the restore loop |
 | IPD | input | held at VCM, about 1.0 V | photodiode anode, cathode at VDD |
 | REF | input | 200 mV peak, DC level 0.5 to 2.5 V | reference tone in phase with the photodiode tone, through 10 kohm |
-| OUT | output | VZ + 43 mV per uA peak at typical | detected output |
+| OUT | output | VZ + 44 mV per uA peak at typical | detected output |
 | VZ | output | about 0.6 V | zero level, read as OUT minus VZ |
 
 ## Operating conditions
@@ -72,30 +77,37 @@ tt (3.3 V, 27 C), slow_cold (ss devices, 3.0 V, -40 C, passives wcs) and
 fast_hot (ff devices, 3.6 V, 85 C, passives bcs). Typical is tt. The source
 column says which run made the figure and whether it comes from the
 schematic, the extracted mult_core or the model. "CI" is `.ci/run` on a fresh
-clone of e5e1989 (2026-12-25), whose channel benches simulate the extracted
+clone of RUNCOMMIT (2026-12-25), whose channel benches simulate the extracted
 mult_core with the other blocks as schematics with estimated wire loads, and
-whose model bench runs the Verilog-A model beside them.
+whose model bench runs the Verilog-A model beside them. "Crossings" is `make
+crossings JOBS=8` at 4ee10ce, the same circuit at four pairings of process,
+supply, temperature and passives outside the three corners; a figure marked
+as the worst over the operating range takes them in.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Supply current | EN high, photocurrent excluded | | 29.7 | | uA | CI, tt only |
-| Gain, OUT minus VZ | 0.5 to 10 uA, 200 uA DC | 34.0 | 43.1 | 55.0 | mV/uA | CI (linearity bench) |
-| Nonlinearity | 0.5 to 10 uA, of full scale | | 0.279 | 0.367 | % | CI |
-| Offset before trim | no tone, mean -/+ 3 sigma of 30 samples | -1.39 | -1.25 to 1.20 | 1.28 | uA peak equivalent | CI at tt; `make crossings` at fe61110 for slow_cold and fast_hot |
-| Multiplier HD3 | 150 mV peak on XN, 100 mV reference imbalance | -50.0 | -47.9 | -45.8 | dBc | CI, extracted mult_core alone |
-| Reading change for a DC step | 5 uA tone, 20 to 400 uA in 1 us | | 0.070 | 0.567 | % of reading | CI (dcstep bench) |
-| Recovery after that step | reading within 2% | 1.62 | 3.03 | 4.65 | ms | CI |
-| Settling after EN | error at 10 ms, 20 and 400 uA | | 0.004 to 0.005 | 0.182 | % of final | CI |
-| Restore-loop corner | 20 to 400 uA | 290 | 395 to 798 | 1313 | Hz | CI |
-| TIA phase margin | 5 pF photodiode, 400 uA | 76.6 | 79.9 | 82.9 | deg | CI |
-| Restore-loop phase margin | 20 and 400 uA | 69.1 | 69.6 | | deg | CI |
+| Gain, OUT minus VZ | 0.5 to 10 uA, 200 uA DC | 34.0 | 44.1 | 57.4 | mV/uA | CI (linearity bench) |
+| Nonlinearity | 0.5 to 10 uA, of full scale | | 0.265 | 0.367 | % | CI |
+| Offset before trim | no tone, mean -/+ 3 sigma of 30 samples | OFFMIN | -1.35 to 1.19 | OFFMAX | uA peak equivalent | CI at tt; crossings run for slow_cold and fast_hot |
+| Multiplier HD3 | 150 mV peak on XN, 100 mV reference imbalance | -50.0 | -47.9 | -47.2 | dBc | CI, extracted mult_core alone |
+| Reading change for a DC step | 5 uA tone, 20 to 400 uA in 1 us | | 0.087 | 0.567 | % of reading | CI (dcstep bench) |
+| Recovery after that step | reading within 2%, worst over the operating range | 1.20 | 2.82 | 5.12 | ms | CI and crossings (5.12 at ss_3v6_cold_wcs) |
+| IPD minus VDD | EN low, waking and after that step, 20 and 400 uA | | | -0.66 | V | CI (start and dcstep benches); crossings at most -0.68 |
+| Settling after EN | error at 10 ms, 20 and 400 uA | | 0.003 to 0.004 | 0.190 | % of final | CI |
+| Channel phase | 5 uA tone, REF in phase and 90 degrees ahead | 2.37 | 2.73 | 3.67 | deg | CI (phase bench) |
+| Supply ripple | 10 mV peak of 20 kHz on VDD in phase with REF, no tone | | 0.0073 | 0.0170 | uA peak equivalent | CI (ripple bench) |
+| Restore-loop corner | 20 to 400 uA | 290 | 395 to 796 | 1309 | Hz | CI |
+| TIA phase margin | 5 pF photodiode, 400 uA | TIAMIN | TIATYP | TIAMAX | deg | CI |
+| Restore-loop phase margin | 20 and 400 uA | 68.7 | 69.1 | | deg | CI |
 | Follower phase margin | ADC load | 74.3 | 76.3 | 77.6 | deg | CI |
-| Bias start-up | after EN or a slow supply ramp | 19.5 | 33.3 | 54.0 | us | CI |
-| Input-referred noise | 200 Hz output bandwidth, estimate from .noise | 2.91 | 2.99 | 3.06 | nA rms | CI |
-| Gain over temperature | tt process and supply, -40 to 85 C, from 27 C | -7.06 | | +5.30 | % | `make results` at 7179233 (offset bench) |
-| Gain over temperature, model | same | -7.08 | | +5.28 | % | model, CI (model bench) |
-| Model against transistors | 1, 2, 5 and 10 uA at tt | | 0.32 | | % of reading | model and schematic, CI (model bench) |
-| Reading against tone frequency | 10 to 50 kHz, REF at the tone frequency, from 20 kHz | -0.7 | | +1.8 | % | model, `make sweeps` at 4976b7d |
+| Bias start-up | every bias current of the channel, after EN or a 1 ms supply ramp | 24.6 | 29.7 | 34.8 | us | CI |
+| Input-referred noise | 200 Hz output bandwidth, estimate from .noise, referred with the gain of the same run | 2.74 | 3.41 | 4.17 | nA rms | CI |
+| Gain over temperature | tt process and supply, -40 to 85 C, from 27 C | TEMPMIN | | TEMPMAX | % | `make results` at RESCOMMIT (offset bench) |
+| Gain over temperature, model | same | -7.69 | | +6.08 | % | model, CI (model bench) |
+| Model against transistors | 1, 2, 5 and 10 uA at tt | | 0.22 | | % of reading | model and schematic, CI (model bench) |
+| Model phase against transistors | 5 uA at tt | | 0.61 | | deg | model and schematic, CI (model bench) |
+| Reading against tone frequency | 10 to 50 kHz, REF at the tone frequency, from 20 kHz, worst over the three corners | FREQMIN | | FREQMAX | % | model, `make sweeps` at SWCOMMIT |
 
 ## Typical performance curves
 
@@ -162,15 +174,19 @@ reads the offset (about 1 mV at tt) with a beat of 72 mV (0.5 kHz) down to
 Read OUT minus VZ. The output bandwidth is 200 Hz at typical and about
 125 Hz at slow_cold.
 
-**EN and start-up.** EN is a static level. After EN rises, the bias starts
-within 54 us, the restore loop acquires with a faster loop for 0.1 to 0.3 ms,
+**EN and start-up.** EN is a static level. After EN rises, or after a 1 ms
+supply ramp with EN tied high, every bias current of the channel is within
+5% of final within 35 us; a replica divider holds VCM for 0.8 to 1.7 ms
+meanwhile. The restore loop acquires with a faster loop for 0.1 to 0.3 ms,
 and the reading is within 2% of final by 10 ms at every corner. While it
-acquires, the reading can swing several hundred millivolts negative.
+acquires, the reading can swing several hundred millivolts negative. With EN
+low a clamp takes the photocurrent and holds IPD at 0.6 to 1.8 V.
 
-**DC steps.** A fast step of the DC photocurrent pushes IPD up, briefly
-above VDD (3.7 to 4.0 V, so the photodiode conducts forward for a moment),
-and the reading recovers within 2% in at most 4.65 ms. In steady state the
-reading moves at most 0.57% between 20 and 400 uA.
+**DC steps.** A fast step of the DC photocurrent pushes IPD up until the
+clamp takes the extra current, at 2.2 to 2.6 V and at least 0.68 V below
+VDD, and the reading recovers within 2% in at most 5.12 ms over the
+operating range (crossing ss_3v6_cold_wcs). In steady state the reading
+moves at most 0.57% between 20 and 400 uA.
 
 ## Not covered
 
@@ -178,8 +194,10 @@ reading moves at most 0.57% between 20 and 400 uA.
   estimated wire loads, and there is no top-level layout, pad ring or ESD.
 - Offset and gain trim and a second tone channel are later work. The offset
   figures are before trim.
-- Supply rejection, substrate coupling, ageing and the photodiode's own
-  noise are not simulated. The noise figure is an estimate from .noise.
+- Supply rejection is simulated only for 20 kHz ripple in phase with the
+  reference, the case that reads as tone. Substrate coupling, ageing and
+  the photodiode's own noise are not simulated. The noise figure is an
+  estimate from .noise.
 - Mismatch runs at tt in CI, and at slow_cold and fast_hot only in the
   recorded `make crossings` run.
 - The model holds no noise and no rails other than a soft limit on the TIA

@@ -217,6 +217,59 @@ more tone current at 400 uA than at 20 uA. The TIA now takes VCM through a
 tt from 1.52% to 0.27% (dcstep bench, schematic, 9773e2f without the gate
 change below). See DR10 in the design review for the runs.
 
+**IPD with EN low and through large steps (DR19).** With EN low nothing took
+the photocurrent: at 400 uA IPD sat on the photodiode's forward junction, at
+3.74 / 3.91 / 4.11 V at slow_cold / tt / fast_hot, TIAO floated near 1.75 V
+and 143 uA flowed through Rf into an unbiased output stage. A 20 to 400 uA
+step lifted IPD to 4.06 and 4.31 V at two crossings, above the 3.6 V supply
+limit, onto the hv sink and the XN gates. A PMOS from IPD to VSS with its
+gate on VCMF now clamps IPD. It conducts from about 1.1 V above VCMF: with EN
+low VCMF is near VSS and the clamp holds IPD at 0.6 to 1.8 V at 20 and
+400 uA, it rises to at most 2.43 V while the channel wakes, and through a
+400 uA step it holds IPD at 2.3 to 2.4 V (start and dcstep benches at the
+three corners). Over the tone range it is 1.1 V from
+conducting, and its body at VDD adds threshold, so it leaks some 10 pA at
+fast_hot and adds no tone or noise. The start bench prints the largest IPD
+and TIAO minus VDD with EN low and through EN rising, and dcstep prints IPD
+minus VDD after the step; both are rows of the project's own, at most 0 V.
+In `.ci/run` of a5f0899 IPD stays at least 0.66 V below VDD with EN low and
+0.68 V below it after the step, at every corner (schematic, mult_core
+extracted).
+
+**Supply ripple (DR23).** XP took VCM as it is while the TIA followed VCMF
+through its 2 kHz low-pass, so ripple on VCM reached the two multiplier
+inputs differently: 10 mV of 20 kHz ripple on VDD in phase with REF read
+4.1 mV above the offset at tt with no tone (0.1 uA of tone). Taking XP from
+VCMF instead would put the tone that the XP gates couple onto their node on
+the TIA's reference, which undoes DR10, and so would a shared filtered node.
+XP now takes VCM through its own copy of the TIA's low-pass (VCMX, the same
+rhigh and cap_cmim, in the top cell), bypassed by FAST at start-up like the
+TIA's. The ripple bench runs the channel with no tone, without and with
+10 mV of ripple, and with a 5 uA tone for the gain, each from a fresh start,
+and prints the change in uA of tone: 0.0073 / 0.0033 / 0.0170 uA at tt /
+slow_cold / fast_hot, against an aim of 0.02 (`.ci/run` of a5f0899,
+schematic, mult_core extracted).
+
+## refin and the channel phase
+
+**Phase (DR24).** A reference 90 degrees off read 11.5 / 9.1 / 14.2% of the
+in-phase 5 uA reading at tt / slow_cold / fast_hot (6.6, 5.2 and 8.1
+degrees), and the model predicted 4 degrees at tt. Most of the lead comes
+from refin's high-pass: with 8 pF it gave 4.1 degrees at fast_hot, where
+rhigh is low, and the channel 5.6 degrees, in scratch runs of the phase
+bench. refin now has 16 pF each side (a high-pass near 550 Hz), more C
+rather than more rhigh, since a longer rhigh adds its own distributed
+capacitance. The phase bench reads the no-tone offset, the 5 uA tone with
+REF in phase and with REF 90 degrees ahead, each from a fresh start, and
+prints the phase: 2.73 / 2.37 / 3.67 degrees at tt / slow_cold / fast_hot,
+against an aim of 5 (`.ci/run` of a5f0899, schematic, mult_core extracted).
+The model now holds refin's high-pass and a pole on the multiplier's Y input
+for its own lag, and its multiplier bench drives XN through a copy of the
+TIA's VCM low-pass on rhigh and cap_cmim at the corner. The model bench
+runs the phase bench on the transistors and the same three readings on the
+model: -2.12 degrees against -2.73 at tt, 0.61 degrees apart, within the 1
+degree aimed at.
+
 ## restore
 
 **No DC solution with EN high.** Newton, gmin stepping and source stepping all
@@ -265,36 +318,46 @@ faster. A 1.5 uA boost of the 0.5 uA OTA tail during acquisition lets it take
 back the current, up to 1.3 uA, that a railed TIA drives into SUM (DR15).
 Earlier text here and in the block's comments gave a 1 uA tail, a 3 uA
 boost, a 2.8 kHz gate pole, 1.8 Mohm and 25 times; those were plan values,
-not what is built (DR20).
+not what is built (DR20). With the true tail the acquisition was checked at
+fast_hot, where it is shortest of current headroom: the restore bias is
+0.33 uA there (startup bench, `.ci/run` of a5f0899), so tail and boost give
+2.6 uA, while a TIA railed at 3.6 V drives at most (3.6 - 1.1) V / 1.29 Mohm,
+about 1.9 uA, into SUM through R_acq at bcs and 85 C. The start bench at
+fast_hot settles TIAO within 62 us at 20 uA and 1.3 ms at 400 uA.
 
 ## Large DC steps
 
 When the photocurrent steps from 20 to 400 uA in 1 us, the extra 380 uA
-first flows through Rf. The TIA output rails at VSS within a microsecond,
-and IPD rises until the photodiode conducts forward, 0.4 to 0.7 V above VDD.
-The restore integrator then ramps the sink gate up at its slew rate, and
-the reading returns once the sink has taken the new DC current. The dcstep
-bench prints the peak of IPD and the recovery time, from the step until the
-reading is back within 2% of its final value and stays there.
+first flows through Rf. The TIA output rails at VSS within a microsecond and
+IPD rises until the clamp on IPD (DR19) takes the extra current, at 2.3 to
+2.4 V. The restore integrator then ramps the sink gate up at its slew rate,
+and the reading returns once the sink has taken the new DC current. The
+dcstep bench steps at 14 ms, once the reading has settled, and fails when
+the reading drifts over the 2 ms before the step by more than a
+tenth of the dc_step limit (DR18). It prints the peak of IPD, IPD minus VDD,
+the recovery time from the step until the reading is back within 2% of its
+final value and stays there, and the tone at each node before and after.
 
-| Corner | ipd_peak_v | recovery_ms | dc_step (%) |
-|---|---|---|---|
-| tt | 3.88 | 3.03 | 0.070 |
-| slow_cold | 3.72 | 4.65 | 0.159 |
-| fast_hot | 4.04 | 1.62 | 0.567 |
+| Corner | dc_step (%) | drift before the step (%) | ipd_peak_v | IPD minus VDD (V) | recovery_ms | tone at the TIA's VCM input, 20 / 400 uA (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0.087 | 0.0004 | 2.39 | -0.91 | 2.82 | 0.038 / 0.039 |
+| slow_cold | 0.020 | 0.037 | 2.32 | -0.68 | 3.97 | 0.021 / 0.021 |
+| fast_hot | 0.567 | 0.00001 | 2.43 | -1.17 | 1.62 | 0.071 / 0.071 |
 
 These are from the dcstep bench in `.ci/run` on a fresh clone of commit
-b8e4d20 (2026-12-25), with mult_core extracted and the other blocks as
-schematics.
+a5f0899 (2026-12-25), with mult_core extracted and the other blocks as
+schematics. Before the step moved to 14 ms, slow_cold read 0.159%, most of
+it the reading still settling (0.18% from final at 10 ms); on the settled
+reading it is 0.020%.
 
 We do not add a faster path for large steps. The specification judges the
-reading at the new DC level, and the slowest recovery (4.7 ms at slow_cold,
-5.4 ms at the crossing ss_3v6_cold_wcs) stays inside the 10 ms settling
-budget that the channel already meets after EN. A slew-boost path would have to act on TIAO, which also carries the tone,
-so it could only engage on large errors and would add a nonlinear element
-in the signal path. Note that the monitor photodiode is forward biased
-during the step. A step from a laser whose bias jumps by a factor of 20 in
-a microsecond is not a normal operating case, and the link must expect the
+reading at the new DC level, and the slowest recovery (see the crossings
+below for the worst over the operating range) stays inside the 10 ms
+settling budget that the channel already meets after EN. A slew-boost path
+would have to act on TIAO, which also carries the tone, so it could only
+engage on large errors and would add a nonlinear element in the signal
+path. A step from a laser whose bias jumps by a factor of 20 in a
+microsecond is not a normal operating case, and the link must expect the
 reading to be invalid for about 6 ms after one.
 
 ## Benches
@@ -429,74 +492,73 @@ run fails.
 | ff_3v6_hot_wcs | ff | 3.6 V | 85 C | wcs |
 | ss_3v6_cold_wcs | ss | 3.6 V | -40 C | wcs |
 
-The figures in this section come from `make crossings` on 2026-12-25 at
-commit fe61110, with mult_core extracted and the other blocks as schematics.
-restore_loop was run again at the corners and crossings after its bench
-moved to a 1 us operating-point step (commit b8e4d20) and gave the same
-figures. Limits are the specification's. The supply-current limit holds at
-typical only and is shown for comparison.
+The figures in this section come from `make crossings JOBS=8` on 2026-12-25
+at commit 4ee10ce, with mult_core extracted and the other blocks as
+schematics. Limits are the specification's; the IPD rows are the project's
+own (DR19). The supply-current limit holds at typical only and is shown for
+comparison.
 
 ### Blocks at the crossings
 
 | Bench | Figure | Limit | ss_3v0_cold_bcs | ff_3v0_hot_bcs | ff_3v6_hot_wcs | ss_3v6_cold_wcs |
 |---|---|---|---|---|---|---|
 | supply | supply current (uA) | max 40 at tt | 30.4 | 29.7 | 29.0 | 33.7 |
-| tia_loop | TIA phase margin (deg) | min 55 | 76.4 | 77.4 | 82.6 | 82.4 |
-| restore_loop | restore corner at 20 uA (Hz) | 200 to 2000 | 533 | 567 | 314 | 290 |
-| restore_loop | restore corner at 400 uA (Hz) | 200 to 2000 | 1017 | 1307 | 663 | 513 |
-| restore_loop | restore phase margin at 20 uA (deg) | min 60 | 79.2 | 80.9 | 80.2 | 78.4 |
-| restore_loop | restore phase margin at 400 uA (deg) | min 60 | 69.7 | 69.2 | 69.5 | 69.9 |
+| tia_loop | TIA phase margin (deg) | min 55 | 76.3 | 77.3 | 82.5 | 82.3 |
+| restore_loop | restore corner at 20 uA (Hz) | 200 to 2000 | 533 | 568 | 314 | 290 |
+| restore_loop | restore corner at 400 uA (Hz) | 200 to 2000 | 1013 | 1303 | 661 | 511 |
+| restore_loop | restore phase margin at 20 uA (deg) | min 60 | 79.0 | 80.8 | 80.1 | 78.3 |
+| restore_loop | restore phase margin at 400 uA (deg) | min 60 | 69.2 | 68.7 | 69.1 | 69.4 |
 | follower_loop | follower phase margin (deg) | min 60 | 73.2 | 73.6 | 78.4 | 78.7 |
-| startup | bias start-up (us) | max 100 | 27.6 | 19.9 | 38.1 | 52.3 |
-| hd3 | multiplier HD3 (dBc) | max -40 | -45.8 | -47.2 | -49.5 | -48.8 |
-| dcstep | DC-step change (% of reading) | max 2 | 0.24 | 0.54 | 0.03 | 0.34 |
-| dcstep | peak IPD after the step (V) | none | 3.70 | 3.46 | 4.06 | 4.31 |
-| dcstep | recovery after the step (ms) | none | 3.02 | 1.15 | 3.53 | 5.39 |
+| startup | bias start-up, whole channel (us) | max 100 | 29.7 | 28.3 | 25.5 | 31.9 |
+| hd3 | multiplier HD3 (dBc) | max -40 | -47.3 | -47.2 | -49.5 | -50.4 |
+| dcstep | DC-step change (% of reading) | max 2 | 0.24 | 0.53 | 0.02 | 0.04 |
+| dcstep | IPD minus VDD after the step (V) | max 0 | -0.70 | -0.83 | -1.14 | -1.00 |
+| dcstep | peak IPD after the step (V) | none | 2.30 | 2.17 | 2.46 | 2.60 |
+| dcstep | recovery after the step (ms) | none | 2.99 | 1.20 | 3.69 | 5.12 |
+| dcstep | tone at the TIA's VCM input, 20 / 400 uA (mV) | none | 0.048 / 0.048 | 0.070 / 0.071 | 0.032 / 0.032 | 0.021 / 0.021 |
 
-Every crossing meets its limits. The DC step, which had 1.99% at
-ff_3v0_hot_bcs before the repair of DR10, now has 0.54% there, and no corner
-or crossing exceeds the 1.0% aimed at in the design review.
+Every crossing meets its limits. Before the clamp of DR19 the step lifted
+IPD to 4.06 and 4.31 V at ff_3v6_hot_wcs and ss_3v6_cold_wcs (`make
+crossings` at fe61110); it now stays at least 0.70 V below VDD. The slowest
+recovery in the operating range is 5.12 ms at ss_3v6_cold_wcs, against
+5.39 ms before. The bias start-up on the whole channel is at most 34.8 us
+at the corners (`.ci/run` of a5f0899) and 31.9 us at the crossings.
 
 ### No-tone start
 
 The start bench raises EN at 100 us with DC photocurrent only and runs for
 3 ms. The TIA counts as railed while TIAO is within 0.2 V of either supply,
 and TIAO counts as settled once it stays within 10 mV of VCM. The gate
-overshoot is the sink gate's peak above its mean over the last 100 us.
+overshoot is the sink gate's peak above its mean over the last 100 us. IPD
+and TIAO minus VDD are the largest over the whole run, EN low included.
 
-| Corner | DC | Railed (us) | Gate overshoot (mV) | TIAO settled after EN (us) |
-|---|---|---|---|---|
-| tt | 20 uA | 31.4 | 93.1 | 1838 |
-| tt | 400 uA | 92.2 | 38.2 | 1463 |
-| slow_cold | 20 uA | 44.5 | 39.6 | 2463 |
-| slow_cold | 400 uA | 193.5 | 19.2 | 1938 |
-| fast_hot | 20 uA | 16.0 | 157.8 | 1213 |
-| fast_hot | 400 uA | 55.2 | 62.9 | 862 |
-| ss_3v0_cold_bcs | 20 uA | 0 | 32.0 | 1262 |
-| ss_3v0_cold_bcs | 400 uA | 90.6 | 16.4 | 988 |
-| ff_3v0_hot_bcs | 20 uA | 20.7 | 112.6 | 1236 |
-| ff_3v0_hot_bcs | 400 uA | 76.7 | 36.8 | 837 |
-| ff_3v6_hot_wcs | 20 uA | 25.7 | 154.5 | 2288 |
-| ff_3v6_hot_wcs | 400 uA | 116.6 | 75.2 | 1663 |
-| ss_3v6_cold_wcs | 20 uA | 53.9 | 75.9 | 2665 |
-| ss_3v6_cold_wcs | 400 uA | 150.5 | 33.0 | 2214 |
+| Corner | DC | Railed (us) | Gate overshoot (mV) | TIAO settled after EN (us) | IPD minus VDD (V) | TIAO minus VDD (V) |
+|---|---|---|---|---|---|---|
+| tt | 20 uA | 0 | 46.8 | 67 | -1.58 | -1.87 |
+| tt | 400 uA | 52.1 | 0.3 | 336 | -0.91 | -1.69 |
+| slow_cold | 20 uA | 0 | 0.6 | 222 | -1.33 | -1.66 |
+| slow_cold | 400 uA | 147.5 | 0.7 | 223 | -0.66 | -1.59 |
+| fast_hot | 20 uA | 0 | 270.9 | 62 | -2.48 | -0.85 |
+| fast_hot | 400 uA | 14.2 | 0.5 | 1314 | -1.17 | -2.49 |
+| ss_3v0_cold_bcs | 20 uA | 0 | 0.2 | 129 | -1.37 | -1.64 |
+| ss_3v0_cold_bcs | 400 uA | 66.7 | 0.3 | 257 | -0.68 | -1.54 |
+| ff_3v0_hot_bcs | 20 uA | 0 | 116.7 | 56 | -1.99 | -1.50 |
+| ff_3v0_hot_bcs | 400 uA | 29.2 | 0.3 | 224 | -0.83 | -2.08 |
+| ff_3v6_hot_wcs | 20 uA | 0.03 | 295.3 | 2231 | -2.48 | -0.60 |
+| ff_3v6_hot_wcs | 400 uA | 35.5 | 0.6 | 2309 | -1.16 | -2.49 |
+| ss_3v6_cold_wcs | 20 uA | 0 | 0.1 | 96 | -1.76 | -2.07 |
+| ss_3v6_cold_wcs | 400 uA | 85.6 | 0.1 | 476 | -0.99 | -2.02 |
 
-Every run reaches its end, and the TIA rails for at most 194 us. At 400 uA
-the railed time is spent at the lower rail after the restore block wakes.
-While EN is low the photodiode pulls IPD above VDD, and the sink must first
-discharge it at the OTA's slew rate, so TIAO stays near VSS until IPD is
-back at VCM. The longest case is slow_cold, where the bias also comes up
-later at 400 uA than at 20 uA.
-
-The same bench on the restore block alone, before the repairs of DR10
-were merged (commit 148c50d), gave no railed time at 20 uA, at most 84 mV of
-overshoot and settling within 0.9 ms. The repairs slow the start. The TIA's
-VCM input now follows VCM through its 2 kHz low-pass (80 us, 100 us with wcs
-passives), while the integrator already compares TIAO with the fast VREF,
-and the larger sink gate capacitor (5.3 pF) takes longer to charge from the
-OTA once acquisition ends. The start still converges everywhere and settles
-well inside the 10 ms of settle_10ms. A faster start would bypass the TIA's
-low-pass during acquisition, as VREF is bypassed.
+Every run reaches its end, IPD and TIAO stay below VDD throughout, and the
+TIA rails for at most 148 us (slow_cold, 400 uA), against 194 us before
+the fast path and the clamp (`make crossings` at fe61110). At 400 uA the
+railed time is spent at the lower rail after the restore block wakes, while
+the sink takes over the photocurrent from the clamp. With the TIA's VCM
+low-pass bypassed while VCM starts, TIAO now settles within 67 us at tt and
+20 uA, against 1838 us before. At the hot corners with 20 uA the sink gate
+overshoots by up to 295 mV after acquisition and TIAO takes up to 2.3 ms at
+ff_3v6_hot_wcs to settle within 10 mV, well inside the 10 ms of
+settle_10ms.
 
 ### Offset over mismatch at the outer corners
 
