@@ -42,21 +42,14 @@ def test_reference_rising_at_the_end_fails(tmp_path):
         post.startup(tmp_path)
 
 
-def test_current_on_before_en_fails(tmp_path):
-    use(tmp_path, "en_early.txt", "ramp_good.txt")
-    with pytest.raises(MeasureError, match="does not rise"):
-        post.startup(tmp_path)
-
-
-def test_fast_path_held_to_the_end_fails(tmp_path):
-    use(tmp_path, "en_held.txt", "ramp_good.txt")
-    with pytest.raises(MeasureError, match="fast path"):
-        post.startup(tmp_path)
-
-
-def test_stopped_run_fails(tmp_path):
-    use(tmp_path, "en_short.txt", "ramp_good.txt")
-    with pytest.raises(MeasureError, match="stopped"):
+@pytest.mark.parametrize("en, ramp, message", [
+    ("en_early.txt", "ramp_good.txt", "does not rise"),
+    ("en_held.txt", "ramp_good.txt", "fast path"),
+    ("en_short.txt", "ramp_good.txt", "stopped"),
+])
+def test_bad_en_run_fails(tmp_path, en, ramp, message):
+    use(tmp_path, en, ramp)
+    with pytest.raises(MeasureError, match=message):
         post.startup(tmp_path)
 
 

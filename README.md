@@ -49,7 +49,7 @@ project's own, with aims from the design review (DR19, DR23, DR24).
 | function_typ | min 40 max 60 | mV/uA | 44.1 | row at tt only | row at tt only |
 | function_corners | min 25 max 100 | mV/uA | 44.1 | 57.4 | 34.0 |
 | mult_hd3 (mult_core alone, extracted) | max -40 | dBc | -47.9 | -47.2 | -50.0 |
-| offset | min -1.5 max 1.5 | uA peak equivalent | -1.35 to 1.19 (mean -/+ 3 sigma, 30 samples) | OFFSC (30 samples, outside CI) | OFFFH (30 samples, outside CI) |
+| offset | min -1.5 max 1.5 | uA peak equivalent | -1.35 to 1.19 (mean -/+ 3 sigma, 30 samples) | -1.24 to 1.12 (30 samples, outside CI) | -1.50 to 1.29 (30 samples, outside CI) |
 | dc_step | max 2 | % of reading | 0.087 | 0.020 | 0.567 |
 | tia_phase_margin | min 55 | deg | TIAPM |
 | settle_10ms | max 2 | % of final reading | 0.0035 (20 uA), 0.0026 (400 uA) | 0.190 (20 uA), 0.180 (400 uA) | 9.1e-06 (20 uA), 9.4e-06 (400 uA) |
@@ -76,7 +76,7 @@ project's own, with aims from the design review (DR19, DR23, DR24).
 
 The offset row is judged as mean plus and minus 3 sigma over 30 mismatch
 samples at tt. The slow_cold and fast_hot columns are the same run at those
-corners, made outside CI by `make crossings` at commit CROSSCOMMIT. The noise row
+corners, made outside CI by `make crossings JOBS=8` at commit 4ee10ce. The noise row
 is an estimate from .noise. It adds the TIA's input noise near 20 kHz, folded
 into the 200 Hz band, to the output noise below 200 Hz referred to the input
 with the gain that the same bench measures with a 5 uA tone (43.7, 56.0 and
@@ -92,9 +92,10 @@ parameters from the block benches at each temperature gives the gain-spread
 row. The long sweeps on the model and their comparison with recorded
 transistor runs are in `doc/results` (`make sweeps`, `make results`), and
 the datasheet, `doc/datasheet.md`, collects the figures and curves. The
-transistor gain over temperature at tt is 44.94, 42.68 and 39.67 mV/uA at
--40, 27 and 85 C (`make results` at 7179233), and the model's is within
-0.11% of it at every point of `doc/results/model_vs_transistor.csv`.
+transistor gain over temperature at tt is 46.25, 43.67 and 40.34 mV/uA at
+-40, 27 and 85 C (`make results JOBS=3` at 21d4131), and the model's is
+within 0.19% of it at every point of `doc/results/model_vs_transistor.csv`
+(`make sweeps JOBS=3`, same commit).
 
 Every row of the specification is built, and `signoff/pending` holds only
 what is open. The benches that start from an operating point with the restore
@@ -203,8 +204,9 @@ the open list in `signoff/pending`, which CI prints.
 | `make test` | the unit tests of the measurement package (`python3 -m pytest -q tests`) |
 | `make layout` | draws mult_core into `build/gds/mult_core.gds` and prints its area and drawn margins |
 | `make layout-png` | redraws `doc/mult_core_layout.png` from that GDS |
-| `make results` | runs the linearity, offset, dcstep and settle benches outside CI and reduces their waveforms into the CSV files in `doc/results`, about 14 minutes with two ngspice runs at a time |
-| `make sweeps` | the long sweeps on the model at the three corners (tone amplitude, tone frequency, REF offset and phase, DC current, temperature) into `doc/results/model_*.csv`, about 8 minutes |
+| `make results` | runs the linearity, offset, dcstep and settle benches outside CI and reduces their waveforms into the CSV files in `doc/results`, 13 minutes with `JOBS=3` beside `make sweeps` on 8 cores |
+| `make sweeps` | the long sweeps on the model at the three corners (tone amplitude, tone frequency, REF offset and phase, DC current, temperature) into `doc/results/model_*.csv`, 12 minutes with `JOBS=3` beside `make results` on 8 cores |
+| `make crossings` | one short bench for each block at the four crossings, the no-tone start at every corner and crossing, and 30 offset samples at slow_cold and fast_hot, outside CI; 15 minutes with `JOBS=8` on 8 cores |
 | `make datasheet` | draws the datasheet curves `doc/datasheet_*.png` from the CSV files in `doc/results`, and fails for each curve whose file is missing or unreadable |
 | `make signoff` | `signoff run` on every configuration in `signoff/` (`detector.toml` for the channel, `mult_core.toml` for the drawn core) |
 | `.ci/run` | what CI runs: installs the tools and packages, `make test`, `make layout`, `signoff run` on every configuration, and prints `signoff/pending` |

@@ -89,7 +89,7 @@ as the worst over the operating range takes them in.
 | Supply current | EN high, photocurrent excluded | | 29.7 | | uA | CI, tt only |
 | Gain, OUT minus VZ | 0.5 to 10 uA, 200 uA DC | 34.0 | 44.1 | 57.4 | mV/uA | CI (linearity bench) |
 | Nonlinearity | 0.5 to 10 uA, of full scale | | 0.265 | 0.367 | % | CI |
-| Offset before trim | no tone, mean -/+ 3 sigma of 30 samples | OFFMIN | -1.35 to 1.19 | OFFMAX | uA peak equivalent | CI at tt; crossings run for slow_cold and fast_hot |
+| Offset before trim | no tone, mean -/+ 3 sigma of 30 samples | -1.50 | -1.35 to 1.19 | 1.29 | uA peak equivalent | CI at tt; crossings run for slow_cold and fast_hot |
 | Multiplier HD3 | 150 mV peak on XN, 100 mV reference imbalance | -50.0 | -47.9 | -47.2 | dBc | CI, extracted mult_core alone |
 | Reading change for a DC step | 5 uA tone, 20 to 400 uA in 1 us | | 0.087 | 0.567 | % of reading | CI (dcstep bench) |
 | Recovery after that step | reading within 2%, worst over the operating range | 1.20 | 2.82 | 5.12 | ms | CI and crossings (5.12 at ss_3v6_cold_wcs) |
@@ -103,50 +103,58 @@ as the worst over the operating range takes them in.
 | Follower phase margin | ADC load | 74.3 | 76.3 | 77.6 | deg | CI |
 | Bias start-up | every bias current of the channel, after EN or a 1 ms supply ramp | 24.6 | 29.7 | 34.8 | us | CI |
 | Input-referred noise | 200 Hz output bandwidth, estimate from .noise, referred with the gain of the same run | 2.74 | 3.41 | 4.17 | nA rms | CI |
-| Gain over temperature | tt process and supply, -40 to 85 C, from 27 C | TEMPMIN | | TEMPMAX | % | `make results` at RESCOMMIT (offset bench) |
+| Gain over temperature | tt process and supply, -40 to 85 C, from 27 C | -7.63 | | +5.92 | % | `make results JOBS=3` at 21d4131 (offset bench) |
 | Gain over temperature, model | same | -7.69 | | +6.08 | % | model, CI (model bench) |
 | Model against transistors | 1, 2, 5 and 10 uA at tt | | 0.22 | | % of reading | model and schematic, CI (model bench) |
 | Model phase against transistors | 5 uA at tt | | 0.61 | | deg | model and schematic, CI (model bench) |
-| Reading against tone frequency | 10 to 50 kHz, REF at the tone frequency, from 20 kHz, worst over the three corners | FREQMIN | | FREQMAX | % | model, `make sweeps` at SWCOMMIT |
+| Reading against tone frequency | 10 to 50 kHz, REF at the tone frequency, from 20 kHz, worst over the three corners | -1.09 | | +2.81 | % | model, `make sweeps JOBS=3` at 21d4131 |
 
 ## Typical performance curves
 
 Transfer at the three corners, with the straight line fitted to each
-(`make results`, linearity bench, schematic with the extracted mult_core):
+(`make results JOBS=3` at 21d4131, linearity bench, schematic with the
+extracted mult_core):
 
 ![transfer](datasheet_transfer.png)
 
 Reading against tone frequency with REF at the same frequency, 5 uA tone
-(model, `make sweeps`). Near 2 kHz the restore loop's peaking lifts the
-reading by up to 8% at tt, and at 1 kHz its high-pass and the reference
-coupling take it 21% below the 20 kHz reading. Above 50 kHz the TIA's pole
-takes it down by 2.3% at 100 kHz and 8% at 200 kHz. The model's multiplier
-has no frequency response of its own, so the curve far from 20 kHz is an
-estimate.
+(model, `make sweeps JOBS=3` at 21d4131). From 10 to 50 kHz it stays within
+-1.09 and +2.81% of the 20 kHz reading at the three corners, both ends at
+fast_hot. Near 2 kHz the restore loop's peaking lifts the reading by up to
+15% at tt, and at 1 kHz its high-pass and the reference coupling take it
+9% below the 20 kHz reading at tt and 43% below at fast_hot. Above 50 kHz
+the TIA's pole takes it down by 1.9 to 2.1% at 100 kHz and 5.6 to 7.5% at
+200 kHz. The model's multiplier has only a single pole for its own lag,
+fitted at 20 kHz, so the curve far from 20 kHz is an estimate.
 
 ![frequency](datasheet_frequency.png)
 
-Reading against the phase of REF, 5 uA tone (model, `make sweeps`). It follows
-the cosine of the phase, shifted by about 4 degrees, so a reference 90
-degrees off reads -14 mV at tt instead of zero.
+Reading against the phase of REF, 5 uA tone (model, `make sweeps JOBS=3` at
+21d4131). It follows the cosine of the phase, shifted by about 2 degrees, so
+a reference 90 degrees ahead reads -7.0 mV at tt (-8.4 and -8.0 mV at
+slow_cold and fast_hot) instead of the offset. The transistors' phase is
+2.37 to 3.67 degrees at the three corners (CI, phase bench).
 
 ![phase](datasheet_phase.png)
 
 Gain over temperature at tt process and supply. The points are transistor
-runs (`make results`, offset bench), the line is the model with parameters
-from the block benches at each temperature (`make sweeps`). The two agree
-within 0.11%.
+runs (`make results JOBS=3` at 21d4131, offset bench), the line is the model
+with parameters from the block benches at each temperature (`make sweeps`,
+same commit). The two agree within 0.19%.
 
 ![temperature](datasheet_temperature.png)
 
-Reading after a 20 to 400 uA step of the DC photocurrent at 10 ms, 5 uA tone
-(`make results`, dcstep bench):
+Reading after a 20 to 400 uA step of the DC photocurrent at 14 ms, 5 uA tone
+(`make results JOBS=3` at 21d4131, dcstep bench, schematic with the
+extracted mult_core):
 
 ![dcstep](datasheet_dcstep.png)
 
 Reading after EN rises at 0.1 ms, 5 uA tone on 20 and 400 uA at tt
-(`make results`, settle bench). The reading swings to about -270 mV while
-the restore loop acquires, and settles well inside 10 ms.
+(`make results JOBS=3` at 21d4131, settle bench, schematic with the
+extracted mult_core). The reading swings to -452 mV (20 uA) and -344 mV
+(400 uA) some 0.1 ms after EN while the restore loop acquires, and settles
+well inside 10 ms.
 
 ![startup](datasheet_startup.png)
 
@@ -167,8 +175,9 @@ The reading is proportional to the reference amplitude and to the cosine of
 the phase between reference and photodiode tone, so the reference should be
 in phase with the tone at the photodiode. A reference at a different
 frequency from the tone gives no DC reading: 0.5 to 2 kHz away, the model
-reads the offset (about 1 mV at tt) with a beat of 72 mV (0.5 kHz) down to
-18 mV (2 kHz) peak for a 5 uA tone, which the ADC must average away.
+reads the offset (about 1 mV at tt) with a beat of 74 mV (0.5 kHz) down to
+18 mV (2 kHz) peak for a 5 uA tone, which the ADC must average away
+(`make sweeps JOBS=3` at 21d4131).
 
 **ADC load.** OUT and VZ are buffered, each rated for 10 pF and 10 Mohm.
 Read OUT minus VZ. The output bandwidth is 200 Hz at typical and about

@@ -168,7 +168,7 @@ alone with 5 pF on VCM. In the channel VCM also carries restore's C_ref and
 C_int while restore is asleep, some 53 pF behind the divider's 1.3 Mohm, and
 the constant-overdrive core bias follows VCM, so mult_core's bias came within
 5% of final 313 us after EN at tt, 564 us at slow_cold and 141 us at fast_hot
-(0 V ammeter in series with its IB pin, design review of the channel). Parking
+(DR17, with a 0 V ammeter in series with its IB pin). Parking
 the capacitors elsewhere while asleep shares their charge with VCM at wake-up
 and does not help. VCM is now driven from a replica divider for a timed
 interval after the reference is up, and then let go, so that it keeps its own
@@ -194,7 +194,12 @@ startup bench on the channel:
 
 The bench now runs the whole channel, reads all five bias currents through
 0 V sources in the top cell, and times the later of EN rising and a 1 ms
-supply ramp from VDD passing 95% of the corner's supply (DR16).
+supply ramp from VDD passing 95% of the corner's supply (DR16). With the
+fourth version every bias current is within 5% of final 29.7 / 34.8 /
+24.6 us after the later trigger at tt / slow_cold / fast_hot (`.ci/run` of
+a5f0899), and at most 31.9 us at the crossings (`make crossings JOBS=8` at
+4ee10ce), schematic with mult_core extracted. The ramp case is the longer
+everywhere; after EN alone it takes 5.7 to 16.6 us at the corners.
 
 ## tia and follower
 
@@ -443,10 +448,29 @@ picks up the tone from the XP gates, in phase 5.7% of X in that bench against
 4.7% in the channel, where the TIA's own VCM low-pass loads it. An idle TIA on
 VCM in the multiplier bench raised the product constant by 0.9%, and the
 model came to within 0.35% of the transistors at 1 uA and 0.001% at 10 uA.
-XN still comes from the designed low-pass, not from that TIA, so a fault in
-the TIA's VCM filter is not followed by the model (the planted fault
-`undersized_vcm_filter_cap.patch` raises the transistor readings by 7.2 to
-7.5% and lowers the model's by 0.8 to 0.9%, agree_pct 7.8%).
+XN still comes from a copy of the low-pass, not from that TIA, so a fault
+in the TIA's VCM filter is not followed by the model. With XP now behind its
+own copy of the low-pass (DR23), the planted fault
+`undersized_vcm_filter_cap.patch` is aimed at the supply_ripple row instead,
+which it fails by reading 0.067 uA at tt (scratch run of the ripple bench on
+a patched copy of the tree committed as 5bbeecf, at a 1 us step). The
+planted fault `swapped_signal_inputs.patch` is aimed at channel_phase, whose
+bench runs half the transients of linearity, and fails it by reading 177 degrees
+at tt in the same kind of run.
+
+**Multiplier fixtures not settled.** With refin at 16 pF (DR24) the model
+read 1 uA of tone 4.5% low (agree_pct 4.48%, `signoff sim
+signoff/detector.toml model --corner tt` on the tree of 5bbeecf), a constant
+2 mV below the transistors at every tone: its offset was -1.00 mV against
++1.00 mV. The multiplier bench's no-X fixture read its offset over the last
+4 periods of a 0.6 ms run, while the high-pass, now 0.29 ms, was still
+settling from the start of the reference and moving VCMX through the XP
+gates: 0.65 mV at the tone on VCMX against 0.019 mV in the channel, and
+-0.67 nA of offset current against +0.47 nA in scratch runs of 2.6 and
+3 ms, where VCMX carries the channel's 0.019 mV. The fixtures now run
+2.6 ms at 0.5 us, which gives the product constant, the cubic term and the
+offset within 0.05% of 0.25 us, and the model agrees within 0.22%
+(`.ci/run` of a5f0899).
 
 **Output resistance of the VZ follower.** The VZ follower sinks the current
 of R_L, and its output moved 63 uV at 0.4 uA against the OUT follower's fit.
@@ -456,20 +480,22 @@ from the slope of VZ).
 **Time step of the model.** At a 1 us step the model read 1.5% low at 1 uA
 and 0.2% low at 10 uA, while the transistors moved 0.03% between 1 us and
 0.25 us. C1 on IOUT was the cause: with C1 made small, the reading no longer
-depended on the step. `model_channel.sp` therefore runs both at 0.25 us, which
-costs the transistor runs some 110 s each instead of 50 s.
+depended on the step. The model runs of `model_channel.sp` therefore take
+0.25 us, and the transistor runs 1 us, where they read within 0.03% of
+0.25 us in half the time or less. The transistor reading at 5 uA is the
+phase bench's in-phase run, which is the same channel and tone.
 
-**Against the recorded transistor runs.** `make sweeps` at 4976b7d writes
-`doc/results/model_vs_transistor.csv` from its sweeps and the transistor CSVs
-of `make results`. At tt the model reads 0.49% high at 0.5 uA and agrees at
-10 uA, and at fast_hot it stays within 0.25% at every tone. At slow_cold it
-reads some 0.8 mV low at every tone, 2.98% of the 0.5 uA reading and 0.20% of
-the 10 uA one. Its offset from the block benches there is 1.36 mV, while the
-transistors read 1.89 mV with no tone, so part of the channel's offset at
-slow_cold comes from an interaction that no block bench holds. We have not
-found which. The gain over temperature at tt agrees within 0.11% from -40 to
-85 C. The reading changes from 20 to 400 uA by 0.25, 0.08 and 0.78% in the
-model against 0.07, 0.16 and 0.57% in the transistors (tt, slow_cold,
+**Against the recorded transistor runs.** `make sweeps JOBS=3` at 21d4131
+writes `doc/results/model_vs_transistor.csv` from its sweeps and the
+transistor CSVs of `make results JOBS=3` at the same commit. At tt the model
+reads 0.16% high at 0.5 uA and 0.22% low at 10 uA, and at fast_hot it stays
+within 0.27% at every tone. At slow_cold it reads 0.38 mV low at 0.5 to
+2 uA and 1.5 mV low at 10 uA, 1.25% of the 0.5 uA reading and 0.26% of the
+10 uA one; its gain there is 0.2% low and its offset some 0.3 mV low, and
+we have not found which interaction of the channel no block bench holds.
+The gain over temperature at tt agrees within 0.19% from -40 to 85 C. The
+reading changes from 20 to 400 uA by 0.25, 0.06 and 0.77% in the model
+against 0.09, -0.02 and 0.57% in the transistors (tt, slow_cold,
 fast_hot). The model holds the restore loop's high-pass but no path for the
 tone that the sink takes from VCM (DR10), so we do not expect these two to
 match closely.
@@ -568,11 +594,19 @@ judged the same way.
 
 | Corner | Samples | Mean - 3 sigma (uA) | Mean + 3 sigma (uA) | Sigma (uA) | Smallest, largest sample (uA) | Limit (uA) | Run |
 |---|---|---|---|---|---|---|---|
-| slow_cold | 30 | -1.136 | 1.120 | 0.376 | -0.578, 0.843 | -1.5 to 1.5 | `make crossings`, fe61110 |
-| fast_hot | 30 | -1.389 | 1.282 | 0.445 | -0.656, 0.886 | -1.5 to 1.5 | `make crossings`, fe61110 |
+| tt | 30 | -1.352 | 1.194 | 0.424 | -0.883, 0.598 | -1.5 to 1.5 | `.ci/run` of a5f0899 |
+| slow_cold | 30 | -1.243 | 1.116 | 0.393 | -0.815, 0.551 | -1.5 to 1.5 | `make crossings`, 4ee10ce |
+| fast_hot | 30 | -1.498 | 1.294 | 0.465 | -0.984, 0.656 | -1.5 to 1.5 | `make crossings`, 4ee10ce |
 
-Both corners meet the limit. fast_hot has the least margin, 0.11 uA, because
-its gain is the lowest (34 mV/uA) and the offset is divided by it. Before the
-repair of DR10, sample 13 at fast_hot stopped in its no-tone transient 136 us
-after EN with "timestep too small" at IPD (commit 148c50d). On fe61110 all 30
-samples at fast_hot ran, and `make crossings` ended without a failure.
+All three corners meet the limit, fast_hot by only 0.002 uA, because its
+gain is the lowest (34 mV/uA) and the offset is divided by it. At fe61110,
+before the repairs of DR17 to DR24, the same runs gave -1.136 to 1.120 uA at
+slow_cold and -1.389 to 1.282 uA at fast_hot, and -1.25 to 1.20 uA at tt.
+Sigma grew by 4 to 5% at each corner with the repairs; we have not
+traced which of them moved it. The offset bench now runs at a 2 us step
+(three samples at tt move by at most 0.0003 uA from 1 us). Offset trim,
+the next part of the design, is what brings this margin back. Before the
+repair of DR10, sample 13 at fast_hot stopped in its no-tone transient
+136 us after EN with "timestep too small" at IPD (commit 148c50d); on
+4ee10ce all 30 samples at both corners ran, and `make crossings` ended
+without a failure.
