@@ -29,8 +29,8 @@ OTAs whose tails are steered in antiphase by the reference tone.
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of commit RUNCOMMIT with
-an empty HOME (2026-12-25, RUNMIN minutes), read from `spec/values.csv` of its
+The figures below come from `.ci/run` on a fresh clone of commit d33f8fe with
+an empty HOME (2026-12-25, 14.6 minutes on 8 cores), read from `spec/values.csv` of its
 `signoff run signoff/detector.toml` and from the report of `signoff run
 signoff/mult_core.toml`. The model rows compare the Verilog-A model with the
 transistors in the same run. They are simulated in ngspice 45 with the
@@ -51,7 +51,7 @@ project's own, with aims from the design review (DR19, DR23, DR24).
 | mult_hd3 (mult_core alone, extracted) | max -40 | dBc | -47.9 | -47.2 | -50.0 |
 | offset | min -1.5 max 1.5 | uA peak equivalent | -1.35 to 1.19 (mean -/+ 3 sigma, 30 samples) | -1.24 to 1.12 (30 samples, outside CI) | -1.50 to 1.29 (30 samples, outside CI) |
 | dc_step | max 2 | % of reading | 0.087 | 0.020 | 0.567 |
-| tia_phase_margin | min 55 | deg | TIAPM |
+| tia_phase_margin | min 55 | deg | 79.8 | 82.8 | 76.5 |
 | settle_10ms | max 2 | % of final reading | 0.0035 (20 uA), 0.0026 (400 uA) | 0.190 (20 uA), 0.180 (400 uA) | 9.1e-06 (20 uA), 9.4e-06 (400 uA) |
 | restore_corner | min 200 max 2000 | Hz | 395 (20 uA), 796 (400 uA) | 290 (20 uA), 509 (400 uA) | 568 (20 uA), 1309 (400 uA) |
 | restore_phase_margin | min 60 | deg | 79.6 (20 uA), 69.1 (400 uA) | 78.3 (20 uA), 69.5 (400 uA) | 80.8 (20 uA), 68.7 (400 uA) |

@@ -77,7 +77,7 @@ tt (3.3 V, 27 C), slow_cold (ss devices, 3.0 V, -40 C, passives wcs) and
 fast_hot (ff devices, 3.6 V, 85 C, passives bcs). Typical is tt. The source
 column says which run made the figure and whether it comes from the
 schematic, the extracted mult_core or the model. "CI" is `.ci/run` on a fresh
-clone of RUNCOMMIT (2026-12-25), whose channel benches simulate the extracted
+clone of d33f8fe (2026-12-25), whose channel benches simulate the extracted
 mult_core with the other blocks as schematics with estimated wire loads, and
 whose model bench runs the Verilog-A model beside them. "Crossings" is `make
 crossings JOBS=8` at 4ee10ce, the same circuit at four pairings of process,
@@ -98,7 +98,7 @@ as the worst over the operating range takes them in.
 | Channel phase | 5 uA tone, REF in phase and 90 degrees ahead | 2.37 | 2.73 | 3.67 | deg | CI (phase bench) |
 | Supply ripple | 10 mV peak of 20 kHz on VDD in phase with REF, no tone | | 0.0073 | 0.0170 | uA peak equivalent | CI (ripple bench) |
 | Restore-loop corner | 20 to 400 uA | 290 | 395 to 796 | 1309 | Hz | CI |
-| TIA phase margin | 5 pF photodiode, 400 uA | TIAMIN | TIATYP | TIAMAX | deg | CI |
+| TIA phase margin | 5 pF photodiode, 400 uA | 76.5 | 79.8 | 82.8 | deg | CI |
 | Restore-loop phase margin | 20 and 400 uA | 68.7 | 69.1 | | deg | CI |
 | Follower phase margin | ADC load | 74.3 | 76.3 | 77.6 | deg | CI |
 | Bias start-up | every bias current of the channel, after EN or a 1 ms supply ramp | 24.6 | 29.7 | 34.8 | us | CI |

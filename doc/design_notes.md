@@ -197,7 +197,7 @@ The bench now runs the whole channel, reads all five bias currents through
 supply ramp from VDD passing 95% of the corner's supply (DR16). With the
 fourth version every bias current is within 5% of final 29.7 / 34.8 /
 24.6 us after the later trigger at tt / slow_cold / fast_hot (`.ci/run` of
-a5f0899), and at most 31.9 us at the crossings (`make crossings JOBS=8` at
+d33f8fe), and at most 31.9 us at the crossings (`make crossings JOBS=8` at
 4ee10ce), schematic with mult_core extracted. The ramp case is the longer
 everywhere; after EN alone it takes 5.7 to 16.6 us at the corners.
 
@@ -237,7 +237,7 @@ conducting, and its body at VDD adds threshold, so it leaks some 10 pA at
 fast_hot and adds no tone or noise. The start bench prints the largest IPD
 and TIAO minus VDD with EN low and through EN rising, and dcstep prints IPD
 minus VDD after the step; both are rows of the project's own, at most 0 V.
-In `.ci/run` of a5f0899 IPD stays at least 0.66 V below VDD with EN low and
+In `.ci/run` of d33f8fe IPD stays at least 0.66 V below VDD with EN low and
 0.68 V below it after the step, at every corner (schematic, mult_core
 extracted).
 
@@ -252,7 +252,7 @@ rhigh and cap_cmim, in the top cell), bypassed by FAST at start-up like the
 TIA's. The ripple bench runs the channel with no tone, without and with
 10 mV of ripple, and with a 5 uA tone for the gain, each from a fresh start,
 and prints the change in uA of tone: 0.0073 / 0.0033 / 0.0170 uA at tt /
-slow_cold / fast_hot, against an aim of 0.02 (`.ci/run` of a5f0899,
+slow_cold / fast_hot, against an aim of 0.02 (`.ci/run` of d33f8fe,
 schematic, mult_core extracted).
 
 ## refin and the channel phase
@@ -267,7 +267,7 @@ rather than more rhigh, since a longer rhigh adds its own distributed
 capacitance. The phase bench reads the no-tone offset, the 5 uA tone with
 REF in phase and with REF 90 degrees ahead, each from a fresh start, and
 prints the phase: 2.73 / 2.37 / 3.67 degrees at tt / slow_cold / fast_hot,
-against an aim of 5 (`.ci/run` of a5f0899, schematic, mult_core extracted).
+against an aim of 5 (`.ci/run` of d33f8fe, schematic, mult_core extracted).
 The model now holds refin's high-pass and a pole on the multiplier's Y input
 for its own lag, and its multiplier bench drives XN through a copy of the
 TIA's VCM low-pass on rhigh and cap_cmim at the corner. The model bench
@@ -325,7 +325,7 @@ Earlier text here and in the block's comments gave a 1 uA tail, a 3 uA
 boost, a 2.8 kHz gate pole, 1.8 Mohm and 25 times; those were plan values,
 not what is built (DR20). With the true tail the acquisition was checked at
 fast_hot, where it is shortest of current headroom: the restore bias is
-0.33 uA there (startup bench, `.ci/run` of a5f0899), so tail and boost give
+0.33 uA there (startup bench, `.ci/run` of d33f8fe), so tail and boost give
 2.6 uA, while a TIA railed at 3.6 V drives at most (3.6 - 1.1) V / 1.29 Mohm,
 about 1.9 uA, into SUM through R_acq at bcs and 85 C. The start bench at
 fast_hot settles TIAO within 62 us at 20 uA and 1.3 ms at 400 uA.
@@ -350,7 +350,7 @@ final value and stays there, and the tone at each node before and after.
 | fast_hot | 0.567 | 0.00001 | 2.43 | -1.17 | 1.62 | 0.071 / 0.071 |
 
 These are from the dcstep bench in `.ci/run` on a fresh clone of commit
-a5f0899 (2026-12-25), with mult_core extracted and the other blocks as
+d33f8fe (2026-12-25), with mult_core extracted and the other blocks as
 schematics. Before the step moved to 14 ms, slow_cold read 0.159%, most of
 it the reading still settling (0.18% from final at 10 ms); on the settled
 reading it is 0.020%.
@@ -470,7 +470,7 @@ gates: 0.65 mV at the tone on VCMX against 0.019 mV in the channel, and
 3 ms, where VCMX carries the channel's 0.019 mV. The fixtures now run
 2.6 ms at 0.5 us, which gives the product constant, the cubic term and the
 offset within 0.05% of 0.25 us, and the model agrees within 0.22%
-(`.ci/run` of a5f0899).
+(`.ci/run` of d33f8fe).
 
 **Output resistance of the VZ follower.** The VZ follower sinks the current
 of R_L, and its output moved 63 uV at 0.4 uA against the OUT follower's fit.
@@ -548,7 +548,7 @@ IPD to 4.06 and 4.31 V at ff_3v6_hot_wcs and ss_3v6_cold_wcs (`make
 crossings` at fe61110); it now stays at least 0.70 V below VDD. The slowest
 recovery in the operating range is 5.12 ms at ss_3v6_cold_wcs, against
 5.39 ms before. The bias start-up on the whole channel is at most 34.8 us
-at the corners (`.ci/run` of a5f0899) and 31.9 us at the crossings.
+at the corners (`.ci/run` of d33f8fe) and 31.9 us at the crossings.
 
 ### No-tone start
 
@@ -594,7 +594,7 @@ judged the same way.
 
 | Corner | Samples | Mean - 3 sigma (uA) | Mean + 3 sigma (uA) | Sigma (uA) | Smallest, largest sample (uA) | Limit (uA) | Run |
 |---|---|---|---|---|---|---|---|
-| tt | 30 | -1.352 | 1.194 | 0.424 | -0.883, 0.598 | -1.5 to 1.5 | `.ci/run` of a5f0899 |
+| tt | 30 | -1.352 | 1.194 | 0.424 | -0.883, 0.598 | -1.5 to 1.5 | `.ci/run` of d33f8fe |
 | slow_cold | 30 | -1.243 | 1.116 | 0.393 | -0.815, 0.551 | -1.5 to 1.5 | `make crossings`, 4ee10ce |
 | fast_hot | 30 | -1.498 | 1.294 | 0.465 | -0.984, 0.656 | -1.5 to 1.5 | `make crossings`, 4ee10ce |
 
