@@ -6,8 +6,9 @@ XMpb IB IB VDD VDD sg13_hv_pmos w=2u l=10u ng=1
 XMtail TAIL IB VDD VDD sg13_hv_pmos w=4u l=10u ng=2
 
 * tail boost during acquisition, 1.5 uA
-* A railed TIA drives up to 1.3 uA into SUM through R_acq. The 0.5 uA tail alone
-* cannot sink that, and the sink gate then rose with SUM instead of falling.
+* A railed TIA drives about 1.2 uA into SUM through R_acq at tt, and up to
+* 1.9 uA at fast_hot, where R_acq is 1.29 Mohm. The 0.5 uA tail alone cannot
+* sink that, and the sink gate then rose with SUM instead of falling.
 XMboost BOOST IB VDD VDD sg13_hv_pmos w=12u l=10u ng=6
 XSboost TAIL PREB BOOST VDD sg13_hv_pmos w=2u l=0.5u ng=1
 

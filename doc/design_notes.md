@@ -320,7 +320,7 @@ waits for its own bias, holds SUM at VREF while asleep so that the OTA wakes
 balanced, and for the length of the one-shot shunts R_int with R_acq
 (1.97 Mohm) and bypasses the gate low-pass, so that the loop runs 22.6 times
 faster. A 1.5 uA boost of the 0.5 uA OTA tail during acquisition lets it take
-back the current, up to 1.3 uA, that a railed TIA drives into SUM (DR15).
+back the current, about 1.2 uA at tt, that a railed TIA drives into SUM (DR15).
 Earlier text here and in the block's comments gave a 1 uA tail, a 3 uA
 boost, a 2.8 kHz gate pole, 1.8 Mohm and 25 times; those were plan values,
 not what is built (DR20). With the true tail the acquisition was checked at
