@@ -14,7 +14,7 @@ XMload_core IB_CORE IB_CORE 0 0 sg13_hv_nmos w=2u l=8u
 
 * OUT follower near 0.85 V, amplifier output AMP, inverting input OUT
 Vin_out LPO 0 0.85
-Xfollow_out VDD 0 LPO OUT AMP IB_OUT follower
+Xfollow_out VDD 0 LPO OUT AMP IB_OUT EN follower
 Vprobe OUT AMP dc 0 ac {1-mode}
 Iprobe 0 OUT dc 0 ac {mode}
 Xload_out AMP 0 adc_load
@@ -22,7 +22,7 @@ Cw_out AMP 0 50f
 
 * VZ follower at 0.6 V
 Vin_vz VZ0 0 0.6
-Xfollow_vz VDD 0 VZ0 VZ AMPZ IB_VZ follower
+Xfollow_vz VDD 0 VZ0 VZ AMPZ IB_VZ EN follower
 Vprobez VZ AMPZ dc 0 ac {1-mode}
 Iprobez 0 VZ dc 0 ac {mode}
 Xload_vz AMPZ 0 adc_load

@@ -13,7 +13,7 @@ Xbm VDD VSS EN VCM VRY VZ0 IB_TIA IB_RST IB_FOLO IB_FOLZ IB_CORE FAST bias_ref
 Xlm NC_1 IB_RST IB_FOLO NC_2 NC_3 VDD VSS bias_loads
 * an idle TIA, since its VCM input low-pass loads VCM, which carries a tone
 * from the XP gates
-Xtia VDD VSS TIN TOUT TOUT VCM IB_TIA FAST tia
+Xtia VDD VSS TIN TOUT TOUT VCM IB_TIA FAST EN tia
 Ctin TIN VSS 5p
 * The buffer keeps the copy off VCM, so a fault in the TIA's own low-pass
 * changes the channel and not this fixture.
@@ -30,7 +30,7 @@ Bxn XN VSS v = v(VCMF) - {ax} * sin(2 * pi * 2e4 * time + {px}) * min(time / 50e
 Xrefin REF VRY YP YN VSS refin
 Xmult VDD VSS VCMX XN YP YN IOUT IB_CORE mult_core
 Xlpf IOUTL VZ LPO VSS lpf
-Xfollow_vz VDD VSS VZ0 VZ VZ IB_FOLZ follower
+Xfollow_vz VDD VSS VZ0 VZ VZ IB_FOLZ EN follower
 Xload_vz VZ VSS adc_load
 Cw_vcm VCM VSS 150f
 Cw_yp YP VSS 30f

@@ -12,7 +12,7 @@ Ren ENS EN 1k
 * through the channel's XP low-pass.
 Xbt VDD 0 EN VCMT VRYT VZ0T IBT_TIA IBT_RST IBT_FOLO IBT_FOLZ IBT_CORE FAST bias_ref
 Xlt NC_T1 IBT_RST IBT_FOLO IBT_FOLZ NC_T2 VDD 0 bias_loads
-Xt VDD 0 IPDT TIAOT TIAOT VCMT IBT_TIA FAST tia
+Xt VDD 0 IPDT TIAOT TIAOT VCMT IBT_TIA FAST EN tia
 Xpdt IPDT VDDPD photodiode idc={idc} itone=0
 Vcath VDD VDDPD 0
 Isinkt IPDT 0 {idc}

@@ -1,4 +1,4 @@
-lunartone start: EN rises with DC photocurrent only, no tone
+lunartone start: standby current, then EN rises with DC photocurrent only, no tone
 .include $ROOT/cells/detector.spice
 .include $ROOT/benches/harness.spice
 .param idc=20u itone=0
@@ -19,13 +19,15 @@ Xload_vz VZ 0 adc_load
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd ipd xdut.tiao xdut.xchannel.vcm xdut.xchannel.xrestore.gate
+save vdd vpin#branch ipd xdut.tiao xdut.xchannel.vcm xdut.xchannel.xrestore.gate
 tran 1u 3.1m 0 1u
 let supply = v(vdd)
 let tiao = v(xdut.tiao)
 let vcm = v(xdut.xchannel.vcm)
 let gate = v(xdut.xchannel.xrestore.gate)
 let pd = v(ipd)
-wrdata start.txt supply tiao vcm gate pd
+* VDD pin current, photocurrent excluded
+let idd = i(vpin)
+wrdata start.txt supply tiao vcm gate pd idd
 .endc
 .end

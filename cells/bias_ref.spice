@@ -27,6 +27,14 @@ XMrst IB_RST VN VSS VSS sg13_hv_nmos w=2u l=8u ng=1
 XMfolo IB_FOLO VN VSS VSS sg13_hv_nmos w=4u l=8u ng=2
 XMfolz IB_FOLZ VN VSS VSS sg13_hv_nmos w=4u l=8u ng=2
 
+* sink outputs to VDD while EN is low
+* Left floating, they came out of the supply ramp partly on and decayed over
+* milliseconds, with every mirror in the blocks still conducting.
+XMoff_tia IB_TIA EN VDD VDD sg13_hv_pmos w=1u l=1u ng=1
+XMoff_rst IB_RST EN VDD VDD sg13_hv_pmos w=1u l=1u ng=1
+XMoff_folo IB_FOLO EN VDD VDD sg13_hv_pmos w=1u l=1u ng=1
+XMoff_folz IB_FOLZ EN VDD VDD sg13_hv_pmos w=1u l=1u ng=1
+
 * reference divider, 0.5 uA, gated at the top; VCM is ratiometric to VDD
 XMdiv DT ENB VDD VDD sg13_hv_pmos w=2u l=1u ng=1
 XRd1 DT VCM VSS rhigh w=0.5u l=1570u b=0
@@ -38,19 +46,19 @@ XCcm VCM VSS cap_cmim w=58u l=58u
 * VCM fast path
 * In the channel VCM carries restore's C_ref and C_int while restore is
 * asleep, some 53 pF behind the divider's 1.3 Mohm, and the core bias follows
-* VCM. We drive VCM from a replica divider of a fiftieth of the resistance
+* VCM. We drive VCM from a replica divider of an eighteenth of the resistance
 * until the timer runs out, then let go, so that VCM keeps its own impedance
-* and filtering once started. A twentieth was too weak: the TIA and XP
-* low-passes charging through their 8 Mohm held VCM 1.5% low for 0.5 ms.
+* and filtering once started. With the TIA and XP low-passes bypassed while
+* FAST is high, its 77 kohm settles VCM in a few us. A fiftieth drew 25 uA at
+* tt and 37 uA at fast_hot, more than half of the supply ramp's peak.
 * XMvt's current into VOV lifts VCM 1.5% above the bare ratio, so the replica
-* tap sits at 0.3055 of FT instead of 0.3011, within 0.7% of VCM's final
-* value at every corner and crossing. A 50x copy of XMvt_i into the
+* tap sits at 0.3055 of FT instead of 0.3011. A 50x copy of XMvt_i into the
 * replica did the same, but its gate on VP kicked every sink at the switching.
-* XMdiv scaled by 50, so that both tops drop alike
-XMfs_p FT FASTB VDD VDD sg13_hv_pmos w=100u l=1u ng=10
-XRf1 FT FTAP VSS rhigh w=2u l=132.94u b=0
-XRf2 FTAP VSS VSS rhigh w=2u l=58.49u b=0
-* well under the replica's 26 kohm at slow_cold
+* XMdiv scaled by 18, so that both tops drop alike
+XMfs_p FT FASTB VDD VDD sg13_hv_pmos w=36u l=1u ng=4
+XRf1 FT FTAP VSS rhigh w=2u l=369.28u b=0
+XRf2 FTAP VSS VSS rhigh w=2u l=162.47u b=0
+* well under the replica's 77 kohm at slow_cold
 XMfs_n FTAP FAST VCM VSS sg13_hv_nmos w=4u l=1u ng=1
 
 * fast-path timer
@@ -64,20 +72,24 @@ XMtr TM ENB VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 XCtm TM VSS cap_cmim w=70u l=70u
 
 * Schmitt inverter on the slow timer ramp
-XMtp1 TX TM VDD VDD sg13_hv_pmos w=1u l=2u ng=1
-XMtp2 RUN TM TX VDD sg13_hv_pmos w=1u l=2u ng=1
-XMtp3 VSS RUN TX VDD sg13_hv_pmos w=1u l=1u ng=1
-XMtn1 TY TM VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1
-XMtn2 RUN TM TY VSS sg13_hv_nmos w=0.5u l=2u ng=1
-XMtn3 VDD RUN TY VSS sg13_hv_nmos w=0.5u l=1u ng=1
+* Long channels, eight times the usual: TM rises at about 2 V/ms, and with
+* l of 1 and 2 um XMtn3 and XMtn1 drew up to 40 uA from VDD on the way to the
+* threshold. The ratios, and so the thresholds, are those of the short cell.
+XMtp1 TX TM VDD VDD sg13_hv_pmos w=1u l=16u ng=1
+XMtp2 RUN TM TX VDD sg13_hv_pmos w=1u l=16u ng=1
+XMtp3 VSS RUN TX VDD sg13_hv_pmos w=1u l=8u ng=1
+XMtn1 TY TM VSS VSS sg13_hv_nmos w=0.5u l=16u ng=1
+XMtn2 RUN TM TY VSS sg13_hv_nmos w=0.5u l=16u ng=1
+XMtn3 VDD RUN TY VSS sg13_hv_nmos w=0.5u l=8u ng=1
 
 * FAST = EN and RUN
-XMfa_p1 FASTB RUN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
-XMfa_p2 FASTB EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
-XMfa_n1 FASTB RUN FN VSS sg13_hv_nmos w=1u l=0.5u ng=1
-XMfa_n2 FN EN VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
-XMfb_p FAST FASTB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
-XMfb_n FAST FASTB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
+* long channels too, since RUN still crosses the middle in about 2 us
+XMfa_p1 FASTB RUN VDD VDD sg13_hv_pmos w=1u l=4u ng=1
+XMfa_p2 FASTB EN VDD VDD sg13_hv_pmos w=1u l=4u ng=1
+XMfa_n1 FASTB RUN FN VSS sg13_hv_nmos w=1u l=4u ng=1
+XMfa_n2 FN EN VSS VSS sg13_hv_nmos w=1u l=4u ng=1
+XMfb_p FAST FASTB VDD VDD sg13_hv_pmos w=1u l=4u ng=1
+XMfb_n FAST FASTB VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1
 
 * VRY rides on two thresholds, so it follows the tail-pair Vgs rather than VDD
 * and holds mult_core's tail node near 0.53 V at every corner.

@@ -8,14 +8,22 @@ Xchannel VDD VSS EN IPD REF OUT VZ TIAO TIAO TIAO RAMP RAMP channel
 * the loop benches open them with a probe, the top ties them
 .subckt channel VDD VSS EN IPD REF OUT VZ AMP TIAO SENSE AMPO CINT
 
-Xbias VDD VSS EN VCM VRY VZ0 BIAS_TIA BIAS_RST BIAS_FOLO BIAS_FOLZ BIAS_CORE FAST bias_ref
-Xtia VDD VSS IPD AMP TIAO VCM IB_TIA FAST tia
-Xrestore VDD VSS EN IPD SENSE VCM IB_RST AMPO CINT restore
+Xbias VDD_BIAS VSS EN VCM VRY VZ0 BIAS_TIA BIAS_RST BIAS_FOLO BIAS_FOLZ BIAS_CORE FAST bias_ref
+Xtia VDD_TIA VSS IPD AMP TIAO VCM IB_TIA FAST EN tia
+Xrestore VDD_RST VSS EN IPD SENSE VCM IB_RST AMPO CINT restore
 Xrefin REF VRY YP YN VSS refin
-Xmult VDD VSS VCMX TIAO YP YN IOUT IB_CORE mult_core
+Xmult VDD_CORE VSS VCMX TIAO YP YN IOUT IB_CORE mult_core
 Xlpf IOUT VZ LPO VSS lpf
-Xfollow_out VDD VSS LPO OUT OUT IB_FOLO follower
-Xfollow_vz VDD VSS VZ0 VZ VZ IB_FOLZ follower
+Xfollow_out VDD_FOLO VSS LPO OUT OUT IB_FOLO EN follower
+Xfollow_vz VDD_FOLZ VSS VZ0 VZ VZ IB_FOLZ EN follower
+
+* supply current probes, read by the start and start-up benches
+Vdd_bias VDD VDD_BIAS 0
+Vdd_tia VDD VDD_TIA 0
+Vdd_rst VDD VDD_RST 0
+Vdd_core VDD VDD_CORE 0
+Vdd_folo VDD VDD_FOLO 0
+Vdd_folz VDD VDD_FOLZ 0
 
 * bias current probes, read by the start-up bench
 Vib_tia BIAS_TIA IB_TIA 0

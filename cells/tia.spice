@@ -1,5 +1,5 @@
 * tia: two-stage Miller transimpedance amplifier with class-AB output
-.subckt tia VDD VSS IN OUT FB VCM IB FAST
+.subckt tia VDD VSS IN OUT FB VCM IB FAST EN
 
 * bias, 1 uA pulled from IB
 XMb IB IB VDD VDD sg13_hv_pmos w=2u l=4u ng=1
@@ -30,6 +30,30 @@ XMfp XN BP1 XP VDD sg13_hv_pmos w=2u l=2u ng=1
 * through Rf and adds phase lag at 20 kHz beyond that of the loop gain.
 XMn OUT XN VSS VSS sg13_hv_nmos w=24u l=2u ng=4
 XMp OUT XP VDD VDD sg13_hv_pmos w=24u l=2u ng=4
+
+* output stage held off until the block's own bias is up
+* With its bias absent (EN low, or the reference still down in a supply
+* ramp) the class-AB control leaves XN and XP floating, and both output
+* devices conducted, set by leakage alone. HOLD is set by EN low, and by the
+* supply ramp through XCho and XChb; a copy of IB clears it. Once clear, its
+* pull-up is off, so the hold costs only the copy's current.
+* copy, 1/16 of IB, 62 nA
+XMhc HC IB VDD VDD sg13_hv_pmos w=0.5u l=16u ng=1
+XMhd HC HC VSS VSS sg13_hv_nmos w=1u l=8u ng=1
+* 32 times the copy against at most 0.4 uA through XRhp at bcs and 3.6 V
+XMhm HOLD HC VSS VSS sg13_hv_nmos w=8u l=2u ng=1
+XRhp VDD HR VSS rhigh w=0.5u l=328u b=10
+XMhr HOLD HOLDB HR VDD sg13_hv_pmos w=1u l=1u ng=1
+XMhe HOLD EN VDD VDD sg13_hv_pmos w=1u l=1u ng=1
+XMhip HOLDB HOLD VDD VDD sg13_hv_pmos w=1u l=2u ng=1
+XMhin HOLDB HOLD VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1
+XCho HOLD VDD cap_cmim w=8u l=8u
+XChb HOLDB VSS cap_cmim w=8u l=8u
+XMhn XN HOLD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XMhp XP HOLDB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+* the floating pair's gates too, else XMfp conducts from XP to XN
+XMhbp BP1 HOLDB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XMhbn BN2 HOLD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 
 * Miller compensation on both output gates
 * Rz (150 kohm) is well above 1/gm of the output stage, so its zero gives
@@ -75,5 +99,9 @@ Cw_bp1 BP1 VSS 5f
 Cw_bp2 BP2 VSS 5f
 Cw_ib IB VSS 10f
 Cw_out OUT VSS 20f
+Cw_hc HC VSS 5f
+Cw_hold HOLD VSS 10f
+Cw_holdb HOLDB VSS 10f
+Cw_hr HR VSS 5f
 Cw_vcmf VCMF VSS 5f
 .ends

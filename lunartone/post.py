@@ -310,6 +310,12 @@ STARTUP_SUPPLY_SHARE = 0.95
 # has let go and every current has held its band for 200 us before the end.
 STARTUP_STOP = {"en": 2.2e-3, "ramp": 3e-3}
 STARTUP_HOLD = 200e-6
+# VDD pin current of the ramp run, and each block's share, from 0 V to the end
+# of the run, fast path included. The peak is taken on a 1 us running mean:
+# the enable logic's edges draw spikes of a few ns (about 0.5 pC), which the
+# supply's decoupling delivers, and the raw largest sample is printed beside it.
+RAMP_BLOCKS = ("bias", "tia", "rst", "core", "folo", "folz")
+RAMP_PEAK_WINDOW = 1e-6
 
 
 def startup(folder):
@@ -367,8 +373,27 @@ def startup(folder):
             later = max(later, settled - trigger)
         times[case] = later
 
-    return {"t_us": 1e6 * max(times.values()), "t_en_us": 1e6 * times["en"],
-            "t_ramp_us": 1e6 * times["ramp"]}
+    figures = {"t_us": 1e6 * max(times.values()), "t_en_us": 1e6 * times["en"],
+               "t_ramp_us": 1e6 * times["ramp"]}
+    figures.update(ramp_peak(folder / "startup_ramp.txt"))
+    return figures
+
+
+def ramp_peak(path):
+    """Largest VDD current through the supply ramp and the fast path, with each block's share."""
+    names = ["idd", *(f"idd_{block}" for block in RAMP_BLOCKS)]
+    data = read(path, names)
+    t = data["scale"]
+    stops = np.arange(t[0] + RAMP_PEAK_WINDOW, t[-1], RAMP_PEAK_WINDOW / 2)
+    if len(stops) < 2:
+        raise measure.MeasureError(f"{path.name}: too short for a {1e6 * RAMP_PEAK_WINDOW:g} us mean")
+    mean = measure.running_mean(t, data["idd"], stops, RAMP_PEAK_WINDOW)
+    k = int(np.argmax(mean))
+    blocks = {f"ramp_{block}_ua": 1e6 * measure.window_mean(t, data[f"idd_{block}"],
+                                                           stops[k] - RAMP_PEAK_WINDOW, stops[k])
+              for block in RAMP_BLOCKS}
+    return {"ramp_peak_ua": 1e6 * mean[k], "ramp_peak_ms": 1e3 * stops[k],
+            "ramp_spike_ua": 1e6 * np.max(data["idd"]), **blocks}
 
 
 def noise(folder):
@@ -396,8 +421,14 @@ def noise_gain(path):
     return gain
 
 
+# start bench: the standby current is the VDD pin current averaged over the
+# second half of the 100 us with EN low
+STANDBY_WINDOW = (50e-6, 100e-6)
+
+
 def start(folder):
-    """No-tone start after EN: TIA time at a rail, sink-gate overshoot, TIAO settling.
+    """Standby current, then the no-tone start after EN: TIA time at a rail,
+    sink-gate overshoot, TIAO settling.
 
     IPD and TIAO against VDD are taken over the whole run, EN low included.
     """
@@ -406,7 +437,7 @@ def start(folder):
     band = 10e-3
     rail_margin = 0.2
 
-    data = read(folder / "start.txt", ["supply", "tiao", "vcm", "gate", "pd"])
+    data = read(folder / "start.txt", ["supply", "tiao", "vcm", "gate", "pd", "idd"])
     t = data["scale"]
     if t[-1] < stop * (1 - 1e-6):
         print("converged = 0")
@@ -429,8 +460,12 @@ def start(folder):
         raise measure.MeasureError(f"TIAO not within {1e3 * band:g} mV of VCM at the end")
     settled = t[outside[-1] + 1] if len(outside) else enable
 
+    standby = measure.window_mean(t, data["idd"], *STANDBY_WINDOW)
+
     return {
         "converged": 1,
+        "standby_ua": 1e6 * abs(standby),
+        "standby_signed_ua": 1e6 * standby,
         "rail_us": 1e6 * rail_s,
         "gate_overshoot_mv": 1e3 * (peak - final),
         "gate_peak_v": peak,

@@ -8,6 +8,11 @@ DESIGN = {"ib_tia": 1e-6, "ib_rst": 0.25e-6, "ib_folo": 0.5e-6, "ib_folz": 0.5e-
 COLUMNS = ["supply", "enable", *DESIGN, "fast_path"]
 EDGE = 20e-6
 RAMP = 1e-3
+# VDD current of each block in the ramp run, A, before any bump
+SUPPLY = {"idd_bias": 4e-6, "idd_tia": 8e-6, "idd_rst": 1e-6, "idd_core": 10e-6, "idd_folo": 3e-6,
+          "idd_folz": 3e-6}
+SUPPLY_COLUMNS = ["idd", *SUPPLY]
+SPIKE = (0.8e-3, 3e-9, 150e-6)
 
 
 def grid(stop, events):
@@ -34,8 +39,11 @@ def en_case(stop=2.2e-3, core_settled=60e-6, begin=EDGE, release=1.2e-3):
     return t, columns
 
 
-def ramp_case(stop=3e-3, begin=0.9e-3, core_settled=975e-6, release=1.5e-3):
-    t = grid(stop, [0.95 * RAMP, begin, core_settled, release])
+def ramp_case(stop=3e-3, begin=0.9e-3, core_settled=975e-6, release=1.5e-3, bumps=(("idd_tia", 1.2e-3, 40e-6),)):
+    """bumps: (block, time, height) triangles 100 us either side, on the 20 us grid."""
+    spike, width, height = SPIKE
+    t = grid(stop, [0.95 * RAMP, begin, core_settled, release, *(at for _, at, _ in bumps)])
+    t = np.unique(np.concatenate([t, [spike, spike + width / 2, spike + width]]))
     supply = VDD * np.clip(t / RAMP, 0, 1)
     columns = {"supply": supply, "enable": supply.copy(),
                "fast_path": np.where((t > 0.2 * RAMP) & (t < release), supply, 0.0)}
@@ -43,12 +51,21 @@ def ramp_case(stop=3e-3, begin=0.9e-3, core_settled=975e-6, release=1.5e-3):
         settled = core_settled if name == "ib_core" else begin + 6e-6
         columns[name] = -rise(t, design, begin, settled)
     columns["ib_core"] *= -1
+
+    # supply currents: constant, a triangle per bump, and a 3 ns spike in restore
+    for name, current in SUPPLY.items():
+        columns[name] = np.full_like(t, current)
+    for name, at, bump in bumps:
+        columns[name] += bump * np.clip(1 - np.abs(t - at) / 100e-6, 0, None)
+    columns["idd_rst"] += np.interp(t, [spike, spike + width / 2, spike + width], [0, height, 0], left=0, right=0)
+    columns["idd"] = sum(columns[name] for name in SUPPLY)
     return t, columns
 
 
-def write(path, t, columns):
-    lines = [" ".join(["time", *COLUMNS])]
-    lines += [" ".join(f"{value:.9g}" for value in row) for row in zip(t, *(columns[c] for c in COLUMNS))]
+def write(path, t, columns, supply=True):
+    names = COLUMNS + (SUPPLY_COLUMNS if supply and "idd" in columns else [])
+    lines = [" ".join(["time", *names])]
+    lines += [" ".join(f"{value:.9g}" for value in row) for row in zip(t, *(columns[c] for c in names))]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -66,6 +83,13 @@ def main():
 
     # the reference starts 150 us after VDD has passed 95%, and settles 210 us after it
     write(folder / "ramp_late.txt", *ramp_case(begin=1.1e-3, core_settled=1.16e-3))
+
+    # the larger bump in either block, and the ramp run without its supply currents
+    write(folder / "ramp_two_bumps.txt", *ramp_case(bumps=(("idd_tia", 1.2e-3, 40e-6),
+                                                            ("idd_bias", 1.6e-3, 30e-6))))
+    write(folder / "ramp_two_bumps_swapped.txt", *ramp_case(bumps=(("idd_tia", 1.2e-3, 40e-6),
+                                                                    ("idd_bias", 1.6e-3, 50e-6))))
+    write(folder / "ramp_no_supply.txt", *ramp_case(), supply=False)
 
     # still rising when the run ends
     write(folder / "ramp_unsettled.txt", *ramp_case(begin=2.9e-3, core_settled=2.99e-3, release=1.5e-3))
