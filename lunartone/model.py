@@ -2,7 +2,8 @@
 
 `python3 -m lunartone.model` is the command bench `model`: it prints agree_pct,
 gain_spread_pct, phase_err_deg against the phase bench and the parameters of
-the typical temperature.
+the typical temperature. `python3 -m lunartone.model phase` is the command
+bench `model_phase`: the model's channel phase and gain at the corner alone.
 """
 import os
 import re
@@ -42,11 +43,18 @@ MULT_AMPLITUDES = (15e-3, 75e-3, 150e-3)
 QUADRATURE_FIXTURE = 4
 MULT_PERIODS = 4
 REF_SOURCE_OHM = 10e3
+# The network is fitted a decade either side of the tone. Below that, YN
+# follows REF through R_p, the VRY divider and R_n behind C_n, a path that the
+# model's network does not hold. With equal coupling capacitors it only scales
+# the high-pass, but unequal ones bend the response below 2 kHz.
+REFERENCE_BAND_HZ = (2e3, 200e3)
 # adc_load of the harness on OUT and VZ
 ADC_LOAD_OHM = 10e6
 
 # one ngspice run a worker
 WORKERS = 4
+# model_phase reruns under a planted fault, so it is kept to two runs at a time
+PHASE_WORKERS = 2
 
 
 class ModelError(RuntimeError):
@@ -140,9 +148,9 @@ def reference_network(f, c_ref, c_yp, r_ref, source=REF_SOURCE_OHM):
 
 
 def fit_reference(ac):
-    """c_ref, c_yp and r_ref from the AC ratio (YP - YN) / REF source, 200 Hz to 200 kHz."""
+    """c_ref, c_yp and r_ref from the AC ratio (YP - YN) / REF source, over REFERENCE_BAND_HZ."""
     f = ac["scale"]
-    band = (f >= 200) & (f <= 200e3)
+    band = (f >= REFERENCE_BAND_HZ[0]) & (f <= REFERENCE_BAND_HZ[1])
     measured = ac["hy"][band]
 
     def residual(log_values):
@@ -419,11 +427,14 @@ def gain_spread_pct(gains, reference_temp=27):
     return max(100 * abs(gain / reference - 1) for gain in gains.values())
 
 
-def block_parameters(folder, header_text, netlist, temp):
-    """Run the four block benches at temp, one after the other, and fit the parameters."""
+def block_parameters(folder, header_text, netlist, temp, workers=1):
+    """Run the four block benches at temp, workers of them at a time, and fit the parameters."""
     folder = Path(folder)
-    for name in BLOCK_DECKS:
-        run_deck(folder / name, block_deck(name, spice_header(header_text, temp), netlist))
+    text = spice_header(header_text, temp)
+    with ThreadPoolExecutor(workers) as pool:
+        runs = [pool.submit(run_deck, folder / name, block_deck(name, text, netlist)) for name in BLOCK_DECKS]
+        for run in runs:
+            run.result()
     return parameters(folder)
 
 
@@ -433,11 +444,40 @@ def run_model(folder, header_text, osdi, values, temp, params, stop="10.1m", ste
     return run_deck(folder, deck)
 
 
+def run_models(pool, folder, header_text, osdi, values, runs):
+    """Submit each distinct model run once; returns its reading's future by run.
+
+    A run is (temperature, tone in uA, REF phase in degrees), and values holds
+    the parameters by temperature.
+    """
+    def model_reading(temp, ua, phase_deg):
+        name = f"model_{temp:g}C_{ua:g}uA_{phase_deg:g}deg"
+        return reading(run_model(folder / name, header_text, osdi, values[temp], temp,
+                                 {"itone": ua * 1e-6, "phase": phase_deg}))
+
+    return {run: pool.submit(model_reading, *run) for run in dict.fromkeys(runs)}
+
+
+def phase_runs(temp):
+    """The phase bench's three readings: no tone, REF in phase and REF 90 degrees ahead."""
+    return [(temp, 0, 0), (temp, PHASE_TONE_UA, 0), (temp, PHASE_TONE_UA, QUADRATURE_DEG)]
+
+
+def model_channel_phase(readings, temp):
+    """Phase figures of the model at temp from its readings by run, in V."""
+    missing = [run for run in phase_runs(temp) if run not in readings]
+    if missing:
+        raise ModelError(f"no model reading for {missing}")
+    return channel_phase(*(readings[run] for run in phase_runs(temp)))
+
+
 def bench(folder, header, netlist, temp):
     folder = Path(folder)
     header_text = Path(header).read_text()
     temps = sorted(set(SPREAD_TEMPS) | {temp})
     osdi = compile_model(folder)
+    runs = ([(temp, ua, 0) for ua in AGREE_TONES_UA]
+            + [(t, ua, 0) for t in SPREAD_TEMPS for ua in (0, SPREAD_TONE_UA)] + phase_runs(temp))
 
     with ThreadPoolExecutor(WORKERS) as pool:
         # the phase bench itself, longest first
@@ -452,30 +492,16 @@ def bench(folder, header, netlist, temp):
         blocks = {t: pool.submit(block_parameters, folder / f"blocks_{t:g}C", header_text, netlist, t)
                   for t in temps}
         values = {t: future.result() for t, future in blocks.items()}
-
-        def model_reading(name, t, ua, phase_deg=0):
-            return reading(run_model(folder / name, header_text, osdi, values[t], t,
-                                     {"itone": ua * 1e-6, "phase": phase_deg}))
-
-        model = {ua: pool.submit(model_reading, f"model_{ua}uA", temp, ua) for ua in AGREE_TONES_UA}
-        spread = {(t, ua): pool.submit(model_reading, f"model_{t:g}C_{ua}uA", t, ua)
-                  for t in SPREAD_TEMPS for ua in (0, SPREAD_TONE_UA)}
-        quadrature_name = f"model_{PHASE_TONE_UA}uA_{QUADRATURE_DEG}deg"
-        quadrature = {"offset": spread[temp, 0] if (temp, 0) in spread
-                      else pool.submit(model_reading, "model_0uA", temp, 0),
-                      "quadrature": pool.submit(model_reading, quadrature_name, temp, PHASE_TONE_UA,
-                                                QUADRATURE_DEG)}
+        readings = run_models(pool, folder, header_text, osdi, values, runs)
         transistor = {ua: reading(future.result()) for ua, future in transistor.items()}
         transistor[PHASE_TONE_UA] = post_reading(transistor_phase.result() / "phase_in.txt")
-        model = {ua: future.result() for ua, future in model.items()}
-        spread = {key: future.result() for key, future in spread.items()}
-        quadrature = {key: future.result() for key, future in quadrature.items()}
+        readings = {run: future.result() for run, future in readings.items()}
         transistor_phase = phase(transistor_phase.result())["phase_signed_deg"]
     transistor = {ua: transistor[ua] for ua in AGREE_TONES_UA}
+    model = {ua: readings[temp, ua, 0] for ua in AGREE_TONES_UA}
 
-    model_phase = channel_phase(quadrature["offset"], model[PHASE_TONE_UA],
-                                quadrature["quadrature"])["phase_signed_deg"]
-    gains = {t: (spread[t, SPREAD_TONE_UA] - spread[t, 0]) / SPREAD_TONE_UA for t in SPREAD_TEMPS}
+    model_phase = model_channel_phase(readings, temp)["phase_signed_deg"]
+    gains = {t: (readings[t, SPREAD_TONE_UA, 0] - readings[t, 0, 0]) / SPREAD_TONE_UA for t in SPREAD_TEMPS}
     figures = {"agree_pct": agreement_pct(model, transistor),
                "gain_spread_pct": gain_spread_pct(gains),
                "phase_err_deg": abs(model_phase - transistor_phase),
@@ -485,6 +511,20 @@ def bench(folder, header, netlist, temp):
         figures[f"model_{ua}ua_mv"] = 1e3 * model[ua]
     for t in SPREAD_TEMPS:
         figures[f"gain_{t:g}c_mv_ua".replace("-", "m")] = 1e3 * gains[t]
+    figures.update(printed_parameters(values[temp]))
+    return figures
+
+
+def phase_bench(folder, header, netlist, temp):
+    """The model's channel phase and gain at the corner, with parameters from the block benches there."""
+    folder = Path(folder)
+    header_text = Path(header).read_text()
+    osdi = compile_model(folder)
+    values = {temp: block_parameters(folder / f"blocks_{temp:g}C", header_text, netlist, temp, PHASE_WORKERS)}
+    with ThreadPoolExecutor(PHASE_WORKERS) as pool:
+        futures = run_models(pool, folder, header_text, osdi, values, phase_runs(temp))
+        readings = {run: future.result() for run, future in futures.items()}
+    figures = model_channel_phase(readings, temp)
     figures.update(printed_parameters(values[temp]))
     return figures
 
@@ -515,17 +555,22 @@ def command_environment():
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["phase"]):
+        print("usage: python3 -m lunartone.model [phase]", file=sys.stderr)
+        return 2
+    command, run = ("model_phase", phase_bench) if argv else ("model", bench)
     try:
         folder, header, netlist, temp = command_environment()
     except ModelError as error:
-        print(f"model: {error}", file=sys.stderr)
+        print(f"{command}: {error}", file=sys.stderr)
         return 2
     try:
-        figures = bench(folder, header, netlist, temp)
+        figures = run(folder, header, netlist, temp)
     except (ModelError, ValueError, OSError) as error:
-        print(f"model: {error}", file=sys.stderr)
+        print(f"{command}: {error}", file=sys.stderr)
         return 1
-    return print_figures("model", figures)
+    return print_figures(command, figures)
 
 
 if __name__ == "__main__":

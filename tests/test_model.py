@@ -1,7 +1,13 @@
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from lunartone import measure, model
+
+CASES = Path(__file__).parent / "cases"
 
 
 def ac_data(f, **vectors):
@@ -104,6 +110,37 @@ def test_reference_fit_rejects_a_resonance():
     hy = hy / (1 - (FREQUENCIES / 50e3) ** 2 + 0.1j * FREQUENCIES / 50e3)
     with pytest.raises(measure.MeasureError, match="fit"):
         model.fit_reference(ac_data(FREQUENCIES, hy=hy))
+
+
+def refin_with_divider(f, c_p, c_n, r=21.6e6, r_vry=2e6, c_wire=0.35e-12, source=model.REF_SOURCE_OHM):
+    """(YP - YN) / source voltage of refin with VRY from a resistive divider, by nodal analysis."""
+    s = 2j * np.pi * np.asarray(f, float)
+    ratio = []
+    for sk in s:
+        # nodes REF, YP, VRY, YN
+        g = np.array([[1 / source + sk * c_p, -sk * c_p, 0, 0],
+                      [-sk * c_p, sk * (c_p + c_wire) + 1 / r, -1 / r, 0],
+                      [0, -1 / r, 2 / r + 1 / r_vry, -1 / r],
+                      [0, 0, -1 / r, sk * (c_n + c_wire) + 1 / r]])
+        v = np.linalg.solve(g, [1 / source, 0, 0, 0])
+        ratio.append(v[1] - v[3])
+    return np.array(ratio)
+
+
+def test_reference_fit_follows_a_small_coupling_capacitor():
+    hy = refin_with_divider(FREQUENCIES, 1.6e-12, 16e-12)
+    values = model.fit_reference(ac_data(FREQUENCIES, hy=hy))
+    tone = model.reference_network(measure.TONE_HZ, values["c_ref"], values["c_yp"], values["r_ref"])
+    measured = model.at_frequency(ac_data(FREQUENCIES, hy=hy), "hy", measure.TONE_HZ)
+    assert np.degrees(np.angle(tone / measured)) == pytest.approx(0, abs=0.05)
+    assert np.degrees(np.angle(measured)) > 5
+
+
+def test_reference_fit_of_matched_capacitors_keeps_the_high_pass():
+    hy = refin_with_divider(FREQUENCIES, 16e-12, 16e-12)
+    values = model.fit_reference(ac_data(FREQUENCIES, hy=hy))
+    low = model.reference_network(500.0, values["c_ref"], values["c_yp"], values["r_ref"])
+    assert abs(low / refin_with_divider([500.0], 16e-12, 16e-12)[0] - 1) < 1e-3
 
 
 def filter_files(r_l=1.79e6, c1=17e-12, r2=17e6, c2=39e-12, gain=0.99998, offset=2e-4, r_out=150.0):
@@ -234,3 +271,127 @@ def test_transistor_deck_keeps_the_channel():
 def test_unknown_deck_parameter_fails():
     with pytest.raises(model.ModelError):
         model.channel_deck("* tt\n.temp 27\n", "cells.spice", params={"gain": 2.0})
+
+
+# model phase bench
+
+PHASE_TEMP = 27.0
+OFFSET_RUN = (PHASE_TEMP, 0, 0)
+INPHASE_RUN = (PHASE_TEMP, 5, 0)
+QUADRATURE_RUN = (PHASE_TEMP, 5, 90)
+
+
+def case_files():
+    folder = CASES / "model_phase"
+    return {OFFSET_RUN: folder / "off.txt", INPHASE_RUN: folder / "in.txt", QUADRATURE_RUN: folder / "quad_lag.txt"}
+
+
+def fake_model_runs(monkeypatch, files, calls=None):
+    """Model runs that copy a case file into their folder instead of running ngspice."""
+    def run_model(folder, header_text, osdi, values, temp, params, stop="10.1m", step="0.25u"):
+        run = (temp, round(params["itone"] * 1e6), params["phase"])
+        if calls is not None:
+            calls.append(run)
+        folder.mkdir(parents=True)
+        shutil.copy(files[run], folder / "channel.txt")
+        return folder
+
+    monkeypatch.setattr(model, "run_model", run_model)
+
+
+def model_readings(tmp_path, monkeypatch, files):
+    fake_model_runs(monkeypatch, files)
+    with ThreadPoolExecutor(2) as pool:
+        futures = model.run_models(pool, tmp_path, "", None, {PHASE_TEMP: {}}, model.phase_runs(PHASE_TEMP))
+        return {run: future.result() for run, future in futures.items()}
+
+
+def test_model_phase_known_lag(tmp_path, monkeypatch):
+    figures = model.model_channel_phase(model_readings(tmp_path, monkeypatch, case_files()), PHASE_TEMP)
+    assert figures["phase_signed_deg"] == pytest.approx(-3.0, abs=1e-6)
+    assert figures["phase_deg"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["gain_mv_ua"] == pytest.approx(40.0, rel=1e-6)
+    assert figures["offset_mv"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_model_phase_lead_has_the_other_sign(tmp_path, monkeypatch):
+    files = case_files()
+    files[QUADRATURE_RUN] = CASES / "model_phase" / "quad_lead.txt"
+    figures = model.model_channel_phase(model_readings(tmp_path, monkeypatch, files), PHASE_TEMP)
+    assert figures["phase_signed_deg"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["phase_deg"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_model_phase_of_a_dead_tone_fails(tmp_path, monkeypatch):
+    files = case_files()
+    files[INPHASE_RUN] = files[QUADRATURE_RUN] = files[OFFSET_RUN]
+    with pytest.raises(measure.MeasureError, match="no channel phase"):
+        model.model_channel_phase(model_readings(tmp_path, monkeypatch, files), PHASE_TEMP)
+
+
+def test_model_phase_without_a_reading_fails():
+    with pytest.raises(model.ModelError, match="no model reading"):
+        model.model_channel_phase({OFFSET_RUN: 0.001, INPHASE_RUN: 0.201}, PHASE_TEMP)
+
+
+def test_model_phase_garbled_reading_fails(tmp_path, monkeypatch):
+    files = case_files()
+    files[INPHASE_RUN] = CASES / "wrdata_garbled.txt"
+    with pytest.raises(ValueError, match="not a number"):
+        model_readings(tmp_path, monkeypatch, files)
+
+
+def test_shared_model_runs_run_once(tmp_path, monkeypatch):
+    calls = []
+    fake_model_runs(monkeypatch, case_files(), calls)
+    runs = [INPHASE_RUN, OFFSET_RUN] + model.phase_runs(PHASE_TEMP)
+    with ThreadPoolExecutor(2) as pool:
+        futures = model.run_models(pool, tmp_path, "", None, {PHASE_TEMP: {}}, runs)
+        readings = {run: future.result() for run, future in futures.items()}
+    assert sorted(calls) == sorted(case_files())
+    assert readings[INPHASE_RUN] == pytest.approx(0.201)
+
+
+def command_environment(tmp_path, monkeypatch):
+    for name, value in (("DIR", tmp_path), ("HEADER", tmp_path / "header.spice"),
+                        ("NETLIST", tmp_path / "cells.spice"), ("TEMP", "27")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    (tmp_path / "header.spice").write_text("* tt\n.temp 27\n")
+    monkeypatch.setattr(model, "compile_model", lambda folder: Path(folder) / "detector.osdi")
+
+
+def phase_command(tmp_path, monkeypatch, files):
+    command_environment(tmp_path, monkeypatch)
+    values = {name: 1.0 for name, _, _ in model.PRINTED}
+    monkeypatch.setattr(model, "block_parameters", lambda *args: values)
+    fake_model_runs(monkeypatch, files)
+    return model.main(["phase"])
+
+
+def test_phase_command_prints_phase_and_parameters(tmp_path, monkeypatch, capsys):
+    assert phase_command(tmp_path, monkeypatch, case_files()) == 0
+    out = capsys.readouterr().out
+    assert "phase_deg = 3\n" in out and "gain_mv_ua = 40\n" in out and "param_c_ref_pf = 1e+12\n" in out
+
+
+def test_phase_command_fails_on_a_garbled_run(tmp_path, monkeypatch, capsys):
+    files = case_files()
+    files[QUADRATURE_RUN] = CASES / "wrdata_garbled.txt"
+    assert phase_command(tmp_path, monkeypatch, files) == 1
+    assert "phase_deg" not in capsys.readouterr().out
+
+
+def test_phase_command_fails_when_a_block_bench_fails(tmp_path, monkeypatch, capsys):
+    def failed(folder, text):
+        raise model.ModelError(f"{folder}: ngspice failed (1)")
+
+    command_environment(tmp_path, monkeypatch)
+    monkeypatch.setattr(model, "run_deck", failed)
+    assert model.main(["phase"]) == 1
+    assert "ngspice failed" in capsys.readouterr().err
+
+
+def test_model_command_rejects_other_arguments(capsys):
+    assert model.main(["gain"]) == 2
+    assert model.main(["phase", "tt"]) == 2
+    assert "usage" in capsys.readouterr().err
