@@ -179,6 +179,26 @@ are design values and are not fitted. The model has no rail other than a soft
 with parameters from the block benches at that corner (and at each
 temperature of the temperature sweep), and writes `doc/results/model_*.csv`.
 
+The command bench `model_phase` (`python3 -m lunartone.model phase`) runs
+the model alone. It takes the parameters from the four block benches at the
+corner's own temperature, runs the model with no tone, with 5 uA in phase and
+with REF 90 degrees ahead, and prints the model's `phase_deg`,
+`phase_signed_deg`, `gain_mv_ua` and the parameters it used. The project's own
+row model_channel_phase holds `phase_deg` to the 5 degrees of channel_phase
+at tt. It is there so that a slip in a block moves a figure of the model. The
+planted fault `undersized_ref_coupling_cap.patch` draws refin's XCp at 1.6 pF
+instead of 16 pF, and the model follows it through its refin fit.
+
+| Run at tt | model_phase.phase_deg (model) | phase.phase_deg (schematic) |
+|---|---|---|
+| c1ded86 | 2.12 | 2.73 |
+| c1ded86 with the fault | 10.13 | 10.58 |
+
+The model figures come from `signoff sim signoff/detector.toml model_phase
+--corner tt` and the others from `signoff sim signoff/detector.toml phase
+--corner tt`, on the tree and on a patched copy of it. mult_core is extracted
+in every run.
+
 ## Logic
 
 The channel has no clocked logic. EN is a static enable, and the acquisition

@@ -500,6 +500,53 @@ fast_hot). The model holds the restore loop's high-pass but no path for the
 tone that the sink takes from VCM (DR10), so we do not expect these two to
 match closely.
 
+**A planted fault that the model follows.** Both earlier planted circuit
+faults are aimed at rows on transistor figures. The bench `model_phase` runs
+the four block benches at the corner's temperature and the model's three
+phase readings, and the row model_channel_phase holds its phase to the 5
+degrees of channel_phase at tt. The fault `undersized_ref_coupling_cap.patch`
+draws XCp 10.33 um wide, 1.6 pF instead of 16 pF. The multiplier bench
+instantiates refin, so the model's refin fit picks up the smaller capacitor
+and the model's phase grows with the transistors'.
+
+| Figure at tt | c1ded86 | c1ded86 with the fault | Source |
+|---|---|---|---|
+| model_phase.phase_deg | 2.12 deg | 10.13 deg | model |
+| model_phase.gain_mv_ua | 43.68 | 33.63 | model |
+| phase.phase_deg | 2.73 deg | 10.58 deg | schematic, mult_core extracted |
+| phase.gain_mv_ua | 43.72 | 33.48 | schematic, mult_core extracted |
+| fitted c_ref, c_yp, r_ref | 73.69 pF, 2.35 pF, 4.74 Mohm | 7.17 pF, 2.11 pF, 5.29 Mohm | model_mult.sp |
+
+The figures come from `signoff sim signoff/detector.toml model_phase --corner
+tt` and `signoff sim signoff/detector.toml phase --corner tt`, on the tree and
+on a patched copy of it. The fitted capacitances are about five times those
+drawn and r_ref about a fifth, because the five fixtures of the multiplier
+bench share one 10 kohm REF source, so the fit sees five refins in parallel.
+In the channel the model's refin then loads its 10 kohm source as five would,
+which from the fitted values at tt gives 0.13 degrees less lead and 0.16% less
+amplitude at 20 kHz than one refin.
+
+The first run on the patched copy stopped at the refin fit, whose worst
+residual from 200 Hz to 200 kHz was 0.040 (log magnitude and radians, against
+a tolerance of 0.01). Start values from 1 to 16 pF all led to the same
+minimum, so they were not the cause. Scratch AC runs of refin alone on a
+10 kohm source at tt fit the three-element network exactly when VRY is held
+by a source, with either capacitor. With VRY from its rhigh divider, the
+matched refin still fits exactly, but with XCp at 1.6 pF the worst residual is
+0.037. Below a few kHz, YN follows REF through R_p, the divider and R_n
+behind the 16 pF of XCn. When both capacitors are equal, this path only moves
+the high-pass, which the fit absorbs. The fit now runs from 2 kHz to 200 kHz,
+a decade either side of the tone, with its tolerance unchanged. On the
+fault's multiplier bench its worst residual is 0.0083, and its phase at
+20 kHz is within 0.01 degrees of the bench's. The clean fit moved by less
+than 0.01%, and the model bench at c1ded86 still reads agree_pct 0.218,
+gain_spread_pct 7.69 and phase_err_deg 0.61 at tt (run outside signoff with
+two workers).
+
+The bench took 2.7 to 3.4 minutes at tt in three runs on 8 shared cores (load
+3.6 to 6.6), nearly all of it in the block benches, two at a time.
+model_mult.sp took 2.1 to 2.8 minutes of it and model_filter.sp 1.7 to 2.3.
+
 ## Crossings and mismatch corners
 
 The corners of the specification pair slow devices with 3.0 V, cold and wcs
