@@ -43,6 +43,11 @@ MULT_AMPLITUDES = (15e-3, 75e-3, 150e-3)
 QUADRATURE_FIXTURE = 4
 MULT_PERIODS = 4
 REF_SOURCE_OHM = 10e3
+# The multiplier bench's five fixtures share its one REF source, so each of
+# their identical refin cells sees five times its resistance. Fitted against
+# 10 kohm, one refin came out at 74 pF and 4.7 Mohm instead of 16 pF and 18 Mohm.
+MULT_FIXTURES = 5
+FIXTURE_SOURCE_OHM = MULT_FIXTURES * REF_SOURCE_OHM
 # The network is fitted a decade either side of the tone. Below that, YN
 # follows REF through R_p, the VRY divider and R_n behind C_n, a path that the
 # model's network does not hold. With equal coupling capacitors it only scales
@@ -154,7 +159,7 @@ def fit_reference(ac):
     measured = ac["hy"][band]
 
     def residual(log_values):
-        ratio = reference_network(f[band], *np.exp(log_values)) / measured
+        ratio = reference_network(f[band], *np.exp(log_values), source=FIXTURE_SOURCE_OHM) / measured
         return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)])
 
     start = np.log([8e-12, 0.5e-12, 18e6])

@@ -98,21 +98,21 @@ def test_restore_needs_three_currents():
 # reference coupling and filter
 
 def test_reference_fit_known_network():
-    ac = ac_data(FREQUENCIES, hy=model.reference_network(FREQUENCIES, 8e-12, 0.55e-12, 20e6))
-    values = model.fit_reference(ac)
+    hy = model.reference_network(FREQUENCIES, 8e-12, 0.55e-12, 20e6, source=model.FIXTURE_SOURCE_OHM)
+    values = model.fit_reference(ac_data(FREQUENCIES, hy=hy))
     assert values["c_ref"] == pytest.approx(8e-12, rel=1e-3)
     assert values["c_yp"] == pytest.approx(0.55e-12, rel=1e-3)
     assert values["r_ref"] == pytest.approx(20e6, rel=1e-3)
 
 
 def test_reference_fit_rejects_a_resonance():
-    hy = model.reference_network(FREQUENCIES, 8e-12, 0.55e-12, 20e6)
+    hy = model.reference_network(FREQUENCIES, 8e-12, 0.55e-12, 20e6, source=model.FIXTURE_SOURCE_OHM)
     hy = hy / (1 - (FREQUENCIES / 50e3) ** 2 + 0.1j * FREQUENCIES / 50e3)
     with pytest.raises(measure.MeasureError, match="fit"):
         model.fit_reference(ac_data(FREQUENCIES, hy=hy))
 
 
-def refin_with_divider(f, c_p, c_n, r=21.6e6, r_vry=2e6, c_wire=0.35e-12, source=model.REF_SOURCE_OHM):
+def refin_with_divider(f, c_p, c_n, r=21.6e6, r_vry=2e6, c_wire=0.35e-12, source=model.FIXTURE_SOURCE_OHM):
     """(YP - YN) / source voltage of refin with VRY from a resistive divider, by nodal analysis."""
     s = 2j * np.pi * np.asarray(f, float)
     ratio = []
@@ -130,7 +130,8 @@ def refin_with_divider(f, c_p, c_n, r=21.6e6, r_vry=2e6, c_wire=0.35e-12, source
 def test_reference_fit_follows_a_small_coupling_capacitor():
     hy = refin_with_divider(FREQUENCIES, 1.6e-12, 16e-12)
     values = model.fit_reference(ac_data(FREQUENCIES, hy=hy))
-    tone = model.reference_network(measure.TONE_HZ, values["c_ref"], values["c_yp"], values["r_ref"])
+    tone = model.reference_network(measure.TONE_HZ, values["c_ref"], values["c_yp"], values["r_ref"],
+                                   source=model.FIXTURE_SOURCE_OHM)
     measured = model.at_frequency(ac_data(FREQUENCIES, hy=hy), "hy", measure.TONE_HZ)
     assert np.degrees(np.angle(tone / measured)) == pytest.approx(0, abs=0.05)
     assert np.degrees(np.angle(measured)) > 5
@@ -139,7 +140,8 @@ def test_reference_fit_follows_a_small_coupling_capacitor():
 def test_reference_fit_of_matched_capacitors_keeps_the_high_pass():
     hy = refin_with_divider(FREQUENCIES, 16e-12, 16e-12)
     values = model.fit_reference(ac_data(FREQUENCIES, hy=hy))
-    low = model.reference_network(500.0, values["c_ref"], values["c_yp"], values["r_ref"])
+    low = model.reference_network(500.0, values["c_ref"], values["c_yp"], values["r_ref"],
+                                  source=model.FIXTURE_SOURCE_OHM)
     assert abs(low / refin_with_divider([500.0], 16e-12, 16e-12)[0] - 1) < 1e-3
 
 
