@@ -25,11 +25,13 @@ set wr_vecnames
 save vdd tiao amp ramp xdut.vcm xdut.xrestore.gate vprobe#branch
 
 * the closed restore loop defeats Newton and stepping, so the operating
-* point comes from a 20 ms transient. Its 0.5 us step: with the IPD clamp,
-* 1 us stops at fast_hot in its first step at the photodiode junction, while
-* 0.5 us runs at the three corners and the four crossings with the same
-* margin as 1 us wherever both ran.
-optran 0 0 0 0.5u 20m 0
+* point comes from an 8 ms transient, which ngspice repeats for the tail and
+* each AC run. Its 0.5 us step: with the IPD clamp, 1 us stops at fast_hot in
+* its first step at the photodiode junction, while 0.5 us runs at the three
+* corners and the four crossings with the same margin as 1 us wherever both
+* ran. 6 ms gave the margins of 20 ms within 0.02 degrees at the three
+* corners and both DC levels, with 15 uV of drift along the tail at slow_cold.
+optran 0 0 0 0.5u 8m 0
 
 * This tail starts from the operating point that the AC runs use. The post
 * fails if that point is off or still drifts along the tail.
