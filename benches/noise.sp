@@ -24,8 +24,9 @@ set wr_singlescale
 set wr_vecnames
 
 * the closed restore loop defeats Newton and stepping, so the operating
-* point comes from a 20 ms transient
-optran 0 0 0 1u 20m 0
+* point comes from an 8 ms transient, which ngspice repeats for each of the
+* three analyses; 20 ms gave the same noise and gain to three digits
+optran 0 0 0 1u 8m 0
 noise v(xdut.tiao) Iin lin 41 19k 21k
 setplot noise1
 let tia_in = inoise_spectrum
