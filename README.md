@@ -109,11 +109,17 @@ operating points came from a transient.
 |---|---|---|---|
 | VDD | supply | 3.0 to 3.6 V | analog supply |
 | VSS | ground | 0 V | ground and substrate |
-| EN | input | CMOS to VDD | enable, high active; low turns every bias off and resets the restore integrator |
-| IPD | input | held at VCM, about 1.0 V | photodiode anode, cathode at VDD |
+| EN | input | CMOS to VDD | enable, high active; low turns every bias off, holds every output stage off and resets the restore integrator |
+| IPD | input | held at VCM, about 1.0 V | photodiode anode, cathode at VDD; with EN low a clamp takes the photocurrent at 0.6 to 1.8 V |
 | REF | input | 200 mV peak, DC level 0.5 to 2.5 V | reference tone in phase with the photodiode tone, coupled on chip |
-| OUT | output | VZ + 43 mV per uA peak at typical | detected output |
-| VZ | output | about 0.6 V | zero level, read as OUT minus VZ |
+| OUT | output | VZ + 43 mV per uA peak at typical | detected output; high impedance with EN low |
+| VZ | output | about 0.6 V | zero level, read as OUT minus VZ; high impedance with EN low |
+
+With EN low the channel draws a few nA from VDD. OUT and VZ are then
+high impedance, so the ADC's own load sets their level: the 10 Mohm and
+10 pF that the benches hang on each pull them to VSS. The TIA output is
+high impedance too and follows IPD through Rf. The same holds while the
+supply ramps up with EN tied to VDD, until each amplifier's own bias is up.
 
 ## Blocks
 

@@ -330,6 +330,77 @@ fast_hot, where it is shortest of current headroom: the restore bias is
 about 1.9 uA, into SUM through R_acq at bcs and 85 C. The start bench at
 fast_hot settles TIAO within 62 us at 20 uA and 1.3 ms at 400 uA.
 
+## Standby and the supply ramp
+
+**Output stages with their bias off (DR30).** With EN low every bias is off,
+and each two-stage amplifier's class-AB control then leaves its output gates
+XN and XP floating. Both output devices conducted, so the channel drew 485 uA
+from VDD at tt with EN low (start bench, 0 V ammeters on each block's VDD in
+the top cell): 192 uA in the TIA and about 150 uA in each follower. The
+figure was set by leakage alone. Each amplifier now holds its output stage
+off until its own bias is up. A latch node HOLD is set by EN low (a PMOS to
+VDD) and, on a supply ramp with EN tied high, by a small MIM capacitor to VDD
+with a matching one from HOLDB to VSS. A copy of the amplifier's IB, a
+sixteenth of it, clears HOLD through a 32 times NMOS mirror against a 12 Mohm
+rhigh pull-up, and once HOLD is low the pull-up's PMOS is off, so the hold
+costs only the copy's 62 nA in the TIA and 31 nA in each follower. While
+HOLD is high, XN is held at VSS and XP at VDD. The attempts, in start-bench
+runs at tt at 20 and 400 uA:
+
+1. The output gates held alone: 5.1 uA at 20 uA but 0.06 nA at 400 uA.
+   The bias lines from bias_ref float with EN low, came out of the
+   transient operating point partly on, and decayed over milliseconds with
+   every mirror in the blocks still conducting.
+2. bias_ref also pulls each sink output (IB_TIA, IB_RST, IB_FOLO, IB_FOLZ)
+   to VDD while EN is low: 1.2 uA at both levels. The floating pair's PMOS
+   XMfp then conducted 0.4 uA in each amplifier from XP, held at VDD, to
+   XN, held at VSS, since its gate BP1 sat two weak diode drops below VDD.
+3. The hold also takes BP1 to VDD and BN2 to VSS: 3 to 7 nA at every corner
+   and both DC levels.
+
+With EN low OUT and VZ are high impedance and the ADC's own load sets their
+level, and the TIA output follows IPD through Rf, which stays on its clamp
+(ipd_standby). The start bench prints the VDD pin current averaged from 50 to
+100 us, the second half of its EN-low time, as standby_current, a row of the
+project's own at most 1 uA at 20 and 400 uA.
+
+**Peak current through a supply ramp.** The startup bench ramps VDD and EN
+together over 1 ms and runs on for 2 ms, through the release of the VCM fast
+path, with 0 V ammeters on each block's VDD. Its post prints the largest 1 us
+mean of the VDD pin current (ramp_peak_ua), each block's share in that
+window, and the largest raw sample (ramp_spike_ua). The enable logic's edges
+draw spikes of a few ns, about 0.5 pC each, which the supply's decoupling
+delivers, so the 1 us mean is the figure that the row supply_ramp_peak holds
+to 60 uA. The raw peak was 105 / 154 / 151 uA at tt / slow_cold / fast_hot
+before these repairs. With the holds above the followers' crowbar at
+slow_cold was gone, and three causes remained, each met in turn in scratch
+runs of the startup bench at the three corners:
+
+1. The timer's Schmitt inverter in bias_ref. TM rises at about 2 V/ms, and
+   with channel lengths of 1 and 2 um its feedback device XMtn3 and input
+   device XMtn1 drew up to 40 uA on the way to the threshold. Starving the
+   whole cell at its foot from VN moved the threshold to within 0.25 V of
+   VDD, ran the fast path 0.4 ms longer, and let RUN fall so slowly that the
+   FAST gate's short devices drew a 114 uA spike. Starving only the two
+   feedback devices took away the snap: RUN sagged by 0.5 V over 300 us, the
+   fast path let go before the end of the ramp at fast_hot (bias_startup
+   from 24.6 to 43.2 us), and the FAST gate drew 132 uA. Every Schmitt
+   device eight times longer, with the same ratios and so the same
+   thresholds, and the FAST gate at 4 um, leave about 3 uA in the timer.
+2. The replica divider of the fast path, a fiftieth of the VCM divider,
+   drew 25 uA at tt and 37 uA at fast_hot, more than half of the budget on
+   top of the channel's own 35 uA at fast_hot. It is now an eighteenth
+   (77 kohm at the tap), which still settles VCM with the low-passes
+   bypassed in a few us, lands within 0.6% of VCM's final value at the three
+   corners, and leaves bias_startup at 32.4 / 37.0 / 26.4 us.
+3. After acquisition on a ramp the TIA sourced up to 46 uA at tt and 68 uA
+   at fast_hot into IPD. Acquisition ended with VDD still rising, VCM and
+   VREF then rose another 0.2 V, C_int carried the step onto AMPO, and the
+   sink gate overshot by 70 mV, so the sink took more than the photocurrent
+   until the slow loop caught up. The one-shot now starts only once the fast
+   path has let go, so acquisition covers the end of the ramp, and restore's
+   enable logic and one-shot Schmitt run on long channels like the timer's.
+
 ## Large DC steps
 
 When the photocurrent steps from 20 to 400 uA in 1 us, the extra 380 uA
