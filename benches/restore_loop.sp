@@ -1,7 +1,7 @@
 lunartone restore_loop: DC-restore loop gain at the sense pin and around C_int
 .include $ROOT/cells/detector.spice
 .include $ROOT/benches/harness.spice
-.param idc=2e-5 mode=0 outer=1
+.param idc=2e-5 mode=0 outer=1 acq=0
 
 Vsup VDD 0 {vdd}
 Vcath VDD VDDPD 0
@@ -16,6 +16,14 @@ Xdut VDD 0 EN IPD REF OUT VZ TIAO TIAO SENSE AMPO CINT channel
 Xload_out OUT 0 adc_load
 Xload_vz VZ 0 adc_load
 
+* Acquisition hold: 10 kohm from VDD onto the one-shot's timing node keeps
+* DLYB low and PRE high. It exists only in the acquisition runs, because
+* even 1e15 ohm there moved the steady runs' transient operating point enough
+* to stop it with "timestep too small" at tt.
+.if (acq == 1)
+Rhold VDD xdut.xrestore.dly 10k
+.endif
+
 * outer loop: TIA output TIAO returns, restore SENSE is the forward side
 Vpo SENSE TIAO dc 0 ac {outer*(1-mode)}
 Ipo 0 SENSE dc 0 ac {outer*mode}
@@ -27,7 +35,7 @@ Ipi 0 CINT dc 0 ac {(1-outer)*mode}
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd sense tiao cint ampo xdut.vcm xdut.xrestore.gate vpo#branch vpi#branch
+save vdd sense tiao cint ampo xdut.vcm xdut.xrestore.gate xdut.xrestore.pre vpo#branch vpi#branch
 
 * Plain Newton and stepping fail on this loop (integrator gain times the
 * TIA and the sink), so the operating point comes from a 20 ms transient.
@@ -41,7 +49,8 @@ let tiao_v = v(tiao)
 let vcm_v = v(xdut.vcm)
 let ampo_v = v(ampo)
 let gate_v = v(xdut.xrestore.gate)
-wrdata op_tail.txt vdd_v tiao_v vcm_v ampo_v gate_v
+let pre_v = v(xdut.xrestore.pre)
+wrdata op_tail.txt vdd_v tiao_v vcm_v ampo_v gate_v pre_v
 
 * mode 0 drives the probe voltage, mode 1 injects the current
 ac dec 20 0.1 10meg
@@ -74,5 +83,58 @@ let vf = v(cint)
 let vr = v(ampo)
 let ip = i(vpi)
 wrdata lgint_i.txt vf vr ip
+
+* Acquisition state, PRE held high. Its loop is about 22 times faster, so
+* 3 ms of transient reaches the operating point once VCM's fast path has
+* let go (1.7 ms at most). reset turns Newton, gmin and source stepping back
+* on, and a transient started from where they failed stopped with "timestep
+* too small" in the photodiode junction, so optran follows every reset here.
+alterparam acq=1
+alterparam outer=1
+alterparam mode=0
+reset
+optran 0 0 0 1u 3m 0
+tran 0.5u 1m
+let vdd_v = v(vdd)
+let tiao_v = v(tiao)
+let vcm_v = v(xdut.vcm)
+let ampo_v = v(ampo)
+let gate_v = v(xdut.xrestore.gate)
+let pre_v = v(xdut.xrestore.pre)
+wrdata op_tail_acq.txt vdd_v tiao_v vcm_v ampo_v gate_v pre_v
+
+ac dec 20 0.1 10meg
+let vf = v(sense)
+let vr = v(tiao)
+let ip = i(vpo)
+wrdata lgacq_v.txt vf vr ip
+
+alterparam mode=1
+reset
+optran 0 0 0 1u 3m 0
+ac dec 20 0.1 10meg
+let vf = v(sense)
+let vr = v(tiao)
+let ip = i(vpo)
+wrdata lgacq_i.txt vf vr ip
+
+alterparam outer=0
+alterparam mode=0
+reset
+optran 0 0 0 1u 3m 0
+ac dec 20 0.1 10meg
+let vf = v(cint)
+let vr = v(ampo)
+let ip = i(vpi)
+wrdata lgacqint_v.txt vf vr ip
+
+alterparam mode=1
+reset
+optran 0 0 0 1u 3m 0
+ac dec 20 0.1 10meg
+let vf = v(cint)
+let vr = v(ampo)
+let ip = i(vpi)
+wrdata lgacqint_i.txt vf vr ip
 .endc
 .end

@@ -290,12 +290,72 @@ def follower_loop(folder):
             "ugf_khz": unity / 1e3, **operating_point}
 
 
+# restore_loop opens both loops of the restore block in its steady state and
+# again in acquisition, with the bench holding PRE high: operating-point file,
+# outer-loop stem, integrator-loop stem and the level PRE must have
+RESTORE_STATES = {
+    "steady": ("op_tail.txt", "lg", "lgint", False),
+    "acquisition": ("op_tail_acq.txt", "lgacq", "lgacqint", True),
+}
+
+
+def restore_operating_point(folder, name, acquiring):
+    """TIAO against VCM, integrator output, sink gate and drift of one state, and PRE at its rail.
+
+    A hold that did not reach the one-shot leaves PRE low, and the acquisition
+    figures would then repeat the steady ones.
+    """
+    names = ["vdd_v", "tiao_v", "vcm_v", "ampo_v", "gate_v", "pre_v"]
+    data = read(folder / name, names)
+    start = {key: data[key][0] for key in names}
+    held = start["pre_v"] > start["vdd_v"] - RAIL_MARGIN_V
+    released = start["pre_v"] < RAIL_MARGIN_V
+    if (acquiring and not held) or (not acquiring and not released):
+        state = "acquisition" if acquiring else "steady state"
+        raise measure.MeasureError(f"wrong operating point: PRE at {start['pre_v']:.3f} V in {name}, "
+                                   f"so the {state} is not what was simulated")
+    error = start["tiao_v"] - start["vcm_v"]
+    swing = drift(data, {"tiao_v": "TIAO", "vcm_v": "VCM", "ampo_v": "integrator output",
+                         "gate_v": "sink gate"})
+    check_operating_point(
+        start["vdd_v"],
+        [("TIAO against VCM", error, TIAO_WINDOW_V)],
+        {"integrator output": start["ampo_v"], "sink gate": start["gate_v"]},
+        swing)
+    return {"tiao_dc_v": start["tiao_v"], "tiao_vcm_mv": 1e3 * error,
+            "sink_gate_v": start["gate_v"], "op_drift_uv": 1e6 * swing[0]}
+
+
 def restore_loop(folder):
-    operating_point = channel_operating_point(folder)
-    unity, margin, _ = loop(folder, "lg")
-    _, margin_int, _ = loop(folder, "lgint")
-    return {"corner_hz": unity, "pm_deg": min(margin, margin_int),
-            "pm_outer_deg": margin, "pm_int_deg": margin_int, **operating_point}
+    """Both restore loops in both states; the margin is the worst of the four.
+
+    The corner stays the steady outer loop's, since acquisition is faster by design.
+    """
+    figures = {}
+    for state, (name, outer, inner, acquiring) in RESTORE_STATES.items():
+        operating_point = restore_operating_point(folder, name, acquiring)
+        unity, margin, _ = loop(folder, outer)
+        _, margin_int, _ = loop(folder, inner)
+        figures[state] = {"corner_hz": unity, "pm_deg": margin, "pm_int_deg": margin_int,
+                          **operating_point}
+    steady, acquisition = figures["steady"], figures["acquisition"]
+    return {
+        "corner_hz": steady["corner_hz"],
+        "pm_deg": min(steady["pm_deg"], steady["pm_int_deg"],
+                      acquisition["pm_deg"], acquisition["pm_int_deg"]),
+        "pm_outer_deg": steady["pm_deg"],
+        "pm_int_deg": steady["pm_int_deg"],
+        "corner_acq_hz": acquisition["corner_hz"],
+        "pm_acq_deg": acquisition["pm_deg"],
+        "pm_acq_int_deg": acquisition["pm_int_deg"],
+        "tiao_dc_v": steady["tiao_dc_v"],
+        "tiao_vcm_mv": steady["tiao_vcm_mv"],
+        "sink_gate_v": steady["sink_gate_v"],
+        "op_drift_uv": steady["op_drift_uv"],
+        "tiao_vcm_acq_mv": acquisition["tiao_vcm_mv"],
+        "sink_gate_acq_v": acquisition["sink_gate_v"],
+        "op_drift_acq_uv": acquisition["op_drift_uv"],
+    }
 
 
 # startup bench: design currents into the blocks, from bias_ref's 0.25 uA a

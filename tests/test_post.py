@@ -174,14 +174,78 @@ def write_loop(folder, stem, unity, delay):
               {"scale": frequency, "vf": run[0] + 0j, "vr": run[1] + 0j, "ip": run[2] + 0j})
 
 
+def write_restore(folder, margins, steady="op_restore_steady.txt", acquisition="op_restore_acquiring.txt"):
+    """Both restore states: outer loops at 800 Hz steady and 18 kHz acquiring, integrator loops near 150 kHz."""
+    unity = {"lg": 800, "lgint": 1.5e5, "lgacq": 1.8e4, "lgacqint": 1.4e5}
+    for stem, frequency in unity.items():
+        write_loop(folder, stem, frequency, (90 - margins[stem]) / 360 / frequency)
+    cases = Path(__file__).parent / "cases"
+    shutil.copy(cases / steady, folder / "op_tail.txt")
+    shutil.copy(cases / acquisition, folder / "op_tail_acq.txt")
+
+
+RESTORE_MARGINS = {"lg": 69, "lgint": 85, "lgacq": 75, "lgacqint": 66}
+
+
 @pytest.mark.parametrize("outer, inner", [(30, 60), (60, 30)])
 def test_restore_loop_takes_the_smaller_margin(tmp_path, outer, inner):
-    write_loop(tmp_path, "lg", 800, (90 - outer) / 360 / 800)
-    write_loop(tmp_path, "lgint", 5e4, (90 - inner) / 360 / 5e4)
-    use_case(tmp_path, "op_channel_settled.txt")
+    write_restore(tmp_path, {**RESTORE_MARGINS, "lg": outer, "lgint": inner})
     figures = post.restore_loop(tmp_path)
     assert figures["corner_hz"] == pytest.approx(800, rel=0.01)
     assert figures["pm_deg"] == pytest.approx(30, abs=0.5)
+
+
+@pytest.mark.parametrize("steady, acquiring, worst", [
+    ({"lg": 69, "lgint": 85}, {"lgacq": 75, "lgacqint": 52}, 52),
+    ({"lg": 52, "lgint": 85}, {"lgacq": 75, "lgacqint": 66}, 52),
+    ({"lg": 69, "lgint": 85}, {"lgacq": 48, "lgacqint": 66}, 48),
+    ({"lg": 69, "lgint": 48}, {"lgacq": 75, "lgacqint": 66}, 48),
+])
+def test_restore_loop_takes_the_worse_state(tmp_path, steady, acquiring, worst):
+    write_restore(tmp_path, {**steady, **acquiring})
+    figures = post.restore_loop(tmp_path)
+    assert figures["pm_deg"] == pytest.approx(worst, abs=0.5)
+    assert figures["pm_acq_deg"] == pytest.approx(acquiring["lgacq"], abs=0.5)
+    assert figures["pm_acq_int_deg"] == pytest.approx(acquiring["lgacqint"], abs=0.5)
+    # the corner is the steady outer loop's, never the faster acquisition's
+    assert figures["corner_hz"] == pytest.approx(800, rel=0.01)
+    assert figures["corner_acq_hz"] == pytest.approx(1.8e4, rel=0.01)
+
+
+def test_restore_loop_reports_both_operating_points(tmp_path):
+    write_restore(tmp_path, RESTORE_MARGINS)
+    figures = post.restore_loop(tmp_path)
+    assert figures["tiao_vcm_mv"] == pytest.approx(-0.8584, abs=1e-4)
+    assert figures["tiao_vcm_acq_mv"] == pytest.approx(-0.7400, abs=1e-4)
+    assert figures["sink_gate_acq_v"] == pytest.approx(1.337461, abs=1e-6)
+
+
+@pytest.mark.parametrize("missing", ["op_tail_acq.txt", "lgacq_v.txt", "lgacq_i.txt",
+                                     "lgacqint_v.txt", "lgacqint_i.txt"])
+def test_restore_loop_without_an_acquisition_file_fails(tmp_path, monkeypatch, missing):
+    write_restore(tmp_path, RESTORE_MARGINS)
+    (tmp_path / missing).unlink()
+    with pytest.raises(ValueError, match="missing"):
+        post.restore_loop(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["restore_loop"]) == 1
+
+
+@pytest.mark.parametrize("steady, acquisition, message", [
+    ("op_restore_steady.txt", "op_restore_acquiring_released.txt",
+     r"PRE at 0\.000 V in op_tail_acq\.txt, so the acquisition"),
+    ("op_restore_acquiring.txt", "op_restore_acquiring.txt",
+     r"PRE at 3\.300 V in op_tail\.txt, so the steady state"),
+    ("op_restore_steady.txt", "op_restore_acquiring_unsettled.txt", r"TIAO moves 4 mV along the tail"),
+    ("op_restore_steady.txt", "op_restore_acquiring_gate_railed.txt", r"sink gate at 0\.050 V is within"),
+])
+def test_restore_loop_wrong_operating_point_fails(tmp_path, monkeypatch, capsys, steady, acquisition, message):
+    write_restore(tmp_path, RESTORE_MARGINS, steady, acquisition)
+    with pytest.raises(MeasureError, match=message):
+        post.restore_loop(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["restore_loop"]) == 1
+    assert capsys.readouterr().out == ""
 
 
 @pytest.mark.parametrize("out, vz", [(1e6, 1e5), (1e5, 1e6)])
