@@ -13,7 +13,7 @@ Ren ENS EN 1k
 * with SENSE at -14 V and every junction on it forward.
 Xbr VDD 0 EN VCMR VRYR VZ0R IBR_TIA IBR_RST IBR_FOLO IBR_FOLZ IBR_CORE FAST bias_ref
 Xlr IBR_TIA NC_R1 IBR_FOLO IBR_FOLZ IBR_CORE VDD 0 bias_loads
-Xr VDD 0 EN SINKR SENSER VCMR IBR_RST AMPOR AMPOR restore
+Xr VDD 0 EN SINKR SENSER VCMR IBR_RST AMPOR AMPOR FAST restore
 Idcr VDD INR {idc}
 Vsinkr INR SINKR 0
 Ebufr VCMRB 0 VCMR 0 1

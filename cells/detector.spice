@@ -10,7 +10,7 @@ Xchannel VDD VSS EN IPD REF OUT VZ TIAO TIAO TIAO RAMP RAMP channel
 
 Xbias VDD_BIAS VSS EN VCM VRY VZ0 BIAS_TIA BIAS_RST BIAS_FOLO BIAS_FOLZ BIAS_CORE FAST bias_ref
 Xtia VDD_TIA VSS IPD AMP TIAO VCM IB_TIA FAST EN tia
-Xrestore VDD_RST VSS EN IPD SENSE VCM IB_RST AMPO CINT restore
+Xrestore VDD_RST VSS EN IPD SENSE VCM IB_RST AMPO CINT FAST restore
 Xrefin REF VRY YP YN VSS refin
 Xmult VDD_CORE VSS VCMX TIAO YP YN IOUT IB_CORE mult_core
 Xlpf IOUT VZ LPO VSS lpf

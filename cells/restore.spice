@@ -1,5 +1,5 @@
 * restore: DC-restore integrator, photocurrent sink and enable-time acquisition
-.subckt restore VDD VSS EN IN SENSE VCM IB AMPO CINT
+.subckt restore VDD VSS EN IN SENSE VCM IB AMPO CINT FAST
 
 * bias mirror, 0.25 uA in, 0.5 uA tail
 XMpb IB IB VDD VDD sg13_hv_pmos w=2u l=10u ng=1
@@ -65,10 +65,12 @@ XRwk VDD WAKEB VSS rhigh w=0.5u l=328u b=10
 XMwken WAKEB EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 
 * enable logic, END high once awake
-XMendp END WAKEB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
-XMendn END WAKEB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
-XMenbp ENB END VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
-XMenbn ENB END VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
+* Long channels, as in every gate here: WAKEB falls as slowly as the bias
+* comes up, and at 0.5 um the gates drew spikes of up to 140 uA on a ramp.
+XMendp END WAKEB VDD VDD sg13_hv_pmos w=1u l=4u ng=1
+XMendn END WAKEB VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1
+XMenbp ENB END VDD VDD sg13_hv_pmos w=1u l=4u ng=1
+XMenbn ENB END VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1
 
 * until then the sink is off and SUM is held at VREF
 * C_int then carries VREF with AMPO at VSS, so the OTA wakes balanced. Cleared
@@ -83,24 +85,31 @@ XSclr SUM ENB VREF VSS sg13_hv_nmos w=0.5u l=1u ng=1
 * operating point never has to cross the Schmitt hysteresis.
 XMpch DLY END VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 XRdly DLY DIS VSS rhigh w=0.5u l=324u b=9
-XSdis DIS END VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XSdis DIS END DIS2 VSS sg13_hv_nmos w=1u l=0.5u ng=1
+* The one-shot starts once bias_ref's fast path has let go of VCM. On a
+* supply ramp acquisition otherwise ended with VDD still rising, C_int
+* carried the next 0.2 V of VREF onto AMPO, and the sink overshot by some
+* 40 uA, which the TIA sourced from VDD until the slow loop caught up.
+XSdis2 DIS2 FASTN VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XMfnp FASTN FAST VDD VDD sg13_hv_pmos w=1u l=4u ng=1
+XMfnn FASTN FAST VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1
 XCdly DLY VSS cap_cmim w=100u l=100u
 
 * Schmitt inverter, long channels to limit crowbar current on the slow edge
-XMsp1 SX DLY VDD VDD sg13_hv_pmos w=1u l=2u ng=1
-XMsp2 DLYB DLY SX VDD sg13_hv_pmos w=1u l=2u ng=1
-XMsp3 VSS DLYB SX VDD sg13_hv_pmos w=1u l=1u ng=1
-XMsn1 SY DLY VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1
-XMsn2 DLYB DLY SY VSS sg13_hv_nmos w=0.5u l=2u ng=1
-XMsn3 VDD DLYB SY VSS sg13_hv_nmos w=0.5u l=1u ng=1
+XMsp1 SX DLY VDD VDD sg13_hv_pmos w=1u l=16u ng=1
+XMsp2 DLYB DLY SX VDD sg13_hv_pmos w=1u l=16u ng=1
+XMsp3 VSS DLYB SX VDD sg13_hv_pmos w=1u l=8u ng=1
+XMsn1 SY DLY VSS VSS sg13_hv_nmos w=0.5u l=16u ng=1
+XMsn2 DLYB DLY SY VSS sg13_hv_nmos w=0.5u l=16u ng=1
+XMsn3 VDD DLYB SY VSS sg13_hv_nmos w=0.5u l=8u ng=1
 
 * PRE = awake and not timed out
-XMnp1 NOR ENB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
-XMnp2 PRE DLYB NOR VDD sg13_hv_pmos w=2u l=0.5u ng=1
-XMnn1 PRE ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
-XMnn2 PRE DLYB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
-XMpbp PREB PRE VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
-XMpbn PREB PRE VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMnp1 NOR ENB VDD VDD sg13_hv_pmos w=2u l=4u ng=1
+XMnp2 PRE DLYB NOR VDD sg13_hv_pmos w=2u l=4u ng=1
+XMnn1 PRE ENB VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1
+XMnn2 PRE DLYB VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1
+XMpbp PREB PRE VDD VDD sg13_hv_pmos w=1u l=4u ng=1
+XMpbn PREB PRE VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1
 
 * fast acquisition while PRE is high
 * A fixed sink preset from a 400 uA replica overdrove the sink at 20 uA and
@@ -130,6 +139,8 @@ Cw_preb PREB VSS 10f
 Cw_boost BOOST VSS 10f
 Cw_nor NOR VSS 5f
 Cw_dis DIS VSS 5f
+Cw_dis2 DIS2 VSS 5f
+Cw_fastn FASTN VSS 5f
 Cw_wkd WKD VSS 5f
 Cw_wakeb WAKEB VSS 10f
 Cw_acq ACQ VSS 5f

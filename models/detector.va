@@ -30,7 +30,8 @@ module detector_va(VDD, VSS, EN, IPD, REF, OUT, VZ);
     // acquisition after EN: loop faster by acq_gain, gate low-pass bypassed
     // 1 + R_int / R_acq as built: 1 + 42.5 Mohm / 1.97 Mohm
     parameter real acq_gain = 22.6 from [1:inf);
-    parameter real t_acq = 200e-6 from (0:inf);
+    // the fast path's 1.2 ms at tt, then the 0.2 ms one-shot
+    parameter real t_acq = 1.4e-3 from (0:inf);
 
     // reference coupling from REF into the tail pair
     parameter real c_ref = 8e-12 from (0:inf);

@@ -176,8 +176,9 @@ ahead and prints the difference of their phases, `phase_err_deg`.
 | follower | gain `g_fol`, offset `v_fol`, output resistance `r_out`, VZ0 level `vz0` | `model_filter.sp` |
 
 The enable is a smooth step of EN at half the supply. After EN the loop runs
-`acq_gain` (22.6) times faster for about `t_acq` (200 us) with the gate
-low-pass bypassed, and the model draws `idd` (30 uA) from VDD. These three
+`acq_gain` (22.6) times faster for about `t_acq` (1.4 ms, the fast path's
+1.2 ms at tt and the one-shot after it) with the gate low-pass bypassed, and
+the model draws `idd` (30 uA) from VDD. These three
 are design values and are not fitted. The model has no rail other than a soft
 0.9 V limit on the TIA output, and no noise.
 
