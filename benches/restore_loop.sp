@@ -38,8 +38,10 @@ set wr_vecnames
 save vdd sense tiao cint ampo xdut.vcm xdut.xrestore.gate xdut.xrestore.pre vpo#branch vpi#branch
 
 * Plain Newton and stepping fail on this loop (integrator gain times the
-* TIA and the sink), so the operating point comes from a 20 ms transient.
-optran 0 0 0 1u 20m 0
+* TIA and the sink), so the operating point comes from an 8 ms transient,
+* which ngspice repeats for the tail and each AC run. 20 ms gave the same
+* corner and margins at the three corners and both DC levels.
+optran 0 0 0 1u 8m 0
 
 * This tail starts from the operating point that the AC runs use. The post
 * fails if that point is off or still drifts along the tail.
