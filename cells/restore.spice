@@ -111,6 +111,20 @@ XSacq SENSE PRE ACQ VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XRacq ACQ SUM VSS rhigh w=0.5u l=304u b=1
 XSgate AMPO PRE GATE VSS sg13_hv_nmos w=2u l=0.5u ng=1
 
+* acquisition damping, R_d C_d on AMPO while PRE is high
+* With R_acq in, the sink and TIA path around the OTA is some 20 times
+* stronger, and the integrator loop kept only 60.4 degrees at 400 uA hot
+* (ff_3v0_hot_bcs). A plain capacitor would lower its crossover faster than
+* the resonance it has to damp, so the load is resistive near the 150 to
+* 250 kHz crossover instead. R_d (100 kohm rppd) is about the reactance of
+* AMPO's 8.5 pF there, and C_d (10 pF) is larger than that 8.5 pF. The switch
+* (3 to 8 kohm on) stays small against R_d. C_d is cleared while asleep, as
+* AMPO is, so that the old charge does not preset the sink gate at wake-up.
+XSdamp AMPO PRE DMP VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XRd DMP DMC VSS rppd w=0.5u l=48u b=3
+XCd DMC VSS cap_cmim w=81.6u l=81.6u
+XSdclr DMC ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
+
 * wire loads
 Cw_sum SUM VSS 20f
 Cw_cz CZ VSS 20f
@@ -133,4 +147,6 @@ Cw_dis DIS VSS 5f
 Cw_wkd WKD VSS 5f
 Cw_wakeb WAKEB VSS 10f
 Cw_acq ACQ VSS 5f
+Cw_dmp DMP VSS 5f
+Cw_dmc DMC VSS 10f
 .ends
