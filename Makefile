@@ -39,11 +39,13 @@ $(DEPS): pyproject.toml
 	mkdir -p $(dir $@)
 	touch $@
 
-# one short bench for each block at the crossings, the no-tone start at both
-# DC ends everywhere, and the offset mismatch run at the outer corners
+# one short bench for each block at the crossings, the loops and the no-tone
+# start with the standby current at both DC ends, and the offset mismatch run
+# at the outer corners
 SWEEP := sweeps/crossings.toml
 CROSSINGS := ss_3v0_cold_bcs,ff_3v0_hot_bcs,ff_3v6_hot_wcs,ss_3v6_cold_wcs
-CROSSING_BENCHES := supply tia_loop restore_loop follower_loop startup hd3 dcstep
+CROSSING_BENCHES := supply follower_loop startup hd3 dcstep
+CROSSING_LOOPS := tia_loop restore_loop
 
 # Every run goes ahead even after a failure, so that the tables are complete,
 # and the target fails at the end.
@@ -51,6 +53,8 @@ crossings: $(DEPS) $(GDS)
 	status=0; \
 	signoff sim $(SWEEP) $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) \
 	  --out build/crossings/blocks || status=1; \
+	signoff sim $(SWEEP) $(CROSSING_LOOPS) --corner $(CROSSINGS) --at idc=2e-5,4e-4 \
+	  -j $(JOBS) --out build/crossings/loops || status=1; \
 	signoff sim $(SWEEP) start --corner tt,slow_cold,fast_hot,$(CROSSINGS) \
 	  --at idc=2e-5,4e-4 -j $(JOBS) --out build/crossings/start || status=1; \
 	for corner in slow_cold fast_hot; do \
