@@ -82,8 +82,13 @@ XScm VCM FAST VCMF VSS sg13_hv_nmos w=1u l=1u ng=1
 * threshold, so at rest it leaks 10 pA at fast_hot and adds no tone or noise.
 XMcl VSS VCMF IN VDD sg13_hv_pmos w=40u l=0.5u ng=4
 
-* feedback, Rf = 15 kohm
-XRf FB IN VSS rppd w=1u l=58u b=0
+* feedback, Rf = 18 kohm
+* Most of the untrimmed offset is the mismatch of mult_core's signal pairs,
+* a current at IOUT that does not scale with Rf, so the offset referred to the
+* tone falls as Rf rises. 15 kohm left the 30-sample offset at tt at 1.35 to
+* 1.53 uA of 1.5 from one draw to the next; 18 kohm takes a sixth off, and R_L
+* is cut to keep the gain. The 10 uA tone is then 180 mV at XN.
+XRf FB IN VSS rppd w=1u l=69.6u b=0
 XCf FB IN cap_cmim w=12u l=12u
 
 * wire loads

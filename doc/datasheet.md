@@ -29,7 +29,7 @@ to 85 C and draws about 30 uA.
 ## Block diagram
 
 ```
-  IPD --+-- tia (Rf 15 kohm) -- TIAO --> XN                         +--> follower --> OUT
+  IPD --+-- tia (Rf 18 kohm) -- TIAO --> XN                         +--> follower --> OUT
         |                     VCMX ----> XP   mult_core --> IOUT --> lpf (R_L, 200 Hz)
         +-- restore: integrator on TIAO - VCM,        YP/YN          +--> VZ --> follower --> VZ
         |   degenerated NMOS sink                       ^
