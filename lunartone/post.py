@@ -225,13 +225,13 @@ def check_operating_point(vdd, offsets, rails, swing):
         raise measure.MeasureError("wrong operating point: " + "; ".join(problems))
 
 
-def channel_operating_point(folder):
+def channel_operating_point(folder, name="op_tail.txt"):
     """TIAO against VCM, restore integrator output and sink gate, from op_tail.txt.
 
     The first row is the operating point that the AC runs use.
     """
     names = ["vdd_v", "tiao_v", "vcm_v", "ampo_v", "gate_v"]
-    data = read(folder / "op_tail.txt", names)
+    data = read(folder / name, names)
     start = {name: data[name][0] for name in names}
     error = start["tiao_v"] - start["vcm_v"]
     swing = drift(data, {"tiao_v": "TIAO", "vcm_v": "VCM", "ampo_v": "integrator output",
@@ -305,25 +305,15 @@ def restore_operating_point(folder, name, acquiring):
     A hold that did not reach the one-shot leaves PRE low, and the acquisition
     figures would then repeat the steady ones.
     """
-    names = ["vdd_v", "tiao_v", "vcm_v", "ampo_v", "gate_v", "pre_v"]
-    data = read(folder / name, names)
-    start = {key: data[key][0] for key in names}
-    held = start["pre_v"] > start["vdd_v"] - RAIL_MARGIN_V
-    released = start["pre_v"] < RAIL_MARGIN_V
+    data = read(folder / name, ["vdd_v", "pre_v"])
+    vdd, pre = data["vdd_v"][0], data["pre_v"][0]
+    held = pre > vdd - RAIL_MARGIN_V
+    released = pre < RAIL_MARGIN_V
     if (acquiring and not held) or (not acquiring and not released):
         state = "acquisition" if acquiring else "steady state"
-        raise measure.MeasureError(f"wrong operating point: PRE at {start['pre_v']:.3f} V in {name}, "
+        raise measure.MeasureError(f"wrong operating point: PRE at {pre:.3f} V in {name}, "
                                    f"so the {state} is not what was simulated")
-    error = start["tiao_v"] - start["vcm_v"]
-    swing = drift(data, {"tiao_v": "TIAO", "vcm_v": "VCM", "ampo_v": "integrator output",
-                         "gate_v": "sink gate"})
-    check_operating_point(
-        start["vdd_v"],
-        [("TIAO against VCM", error, TIAO_WINDOW_V)],
-        {"integrator output": start["ampo_v"], "sink gate": start["gate_v"]},
-        swing)
-    return {"tiao_dc_v": start["tiao_v"], "tiao_vcm_mv": 1e3 * error,
-            "sink_gate_v": start["gate_v"], "op_drift_uv": 1e6 * swing[0]}
+    return channel_operating_point(folder, name)
 
 
 def restore_loop(folder):

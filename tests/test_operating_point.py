@@ -1,3 +1,6 @@
+import shutil
+from pathlib import Path
+
 import pytest
 
 from lunartone import post
@@ -44,12 +47,14 @@ def test_wrong_operating_point_fails(tmp_path, check, case, message):
 
 @pytest.mark.parametrize("bench, settled, wrong", [
     ("tia_loop", "op_channel_settled.txt", "op_channel_tiao_high.txt"),
-    ("restore_loop", "op_channel_settled.txt", "op_channel_unsettled.txt"),
+    ("restore_loop", "op_restore_steady.txt", "op_restore_steady_unsettled.txt"),
     ("follower_loop", "op_follower_settled.txt", "op_follower_gate_railed.txt"),
 ])
 def test_post_exits_non_zero_on_a_wrong_operating_point(tmp_path, monkeypatch, capsys, bench, settled, wrong):
-    for stem in ("lg", "lgint", "lgz"):
+    for stem in ("lg", "lgint", "lgz", "lgacq", "lgacqint"):
         write_loop(tmp_path, stem, 1e5, 1e-6)
+    # restore_loop's acquisition state, settled
+    shutil.copy(Path(__file__).parent / "cases" / "op_restore_acquiring.txt", tmp_path / "op_tail_acq.txt")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
 
     use_case(tmp_path, settled)

@@ -241,6 +241,24 @@ In `.ci/run` of d33f8fe IPD stays at least 0.66 V below VDD with EN low and
 0.68 V below it after the step, at every corner (schematic, mult_core
 extracted).
 
+**Offset margin and Rf.** The 30-sample offset at tt is a fixed-seed draw,
+and ngspice hands out the mismatch draws in netlist order, so every device
+added anywhere draws a fresh set. With the standby holds the same channel
+read -1.53 to +1.15 uA (sigma 0.446) against -1.35 to +1.19 uA before
+(sigma 0.424), past the specification's 1.5 uA on a draw whose nominal offset
+had not moved (0.0229 uA at both commits; `signoff sim signoff/detector.toml
+offset --corner tt` at c41c391 and 748f2e5). With 30 samples the mean alone
+scatters by 0.08 uA and the 3 sigma term by about 0.17 uA, so the design
+had too little margin. Most of the offset is a current at IOUT from the
+mismatch of mult_core's signal pairs, which does not scale with Rf, while
+the gain does. Rf went from 15 to 18 kohm and R_L from 1.8 to 1.5 Mohm, with
+C1 scaled to keep its 5 kHz pole, so the gain is unchanged and the offset
+referred to the tone falls by a sixth: -1.31 to +1.00 uA (sigma 0.386) on the
+new draw (206a541). The 10 uA tone is then 180 mV at XN, and linearity went
+from 0.27 to 0.36% of full scale at tt and from 0.37 to 0.52% at slow_cold;
+the TIA margin at 20 uA fell from 65.8 to 64.5 degrees at fast_hot
+(`signoff sim signoff/detector.toml linearity tia_loop` at 206a541).
+
 **Supply ripple (DR23).** XP took VCM as it is while the TIA followed VCMF
 through its 2 kHz low-pass, so ripple on VCM reached the two multiplier
 inputs differently: 10 mV of 20 kHz ripple on VDD in phase with REF read
@@ -590,12 +608,13 @@ and the model's phase grows with the transistors'.
 
 The figures come from `signoff sim signoff/detector.toml model_phase --corner
 tt` and `signoff sim signoff/detector.toml phase --corner tt`, on the tree and
-on a patched copy of it. The fitted capacitances are about five times those
-drawn and r_ref about a fifth, because the five fixtures of the multiplier
-bench share one 10 kohm REF source, so the fit sees five refins in parallel.
-In the channel the model's refin then loads its 10 kohm source as five would,
-which from the fitted values at tt gives 0.13 degrees less lead and 0.16% less
-amplitude at 20 kHz than one refin.
+on a patched copy of it. The fitted capacitances there are about five times
+those drawn and r_ref about a fifth, because the five fixtures of the
+multiplier bench share one 10 kohm REF source, so the fit saw five refins in
+parallel. The fit now takes the 50 kohm that each fixture sees, and gives
+14.7 pF, 0.47 pF and 23.7 Mohm at tt, with the model's phase at 2.25 degrees
+against 2.12 before (`signoff sim signoff/detector.toml model_phase --corner
+tt` at 617d72c).
 
 The first run on the patched copy stopped at the refin fit, whose worst
 residual from 200 Hz to 200 kHz was 0.040 (log magnitude and radians, against
