@@ -111,17 +111,20 @@ XSacq SENSE PRE ACQ VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XRacq ACQ SUM VSS rhigh w=0.5u l=304u b=1
 XSgate AMPO PRE GATE VSS sg13_hv_nmos w=2u l=0.5u ng=1
 
-* acquisition damping, R_d C_d on AMPO while PRE is high
-* With R_acq in, the sink and TIA path around the OTA is some 20 times
-* stronger, and the integrator loop kept only 60.4 degrees at 400 uA hot
-* (ff_3v0_hot_bcs). A plain capacitor would lower its crossover faster than
-* the resonance it has to damp, so the load is resistive near the 150 to
-* 250 kHz crossover instead. R_d (100 kohm rppd) is about the reactance of
-* AMPO's 8.5 pF there, and C_d (10 pF) is larger than that 8.5 pF. The switch
-* (3 to 8 kohm on) stays small against R_d. C_d is cleared while asleep, as
-* AMPO is, so that the old charge does not preset the sink gate at wake-up.
-XSdamp AMPO PRE DMP VSS sg13_hv_nmos w=1u l=0.5u ng=1
-XRd DMP DMC VSS rppd w=0.5u l=48u b=3
+* acquisition damping, R_d and C_d on AMPO while PRE is high
+* With R_acq in, the path through the sink and the TIA back into SUM is some
+* 20 times stronger, and the integrator loop came close to its 60 degrees at
+* 400 uA and hot (design notes, restore). R_d (rppd, 100 kohm) is about the
+* reactance of AMPO's own 8.5 pF at the 150 to 250 kHz crossover, so the
+* branch adds phase there, and C_d (10 pF) is larger than those 8.5 pF. The
+* switch (2.2 to 4.1 kohm on at the corners and crossings) sits on the
+* capacitor side. Placed next to AMPO, it left a node of a few fF between
+* itself and R_d, which its charge pulled down by 50 mV within nanoseconds
+* as acquisition ended, and the startup bench stopped there with "timestep
+* too small" (tt, 8e3049b, schematic). C_d is cleared while asleep, as AMPO
+* is, so that an old charge does not preset the sink gate at wake-up.
+XRd AMPO DMP VSS rppd w=0.5u l=48u b=3
+XSdamp DMP PRE DMC VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XCd DMC VSS cap_cmim w=81.6u l=81.6u
 XSdclr DMC ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
 
