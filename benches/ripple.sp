@@ -22,19 +22,21 @@ set wr_singlescale
 set wr_vecnames
 save out vz
 
-* 2 us: at tt the change moves 0.0002 uA from 1 us, and the offset 0.0001 mV
+* Written every 2 us, at most 1 us a step: with a 2 us step the ripple run
+* at slow_cold stopped with "timestep too small" as the TIA's output stage
+* was released 19 us after EN, and ran through at 1 us.
 * Each reading is taken 10.1 ms after a fresh start, so the offset's own slow
 * settling is the same in all three and drops out of the differences.
 alterparam ripple = 10m
 reset
-tran 2u 10.1m 0 2u
+tran 2u 10.1m 0 1u
 let vo = v(out) - v(vz)
 wrdata ripple_on.txt vo
 destroy all
 
 alterparam ripple = 0
 reset
-tran 2u 10.1m 0 2u
+tran 2u 10.1m 0 1u
 let vo = v(out) - v(vz)
 wrdata ripple_off.txt vo
 destroy all
@@ -42,7 +44,7 @@ destroy all
 * gain, from 5 uA on the clean supply
 alterparam itone = 5e-6
 reset
-tran 2u 10.1m 0 2u
+tran 2u 10.1m 0 1u
 let vo = v(out) - v(vz)
 wrdata ripple_tone.txt vo
 .endc
