@@ -330,6 +330,114 @@ fast_hot, where it is shortest of current headroom: the restore bias is
 about 1.9 uA, into SUM through R_acq at bcs and 85 C. The start bench at
 fast_hot settles TIAO within 62 us at 20 uA and 1.3 ms at 400 uA.
 
+**Loops while acquiring.** For the length of the one-shot the restore block
+closes different loops. R_acq is in parallel with R_int, the OTA tail carries
+2 uA instead of 0.5 uA, and AMPO drives the sink gate directly. With R_acq in,
+the path from AMPO through the sink and the TIA back into SUM is some 20
+times stronger, and the integrator's own loop, which has about 85 degrees in
+the steady state, came down to 60.4 degrees at worst. The restore_loop bench
+now opens the outer loop (SENSE against TIAO) and the integrator loop (CINT
+against AMPO) in both states, and restore_phase_margin takes the smallest of
+the four margins. restore_corner stays the steady outer loop's unity-gain
+frequency, because acquisition is meant to be about 22 times faster. The
+bench prints the acquisition figures as corner_acq_hz, pm_acq_deg and
+pm_acq_int_deg.
+
+The bench holds the state itself, with 10 kohm from VDD onto the one-shot's
+timing node (`xdut.xrestore.dly`), so that DLYB stays low and PRE high. The
+resistor exists only in the acquisition runs, through `.if` on a parameter
+that `alterparam` and `reset` change. A resistor of 1e15 ohm left in the
+steady runs was tried first, and it was enough to stop their transient
+operating point at tt with "timestep too small". The post fails unless PRE
+sits within 0.25 V of VDD in the acquisition operating point and within
+0.25 V of VSS in the steady one, and it checks TIAO, the integrator output,
+the sink gate and the drift along the tail in both, as for the steady state
+alone before. The acquisition operating point comes from a 3 ms transient,
+since VCM's fast path lets go by 1.7 ms and the acquisition loop settles
+within tens of microseconds. The tail then drifts by at most 0.54 uV at the
+corners and crossings. Note that `reset` turns Newton, gmin and source
+stepping back on, so a transient started from where those failed, and at tt
+and 400 uA it stopped with "timestep too small" in the photodiode junction.
+The acquisition runs repeat `optran` after every `reset`. Scratch runs of
+the acquisition operating point then ran at 0.5, 1 and 2 us steps at every
+corner and crossing, where without the repeat each of the three steps had
+stopped somewhere. The steady runs keep their old sequence, and at tt their
+loop files are identical to those of the bench before the change. A supply ramp of 0.2 ms inside the
+3 ms transient was also tried, and it left TIAO up to 293 mV from VCM, which
+the operating-point check refuses. The bench takes 5 min 50 s at tt for both
+DC ends with two runs in parallel (7e6d514), against 4 min 33 s for the
+steady state alone (c41c391).
+
+Before any change to the block the integrator loop kept 60.9 degrees in
+acquisition at fast_hot and 400 uA, and 60.4 at ff_3v0_hot_bcs (restore_loop
+at 7e6d514, schematic, mult_core extracted). The block now switches a
+damping branch onto AMPO while PRE is high: R_d (100 kohm rppd) in series
+with C_d (10 pF cap_cmim). R_d is about the reactance of AMPO's own 8.5 pF
+near the 150 to 250 kHz crossover, so the branch adds phase there. In scratch
+runs of the acquisition part of the bench at fast_hot and 400 uA (7e6d514
+with the branch added, schematic, mult_core extracted), 10 pF alone
+gave 69.2 degrees, and 25, 50 and 100 kohm in series with it gave 74.4, 79.3
+and 84.9, while 150 and 200 kohm gave less again. The switch first sat next
+to AMPO, and the startup bench at tt then stopped with "timestep too small"
+as acquisition ended (8e3049b), because the switch charge pulled the few fF
+between switch and R_d down by 50 mV within nanoseconds. It now sits between
+R_d and C_d, where that charge lands on C_d. C_d is cleared while asleep, as
+AMPO is.
+
+The figures below are from restore_loop at e4fa0d7 (schematic, mult_core
+extracted), with `signoff sim` at the corners and at the crossings. The last
+but one column is the integrator loop in acquisition before the damping
+branch, at 7e6d514.
+
+| Corner | DC (uA) | Steady corner (Hz) | Steady outer (deg) | Steady integrator (deg) | Acquisition corner (kHz) | Acquisition outer (deg) | Acquisition integrator (deg) | Acquisition integrator before (deg) | restore_phase_margin (deg) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 20 | 395 | 79.6 | 85.3 | 8.5 | 87.9 | 97.6 | 76.6 | 79.6 |
+| tt | 400 | 796 | 69.1 | 85.2 | 17.4 | 86.2 | 90.5 | 66.6 | 69.1 |
+| slow_cold | 20 | 290 | 78.3 | 84.8 | 6.4 | 89.0 | 99.4 | 78.0 | 78.3 |
+| slow_cold | 400 | 509 | 69.5 | 84.7 | 11.5 | 88.6 | 95.3 | 71.7 | 69.5 |
+| fast_hot | 20 | 568 | 80.8 | 85.8 | 11.8 | 87.0 | 96.3 | 75.2 | 80.8 |
+| fast_hot | 400 | 1309 | 68.6 | 85.6 | 27.4 | 83.8 | 85.0 | 60.9 | 68.6 |
+| ss_3v0_cold_bcs | 20 | 533 | 79.0 | 84.3 | 11.5 | 88.4 | 97.5 | 75.7 | 79.0 |
+| ss_3v0_cold_bcs | 400 | 1013 | 69.2 | 84.2 | 22.3 | 87.4 | 90.9 | 66.6 | 69.2 |
+| ff_3v0_hot_bcs | 20 | 568 | 80.8 | 85.9 | 11.8 | 86.7 | 96.0 | 75.0 | 80.8 |
+| ff_3v0_hot_bcs | 400 | 1303 | 68.6 | 85.8 | 27.1 | 83.1 | 84.3 | 60.4 | 68.6 |
+| ff_3v6_hot_wcs | 20 | 314 | 80.1 | 86.0 | 6.7 | 87.9 | 98.1 | 77.4 | 80.1 |
+| ff_3v6_hot_wcs | 400 | 661 | 69.1 | 85.9 | 14.4 | 85.9 | 90.5 | 66.8 | 69.1 |
+| ss_3v6_cold_wcs | 20 | 290 | 78.3 | 84.7 | 6.4 | 89.3 | 99.7 | 78.2 | 78.3 |
+| ss_3v6_cold_wcs | 400 | 511 | 69.4 | 84.6 | 11.6 | 89.0 | 95.8 | 72.0 | 69.4 |
+
+The acquisition loops now keep at least 83.1 degrees, so the steady outer
+loop at 400 uA sets restore_phase_margin again, as before the bench opened
+the acquisition state. The steady figures moved by less than 0.05 degrees
+and 0.05% of the corner with the damping branch, which loads AMPO with R_d
+and a few fF while it is off.
+
+The start bench shows what the branch does to the wake-up. The sink-gate
+overshoot at 20 uA and the time the TIA spends within 0.2 V of a rail at
+400 uA are below, before the branch (restore cell of c41c391) and with it
+(e4fa0d7), both schematic with mult_core extracted.
+
+| Corner | Gate overshoot at 20 uA, before (mV) | after (mV) | TIA railed at 400 uA, before (us) | after (us) |
+|---|---|---|---|---|
+| tt | 46.8 | 38.0 | 52.1 | 55.0 |
+| slow_cold | 0.6 | 0.6 | 147.5 | 150.5 |
+| fast_hot | 270.9 | 205.6 | 14.2 | 16.9 |
+| ss_3v0_cold_bcs | 0.2 | 0.2 | 66.7 | 68.8 |
+| ff_3v0_hot_bcs | 116.7 | 92.3 | 29.2 | 31.6 |
+| ff_3v6_hot_wcs | 295.3 | 236.1 | 35.5 | 39.5 |
+| ss_3v6_cold_wcs | 0.1 | 0.1 | 85.6 | 89.1 |
+
+The overshoot is not ringing of the acquisition loop. At fast_hot and 20 uA
+the gate peaks 5.6 us after EN and then returns to its final value without
+ringing, within some 50 us. The OTA slews the gate up with its whole tail
+current while TIAO is still below VCM, and the gate goes on rising for some
+2 us after TIAO has crossed VCM. C_d lowers the peak only because it slows
+AMPO, and the TIA rails for up to 4 us longer for the same reason. With the branch,
+settle_10ms reads 0.0035 / 0.0026% at tt, 0.191 / 0.181% at slow_cold and
+below 1e-5% at fast_hot (20 / 400 uA), and bias_startup is 29.9, 34.9 and
+24.6 us at the corners and at most 32.0 us at the crossings (settle and
+startup at e4fa0d7, schematic, mult_core extracted).
+
 ## Large DC steps
 
 When the photocurrent steps from 20 to 400 uA in 1 us, the extra 380 uA
