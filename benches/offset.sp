@@ -23,9 +23,10 @@ Xload_vz VZ 0 adc_load
 set wr_singlescale
 set wr_vecnames
 save out vz
-* 2 us: three mismatch samples at tt read within 0.0003 uA of their 1 us
-* offsets and 0.04% of their gains, a quarter of the time for 30 samples
-tran 2u 16.1m 0 2u
+* Written every 2 us, at most 1 us a step. A 2 us step read three mismatch
+* samples at tt within 0.0003 uA of their 1 us offsets, but one sample of 30
+* stopped with "timestep too small" 20 us after the VCM fast path let go.
+tran 2u 16.1m 0 1u
 let vo = v(out) - v(vz)
 wrdata offset.txt vo
 .endc
