@@ -29,42 +29,49 @@ OTAs whose tails are steered in antiphase by the reference tone.
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of commit d33f8fe with
-an empty HOME (2026-12-25, 14.6 minutes on 8 cores), read from `spec/values.csv` of its
-`signoff run signoff/detector.toml` and from the report of `signoff run
-signoff/mult_core.toml`. The model rows compare the Verilog-A model with the
-transistors in the same run. They are simulated in ngspice 45 with the
-kit's models at the three corners of the specification: tt (3.3 V, 27 C),
-slow_cold (ss, 3.0 V, -40 C, passives wcs) and fast_hot (ff, 3.6 V, 85 C,
-passives bcs). mult_core is its extracted layout in every bench, and the
-other blocks are schematics with estimated wire loads. signoff's status
-column says "met on the schematic" for the channel rows although mult_core
-is extracted there, so we state it here. The last five rows are the
-project's own, with aims from the design review (DR19, DR23, DR24).
+The figures below come from `.ci/run` on a fresh clone of commit 26a6b9b
+with an empty HOME (2026-12-25), read from `spec/values.csv` of its `signoff
+run signoff/detector.toml` and from the report of `signoff run
+signoff/mult_core.toml`. In that run one of the 30 offset samples stopped
+with "timestep too small" in its 2 us transient, so the offset row failed
+there. The bench now takes at most 1 us a step, and the offset figures are
+from `signoff sim signoff/detector.toml offset --corner tt --samples 30` with
+that deck (9b56efe), where all 30 samples ran. The model rows compare the
+Verilog-A model with the transistors in the same run. They are simulated in
+ngspice 45 with the kit's models at the three corners of the specification:
+tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, passives wcs) and fast_hot
+(ff, 3.6 V, 85 C, passives bcs). mult_core is its extracted layout in every
+bench, and the other blocks are schematics with estimated wire loads.
+signoff's status column says "met on the schematic" for the channel rows
+although mult_core is extracted there, so we state it here. The rows after
+the stretch rows are the project's own, with aims from the design review.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| supply_current | max 40 | uA | 29.7 | row at tt only | row at tt only |
-| linearity | max 2 | % of full scale | 0.265 | 0.367 | 0.193 |
-| function_typ | min 40 max 60 | mV/uA | 44.1 | row at tt only | row at tt only |
-| function_corners | min 25 max 100 | mV/uA | 44.1 | 57.4 | 34.0 |
-| mult_hd3 (mult_core alone, extracted) | max -40 | dBc | -47.9 | -47.2 | -50.0 |
-| offset | min -1.5 max 1.5 | uA peak equivalent | -1.35 to 1.19 (mean -/+ 3 sigma, 30 samples) | -1.24 to 1.12 (30 samples, outside CI) | -1.50 to 1.29 (30 samples, outside CI) |
-| dc_step | max 2 | % of reading | 0.087 | 0.020 | 0.567 |
-| tia_phase_margin | min 55 | deg | 79.8 | 82.8 | 76.5 |
-| settle_10ms | max 2 | % of final reading | 0.0035 (20 uA), 0.0026 (400 uA) | 0.190 (20 uA), 0.180 (400 uA) | 9.1e-06 (20 uA), 9.4e-06 (400 uA) |
-| restore_corner | min 200 max 2000 | Hz | 395 (20 uA), 796 (400 uA) | 290 (20 uA), 509 (400 uA) | 568 (20 uA), 1309 (400 uA) |
-| restore_phase_margin | min 60 | deg | 79.6 (20 uA), 69.1 (400 uA) | 78.3 (20 uA), 69.5 (400 uA) | 80.8 (20 uA), 68.7 (400 uA) |
+| supply_current | max 40 | uA | 29.8 | row at tt only | row at tt only |
+| linearity | max 2 | % of full scale | 0.369 | 0.521 | 0.262 |
+| function_typ | min 40 max 60 | mV/uA | 44.4 | row at tt only | row at tt only |
+| function_corners | min 25 max 100 | mV/uA | 44.4 | 57.9 | 34.3 |
+| mult_hd3 (mult_core alone, extracted) | max -40 | dBc | -49.3 | -45.8 | -50.0 |
+| offset | min -1.5 max 1.5 | uA peak equivalent | -1.31 to 1.00 (mean -/+ 3 sigma, 30 samples) | not rerun | not rerun |
+| dc_step | max 2 | % of reading | 0.130 | 0.029 | 0.712 |
+| tia_phase_margin | min 55 | deg | 68.6 (20 uA), 79.1 (400 uA) | 72.0 (20 uA), 82.0 (400 uA) | 64.5 (20 uA), 75.8 (400 uA) |
+| settle_10ms | max 2 | % of final reading | 0.0046 (20 uA), 0.0053 (400 uA) | 0.184 (20 uA), 0.211 (400 uA) | 9.5e-06 (20 uA), 1.1e-05 (400 uA) |
+| restore_corner | min 200 max 2000 | Hz | 472 (20 uA), 937 (400 uA) | 346 (20 uA), 599 (400 uA) | 680 (20 uA), 1542 (400 uA) |
+| restore_phase_margin (worse of steady and acquiring) | min 60 | deg | 77.6 (20 uA), 65.5 (400 uA) | 76.0 (20 uA), 66.0 (400 uA) | 78.9 (20 uA), 64.9 (400 uA) |
 | follower_phase_margin | min 60 | deg | 76.3 | 77.6 | 74.3 |
-| bias_startup (whole channel, all bias currents) | max 100 | us | 29.7 | 34.8 | 24.6 |
-| model_agree (model against transistors) | max 3 | % of reading | 0.218 | row at tt only | row at tt only |
-| noise (stretch) | max 20 | nA rms | 3.41 | 2.74 | 4.17 |
-| gain_spread (stretch, model) | max 20 | % | 7.69 (+6.08 at -40 C, -7.69 at 85 C) | row at tt only | row at tt only |
-| ipd_standby (own): IPD minus VDD, EN low and rising | max 0 | V | -1.58 (20 uA), -0.91 (400 uA) | -1.33 (20 uA), -0.66 (400 uA) | -2.48 (20 uA), -1.17 (400 uA) |
-| ipd_overload (own): IPD minus VDD after the 20 to 400 uA step | max 0 | V | -0.91 | -0.68 | -1.17 |
-| supply_ripple (own): 10 mV of 20 kHz on VDD | max 0.02 | uA peak equivalent | 0.0073 | 0.0033 | 0.0170 |
-| channel_phase (own) | max 5 | deg | 2.73 | 2.37 | 3.67 |
-| model_phase (own): model against transistors | max 1 | deg | 0.61 | row at tt only | row at tt only |
+| bias_startup (whole channel, all bias currents) | max 100 | us | 32.1 | 37.1 | 26.3 |
+| model_agree (model against transistors) | max 3 | % of reading | 0.231 | row at tt only | row at tt only |
+| noise (stretch) | max 20 | nA rms | 2.91 | 2.32 | 3.58 |
+| gain_spread (stretch, model) | max 20 | % | 7.64 | row at tt only | row at tt only |
+| standby_current (own): VDD current with EN low | max 1 | uA | 0.0065 (20 uA), 0.0064 (400 uA) | 0.0064 (20 uA), 0.0064 (400 uA) | 0.0021 (20 uA), 0.0021 (400 uA) |
+| supply_ramp_peak (own): 1 us mean through a 1 ms ramp and the fast path | max 60 | uA | 43.9 | 47.0 | 58.0 |
+| ipd_standby (own): IPD minus VDD, EN low and rising | max 0 | V | -1.35 (20 uA), -0.90 (400 uA) | -1.00 (20 uA), -0.65 (400 uA) | -1.65 (20 uA), -1.17 (400 uA) |
+| ipd_overload (own): IPD minus VDD after the 20 to 400 uA step | max 0 | V | -0.90 | -0.66 | -1.14 |
+| supply_ripple (own): 10 mV of 20 kHz on VDD | max 0.02 | uA peak equivalent | 0.0067 | 0.0012 | 0.0159 |
+| channel_phase (own) | max 5 | deg | 2.68 | 2.28 | 3.59 |
+| model_phase (own): model against transistors | max 1 | deg | 0.58 | row at tt only | row at tt only |
+| model_channel_phase (own): the model's channel phase | max 5 | deg | 2.10 | row at tt only | row at tt only |
 
 | Drawn mult_core | Figure | Run |
 |---|---|---|
@@ -74,34 +81,43 @@ project's own, with aims from the design review (DR19, DR23, DR24).
 | largest N+ to substrate-tie distance | 11.23 um (LU.b at most 20 um) | `make layout` in the same `.ci/run` |
 | smallest Metal1 or Metal2 space drawn | 0.60 um (wide-line rule 0.6 um) | same |
 
+The three planted circuit faults are caught in the same run: swapped signal
+inputs fail channel_phase, an undersized VCM filter capacitor fails
+supply_ripple, and refin's coupling capacitor a decimal off fails
+model_channel_phase, since the model's refin fit follows it.
+
 The offset row is judged as mean plus and minus 3 sigma over 30 mismatch
-samples at tt. The slow_cold and fast_hot columns are the same run at those
-corners, made outside CI by `make crossings JOBS=8` at commit 4ee10ce. The noise row
-is an estimate from .noise. It adds the TIA's input noise near 20 kHz, folded
-into the 200 Hz band, to the output noise below 200 Hz referred to the input
-with the gain that the same bench measures with a 5 uA tone (43.7, 56.0 and
-33.8 mV/uA at tt, slow_cold and fast_hot). The four crossings of process,
-supply and passives, the no-tone start and the DC-step recovery are in the
-design notes.
+samples at tt. ngspice hands out the mismatch draws in netlist order, so any
+added device gives a fresh draw. Its runs at slow_cold and fast_hot were made
+outside CI by `make crossings JOBS=8` at commit 4ee10ce, with Rf at 15 kohm
+(-1.24 to 1.12 and -1.50 to 1.29 uA), and were not rerun after Rf went to
+18 kohm. The noise row is an estimate from .noise. It adds the TIA's input
+noise near 20 kHz, folded into the 200 Hz band, to the output noise below
+200 Hz referred to the input with the gain that the same bench measures with
+a 5 uA tone (43.9, 56.3 and 34.0 mV/uA at tt, slow_cold and fast_hot). The
+four crossings of process, supply and passives, the no-tone start and the
+DC-step recovery are in the design notes.
 
 The model bench compares the model with the transistors at 1, 2, 5 and
-10 uA on 200 uA DC (44.59 against 44.62 mV at 1 uA, 442.06 against
-441.10 mV at 10 uA), the phase of both from the phase bench's readings
-(-2.73 degrees on the transistors, -2.12 in the model), and the model's gain over -40 to 85 C at tt with
-parameters from the block benches at each temperature gives the gain-spread
-row. The long sweeps on the model and their comparison with recorded
-transistor runs are in `doc/results` (`make sweeps`, `make results`), and
-the datasheet, `doc/datasheet.md`, collects the figures and curves. The
-transistor gain over temperature at tt is 46.25, 43.67 and 40.34 mV/uA at
--40, 27 and 85 C (`make results JOBS=3` at 21d4131), and the model's is
-within 0.19% of it at every point of `doc/results/model_vs_transistor.csv`
-(`make sweeps JOBS=3`, same commit).
+10 uA on 200 uA DC (44.67 against 44.57 mV at 1 uA, 444.90 against
+445.02 mV at 10 uA), the phase of both from the phase bench's readings
+(-2.68 degrees on the transistors, -2.10 in the model), and the model's gain
+over -40 to 85 C at tt with parameters from the block benches at each
+temperature gives the gain-spread row (46.57, 43.92 and 40.57 mV/uA at -40,
+27 and 85 C). The long sweeps on the model are in `doc/results` (`make
+sweeps`), and the datasheet, `doc/datasheet.md`, collects the figures and
+curves. Its transistor curves come from `make results JOBS=3` at 21d4131,
+with Rf at 15 kohm and R_L at 1.8 Mohm, and were not rerun.
 
 Every row of the specification is built, and `signoff/pending` holds only
 what is open. The benches that start from an operating point with the restore
-loop closed take it from a 20 ms transient, and those that run a transient
+loop closed take it from an 8 ms transient, and those that run a transient
 start with EN low and raise it at 100 us, so `signoff` notes that their
-operating points came from a transient.
+operating points came from a transient. With EN low the DC operating point
+still fails at tt and slow_cold (gmin and source stepping stop at a singular
+matrix on the Miller nodes CC1 and CC2 of the TIA and the followers, between
+an rppd and its MIM capacitor on an output gate that the hold keeps at a
+rail), and converges at fast_hot.
 
 ## Pins
 

@@ -528,6 +528,21 @@ runs of the startup bench at the three corners:
    enable logic and one-shot Schmitt run on long channels like the timer's.
 
 
+In `.ci/run` of 26a6b9b (schematic, mult_core extracted) the standby
+current is 6.5 / 6.4 / 2.1 nA at tt / slow_cold / fast_hot at both DC levels,
+the ramp's peak 43.9 / 47.0 / 58.0 uA, and bias_startup 32.1 / 37.1 /
+26.3 us. The fast_hot peak is the channel's own 35 uA with the replica
+divider and the acquisition's boosted tail, at 1.30 ms, where the fast path
+lets go, so its margin to 60 uA is 2 uA. With the TIA held until its bias is
+up, the output stage now wakes a few us after VCM at slow_cold, and the TIA
+slews TIAO to VSS when it is released. Runs with a 2 us step stopped there
+or 20 us after the fast path let go ("timestep too small": the ripple
+bench at slow_cold at b50aa64, and one offset sample of 30 at tt in the
+`.ci/run` of 26a6b9b), and ran through with at most 1 us a step, which the
+ripple, phase and offset benches now take. The startup bench at slow_cold and 20 uA, a level that no row runs,
+stopped the same way at the end of acquisition with restore's damping switch
+next to AMPO, and runs with the switch on the capacitor side.
+
 ## Large DC steps
 
 When the photocurrent steps from 20 to 400 uA in 1 us, the extra 380 uA
@@ -831,6 +846,27 @@ low-pass bypassed while VCM starts, TIAO now settles within 67 us at tt and
 overshoots by up to 295 mV after acquisition and TIAO takes up to 2.3 ms at
 ff_3v6_hot_wcs to settle within 10 mV, well inside the 10 ms of
 settle_10ms.
+
+### Standby and loops at the corners and crossings
+
+These runs were made with `signoff sim sweeps/crossings.toml` for the start,
+startup, tia_loop and restore_loop benches on a clone of commit 9b56efe
+(schematic, mult_core extracted), the targets that `make crossings` now
+holds. The other benches of `make crossings` and its offset runs were not
+rerun with this circuit. Standby is the VDD current with EN low, the same at
+20 and 400 uA to two digits.
+
+| Corner | standby (nA) | IPD minus VDD, 400 uA (V) | TIA railed at 400 uA (us) | sink-gate overshoot at 20 uA (mV) |
+|---|---|---|---|---|
+| tt | 6.5 | -0.90 | 63.9 | 1.7 |
+| slow_cold | 6.4 | -0.65 | 171.1 | 1.0 |
+| fast_hot | 2.1 | -1.17 | 21.0 | 155.5 |
+| ss_3v0_cold_bcs | 5.1 | -0.66 | 78.8 | 1.0 |
+| ff_3v0_hot_bcs | 1.0 | -0.82 | 36.0 | 48.5 |
+| ff_3v6_hot_wcs | 2.1 | -1.17 | 47.9 | 174.8 |
+| ss_3v6_cold_wcs | 7.6 | -0.97 | 111.0 | 1.1 |
+
+LOOPS_TABLE
 
 ### Offset over mismatch at the outer corners
 
