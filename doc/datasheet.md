@@ -77,7 +77,7 @@ tt (3.3 V, 27 C), slow_cold (ss devices, 3.0 V, -40 C, passives wcs) and
 fast_hot (ff devices, 3.6 V, 85 C, passives bcs). Typical is tt. The source
 column says which run made the figure and whether it comes from the
 schematic, the extracted mult_core or the model. "CI" is `.ci/run` on a fresh
-clone of d33f8fe (2026-12-25), whose channel benches simulate the extracted
+clone of 26a6b9b (2026-12-25), whose channel benches simulate the extracted
 mult_core with the other blocks as schematics with estimated wire loads, and
 whose model bench runs the Verilog-A model beside them. "Crossings" is `make
 crossings JOBS=8` at 4ee10ce, the same circuit at four pairings of process,
@@ -86,27 +86,29 @@ as the worst over the operating range takes them in.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Supply current | EN high, photocurrent excluded | | 29.7 | | uA | CI, tt only |
-| Gain, OUT minus VZ | 0.5 to 10 uA, 200 uA DC | 34.0 | 44.1 | 57.4 | mV/uA | CI (linearity bench) |
-| Nonlinearity | 0.5 to 10 uA, of full scale | | 0.265 | 0.367 | % | CI |
-| Offset before trim | no tone, mean -/+ 3 sigma of 30 samples | -1.50 | -1.35 to 1.19 | 1.29 | uA peak equivalent | CI at tt; crossings run for slow_cold and fast_hot |
-| Multiplier HD3 | 150 mV peak on XN, 100 mV reference imbalance | -50.0 | -47.9 | -47.2 | dBc | CI, extracted mult_core alone |
-| Reading change for a DC step | 5 uA tone, 20 to 400 uA in 1 us | | 0.087 | 0.567 | % of reading | CI (dcstep bench) |
-| Recovery after that step | reading within 2%, worst over the operating range | 1.20 | 2.82 | 5.12 | ms | CI and crossings (5.12 at ss_3v6_cold_wcs) |
-| IPD minus VDD | EN low, waking and after that step, 20 and 400 uA | | | -0.66 | V | CI (start and dcstep benches); crossings at most -0.68 |
-| Settling after EN | error at 10 ms, 20 and 400 uA | | 0.003 to 0.004 | 0.190 | % of final | CI |
-| Channel phase | 5 uA tone, REF in phase and 90 degrees ahead | 2.37 | 2.73 | 3.67 | deg | CI (phase bench) |
-| Supply ripple | 10 mV peak of 20 kHz on VDD in phase with REF, no tone | | 0.0073 | 0.0170 | uA peak equivalent | CI (ripple bench) |
-| Restore-loop corner | 20 to 400 uA | 290 | 395 to 796 | 1309 | Hz | CI |
-| TIA phase margin | 5 pF photodiode, 400 uA | 76.5 | 79.8 | 82.8 | deg | CI |
-| Restore-loop phase margin | 20 and 400 uA | 68.7 | 69.1 | | deg | CI |
+| Supply current | EN high, photocurrent excluded | | 29.8 | | uA | CI, tt only |
+| Supply current, standby | EN low, photocurrent excluded, 20 and 400 uA | 2.1 | 6.5 | 6.4 | nA | CI (start bench); crossings 1.0 to 7.6 |
+| Supply current through power-up | largest 1 us mean, 1 ms ramp with EN tied to VDD, fast path included | 43.9 | 43.9 | 58.0 | uA | CI (startup bench) |
+| Gain, OUT minus VZ | 0.5 to 10 uA, 200 uA DC | 34.3 | 44.4 | 57.9 | mV/uA | CI (linearity bench) |
+| Nonlinearity | 0.5 to 10 uA, of full scale | | 0.369 | 0.521 | % | CI |
+| Offset before trim | no tone, mean -/+ 3 sigma of 30 samples | | -1.31 to 1.00 | | uA peak equivalent | tt, `signoff sim` at 9b56efe; slow_cold and fast_hot not rerun with Rf at 18 kohm |
+| Multiplier HD3 | 150 mV peak on XN, 100 mV reference imbalance | -50.0 | -49.3 | -45.8 | dBc | CI, extracted mult_core alone |
+| Reading change for a DC step | 5 uA tone, 20 to 400 uA in 1 us | | 0.130 | 0.712 | % of reading | CI (dcstep bench) |
+| Recovery after that step | reading within 2%, worst over the operating range | 1.14 | 2.29 | 5.12 | ms | CI; crossings at 4ee10ce with Rf at 15 kohm (5.12 at ss_3v6_cold_wcs), not rerun |
+| IPD minus VDD | EN low, waking and after that step, 20 and 400 uA | | | -0.65 | V | CI (start and dcstep benches); crossings at most -0.66 |
+| Settling after EN | error at 10 ms, 20 and 400 uA | | 0.005 | 0.211 | % of final | CI |
+| Channel phase | 5 uA tone, REF in phase and 90 degrees ahead | 2.28 | 2.68 | 3.59 | deg | CI (phase bench) |
+| Supply ripple | 10 mV peak of 20 kHz on VDD in phase with REF, no tone | | 0.0067 | 0.0159 | uA peak equivalent | CI (ripple bench) |
+| Restore-loop corner | 20 to 400 uA | 346 | 472 to 937 | 1542 | Hz | CI |
+| TIA phase margin | 5 pF photodiode, 20 and 400 uA | 64.5 | 68.6 | 82.0 | deg | CI |
+| Restore-loop phase margin | 20 and 400 uA, steady and acquiring | 64.9 | 65.5 | | deg | CI |
 | Follower phase margin | ADC load | 74.3 | 76.3 | 77.6 | deg | CI |
-| Bias start-up | every bias current of the channel, after EN or a 1 ms supply ramp | 24.6 | 29.7 | 34.8 | us | CI |
-| Input-referred noise | 200 Hz output bandwidth, estimate from .noise, referred with the gain of the same run | 2.74 | 3.41 | 4.17 | nA rms | CI |
+| Bias start-up | every bias current of the channel, after EN or a 1 ms supply ramp | 26.3 | 32.1 | 37.1 | us | CI |
+| Input-referred noise | 200 Hz output bandwidth, estimate from .noise, referred with the gain of the same run | 2.32 | 2.91 | 3.58 | nA rms | CI |
 | Gain over temperature | tt process and supply, -40 to 85 C, from 27 C | -7.63 | | +5.92 | % | `make results JOBS=3` at 21d4131 (offset bench) |
-| Gain over temperature, model | same | -7.69 | | +6.08 | % | model, CI (model bench) |
-| Model against transistors | 1, 2, 5 and 10 uA at tt | | 0.22 | | % of reading | model and schematic, CI (model bench) |
-| Model phase against transistors | 5 uA at tt | | 0.61 | | deg | model and schematic, CI (model bench) |
+| Gain over temperature, model | same | -7.64 | | +6.04 | % | model, CI (model bench) |
+| Model against transistors | 1, 2, 5 and 10 uA at tt | | 0.23 | | % of reading | model and schematic, CI (model bench) |
+| Model phase against transistors | 5 uA at tt | | 0.58 | | deg | model and schematic, CI (model bench) |
 | Reading against tone frequency | 10 to 50 kHz, REF at the tone frequency, from 20 kHz, worst over the three corners | -1.09 | | +2.81 | % | model, `make sweeps JOBS=3` at 21d4131 |
 
 ## Typical performance curves
@@ -186,10 +188,14 @@ Read OUT minus VZ. The output bandwidth is 200 Hz at typical and about
 **EN and start-up.** EN is a static level. After EN rises, or after a 1 ms
 supply ramp with EN tied high, every bias current of the channel is within
 5% of final within 35 us; a replica divider holds VCM for 0.8 to 1.7 ms
-meanwhile. The restore loop acquires with a faster loop for 0.1 to 0.3 ms,
-and the reading is within 2% of final by 10 ms at every corner. While it
-acquires, the reading can swing several hundred millivolts negative. With EN
-low a clamp takes the photocurrent and holds IPD at 0.6 to 1.8 V.
+meanwhile. The restore loop acquires with a faster loop until the fast path
+has let go and for 0.1 to 0.3 ms after, and the reading is within 2% of final
+by 10 ms at every corner. While it acquires, the reading can swing several
+hundred millivolts negative. With EN low the channel draws a few nA, a clamp
+takes the photocurrent and holds IPD at 0.6 to 1.8 V, and OUT and VZ are high
+impedance, so the ADC's load sets their level (VSS through 10 Mohm). The
+same holds through a supply ramp with EN tied high until each amplifier's
+own bias is up.
 
 **DC steps.** A fast step of the DC photocurrent pushes IPD up until the
 clamp takes the extra current, at 2.2 to 2.6 V and at least 0.68 V below
