@@ -299,9 +299,10 @@ degree aimed at.
 fail on the closed channel with EN high, since the integrator's DC gain times
 the TIA and the sink gives a loop gain near 5000. ngspice then falls back to a
 short transient whose end state is wrong (TIAO at 2.5 V in one case). Loop and
-noise benches take their operating point from a 20 ms transient (`optran`),
-and the transient benches start with EN low and raise it at 100 us, as at
-power-up.
+noise benches take their operating point from an 8 ms transient (`optran`),
+which ngspice repeats for every analysis after it; 20 ms gave the same
+margins and noise. The transient benches start with EN low and raise it at
+100 us, as at power-up.
 
 **One-shot against the operating point.** The first one-shot charged DLY from
 VSS through rhigh, so gmin stepping had to cross the Schmitt hysteresis and
