@@ -867,7 +867,17 @@ rerun with this circuit. Standby is the VDD current with EN low, the same at
 | ff_3v6_hot_wcs | 2.1 | -1.17 | 47.9 | 174.8 |
 | ss_3v6_cold_wcs | 7.6 | -0.97 | 111.0 | 1.1 |
 
-LOOPS_TABLE
+| Crossing | TIA margin, 20 / 400 uA (deg) | restore margin, worse state, 20 / 400 uA (deg) | acquisition margins, worst of both loops, 20 / 400 uA (deg) | restore corner, 20 / 400 uA (Hz) | bias_startup (us) | supply ramp peak (uA) |
+|---|---|---|---|---|---|---|
+| ss_3v0_cold_bcs | 65.0 / 75.7 | 76.9 / 65.6 | 88.3 / 87.4 | 637 / 1192 | 32.1 | 43.9 |
+| ff_3v0_hot_bcs | 64.0 / 76.7 | 78.9 / 64.9 | 86.2 / 81.1 | 680 / 1536 | 29.8 | 47.3 |
+| ff_3v6_hot_wcs | 71.4 / 81.8 | 78.1 / 65.6 | 87.6 / 85.6 | 376 / 779 | 27.9 | 45.3 |
+| ss_3v6_cold_wcs | 72.8 / 81.4 | 76.0 / 65.9 | 89.2 / 89.1 | 346 / 601 | 35.5 | 47.5 |
+
+Every limit holds at the crossings. The lowest TIA margin is 64.0 degrees at
+ff_3v0_hot_bcs and 20 uA, and the lowest restore margin 64.9 degrees there at
+400 uA, in the steady outer loop; with the damping branch the acquisition
+loops keep at least 81 degrees.
 
 ### Offset over mismatch at the outer corners
 
