@@ -491,6 +491,23 @@ level, and the TIA output follows IPD through Rf, which stays on its clamp
 100 us, the second half of its EN-low time, as standby_current, a row of the
 project's own at most 1 uA at 20 and 400 uA.
 
+Each block with EN low, and on a supply ramp with EN tied high before its
+own bias is up, as changed here (start and startup benches, schematic):
+
+| Block | VDD current with EN low | Outputs with EN low or before its bias is up |
+|---|---|---|
+| bias_ref | under 1.5 nA | IB_TIA, IB_RST, IB_FOLO, IB_FOLZ pulled to VDD, IB_CORE and VCM to VSS through their loads, FAST low; the timer held at VSS |
+| tia | under 0.3 nA | output stage off (XN at VSS, XP at VDD), TIAO follows IPD through Rf, IPD on the clamp; held the same before its bias is up on a ramp |
+| follower (OUT and VZ) | under 4 nA each | output stage off, OUT and VZ high impedance, set by the ADC load; held the same before its bias is up |
+| restore | under 0.3 nA | sink off, AMPO and C_d cleared to VSS, SUM held at VREF, PRE low; the one-shot waits for its own bias and for FAST to fall |
+
+The block figures are each block's share of the standby window at tt and
+both DC levels, read in a scratch copy of the start bench that wrote the top
+cell's 0 V supply probes (2cb6057, before the restore and Rf changes, which
+add no path from VDD with EN low). The channel total in `.ci/run` of
+26a6b9b is 6.5 / 6.4 / 2.1 nA at tt / slow_cold / fast_hot. mult_core, refin
+and lpf were not changed; mult_core drew 0.5 nA with its bias off.
+
 **Peak current through a supply ramp.** The startup bench ramps VDD and EN
 together over 1 ms and runs on for 2 ms, through the release of the VCM fast
 path, with 0 V ammeters on each block's VDD. Its post prints the largest 1 us
