@@ -7,7 +7,7 @@ Vsup VDD 0 {vdd}
 * bias from the reference, enabled through 1 kohm
 Ven ENS 0 {vdd}
 Ren ENS EN 1k
-Xbias VDD 0 EN VCM VRY VZ0B IB_TIA IB_RST IB_OUT IB_VZ IB_CORE FAST bias_ref
+Xbias VDD 0 EN VCM VRY VZ0B IB_TIA IB_RST IB_OUT IB_VZ IB_CORE FAST IB_TRIM_NC bias_ref
 XMload_tia IB_TIA IB_TIA VDD VDD sg13_hv_pmos w=2u l=4u
 XMload_rst IB_RST IB_RST VDD VDD sg13_hv_pmos w=2u l=8u
 XMload_core IB_CORE IB_CORE 0 0 sg13_hv_nmos w=2u l=8u

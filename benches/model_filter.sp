@@ -6,7 +6,7 @@ Ven ENS 0 {vdd}
 Ren ENS EN 1k
 
 * a DC current into IOUT, swept
-Xbf VDD 0 EN VCMF VRYF VZ0F IBF_TIA IBF_RST IBF_FOLO IBF_FOLZ IBF_CORE FAST bias_ref
+Xbf VDD 0 EN VCMF VRYF VZ0F IBF_TIA IBF_RST IBF_FOLO IBF_FOLZ IBF_CORE FAST IB_TRIM_NC bias_ref
 Xlf IBF_TIA IBF_RST NC_F1 NC_F2 IBF_CORE VDD 0 bias_loads
 Iinf 0 IOUTF dc 0 ac 1
 Xlpff IOUTF VZF LPOF 0 lpf

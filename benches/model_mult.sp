@@ -9,7 +9,7 @@ Ren ENS EN 1k
 * VCM low-pass, plus a 20 kHz tone against REF at amplitude ax and phase px;
 * XP takes VCM through a copy of the channel's own low-pass
 .subckt mult_fixture VDD VSS EN REF IOUT IOUTL params: ax=0 px=0
-Xbm VDD VSS EN VCM VRY VZ0 IB_TIA IB_RST IB_FOLO IB_FOLZ IB_CORE FAST bias_ref
+Xbm VDD VSS EN VCM VRY VZ0 IB_TIA IB_RST IB_FOLO IB_FOLZ IB_CORE FAST IB_TRIM_NC bias_ref
 Xlm NC_1 IB_RST IB_FOLO NC_2 NC_3 VDD VSS bias_loads
 * an idle TIA, since its VCM input low-pass loads VCM, which carries a tone
 * from the XP gates

@@ -11,7 +11,7 @@ Ren ENS EN 1k
 * gate low-pass and the sink transconductance at each DC current. SENSE is
 * limited to 0.5 V either way of VCM because Newton otherwise finds a point
 * with SENSE at -14 V and every junction on it forward.
-Xbr VDD 0 EN VCMR VRYR VZ0R IBR_TIA IBR_RST IBR_FOLO IBR_FOLZ IBR_CORE FAST bias_ref
+Xbr VDD 0 EN VCMR VRYR VZ0R IBR_TIA IBR_RST IBR_FOLO IBR_FOLZ IBR_CORE FAST IB_TRIM_NC bias_ref
 Xlr IBR_TIA NC_R1 IBR_FOLO IBR_FOLZ IBR_CORE VDD 0 bias_loads
 Xr VDD 0 EN SINKR SENSER VCMR IBR_RST AMPOR AMPOR FAST restore
 Idcr VDD INR {idc}

@@ -10,7 +10,7 @@ Ren ENS EN 1k
 * The photocurrent's DC part leaves through an ideal sink, so the restore
 * loop is absent and 10 Hz reads Rf itself. mult_core loads TIAO, and VCM
 * through the channel's XP low-pass.
-Xbt VDD 0 EN VCMT VRYT VZ0T IBT_TIA IBT_RST IBT_FOLO IBT_FOLZ IBT_CORE FAST bias_ref
+Xbt VDD 0 EN VCMT VRYT VZ0T IBT_TIA IBT_RST IBT_FOLO IBT_FOLZ IBT_CORE FAST IB_TRIM_NC bias_ref
 Xlt NC_T1 IBT_RST IBT_FOLO IBT_FOLZ NC_T2 VDD 0 bias_loads
 Xt VDD 0 IPDT TIAOT TIAOT VCMT IBT_TIA FAST EN tia
 Xpdt IPDT VDDPD photodiode idc={idc} itone=0

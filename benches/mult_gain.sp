@@ -7,7 +7,7 @@ lunartone mult_gain: product constant of the multiplier core from four DC points
 Vsup VDD 0 {vdd}
 Ven ENS 0 {vdd}
 Ren ENS EN 1k
-Xbias VDD 0 EN VCM VRY VZ0 IB_TIA IB_RST IB_FOLO IB_FOLZ IB_CORE FAST bias_ref
+Xbias VDD 0 EN VCM VRY VZ0 IB_TIA IB_RST IB_FOLO IB_FOLZ IB_CORE FAST IB_TRIM_NC bias_ref
 
 * bias outputs of the blocks left out, loaded as those blocks load them
 XMload_tia IB_TIA IB_TIA VDD VDD sg13_hv_pmos w=2u l=4u

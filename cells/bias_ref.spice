@@ -1,5 +1,5 @@
 * bias_ref: beta-multiplier reference, constant-overdrive core bias and reference taps
-.subckt bias_ref VDD VSS EN VCM VRY VZ0 IB_TIA IB_RST IB_FOLO IB_FOLZ IB_CORE FAST
+.subckt bias_ref VDD VSS EN VCM VRY VZ0 IB_TIA IB_RST IB_FOLO IB_FOLZ IB_CORE FAST IB_TRIM
 
 * enable inverter
 XMen_p ENB EN VDD VDD sg13_hv_pmos w=1u l=1u ng=1
@@ -26,6 +26,8 @@ XMtia IB_TIA VN VSS VSS sg13_hv_nmos w=8u l=8u ng=4
 XMrst IB_RST VN VSS VSS sg13_hv_nmos w=2u l=8u ng=1
 XMfolo IB_FOLO VN VSS VSS sg13_hv_nmos w=4u l=8u ng=2
 XMfolz IB_FOLZ VN VSS VSS sg13_hv_nmos w=4u l=8u ng=2
+* 16 nA for the level shifters' pull-ups, a sixteenth of a branch
+XMtrim IB_TRIM VN VSS VSS sg13_hv_nmos w=0.5u l=32u ng=1
 
 * sink outputs to VDD while EN is low
 * Left floating, they came out of the supply ramp partly on and decayed over
@@ -34,6 +36,7 @@ XMoff_tia IB_TIA EN VDD VDD sg13_hv_pmos w=1u l=1u ng=1
 XMoff_rst IB_RST EN VDD VDD sg13_hv_pmos w=1u l=1u ng=1
 XMoff_folo IB_FOLO EN VDD VDD sg13_hv_pmos w=1u l=1u ng=1
 XMoff_folz IB_FOLZ EN VDD VDD sg13_hv_pmos w=1u l=1u ng=1
+XMoff_trim IB_TRIM EN VDD VDD sg13_hv_pmos w=1u l=1u ng=1
 
 * reference divider, 0.5 uA, gated at the top; VCM is ratiometric to VDD
 XMdiv DT ENB VDD VDD sg13_hv_pmos w=2u l=1u ng=1
