@@ -8,7 +8,7 @@ Xchannel VDD VSS EN IPD REF OUT VZ TIAO TIAO TIAO RAMP RAMP channel
 * the loop benches open them with a probe, the top ties them
 .subckt channel VDD VSS EN IPD REF OUT VZ AMP TIAO SENSE AMPO CINT
 
-Xbias VDD_BIAS VSS EN VCM VRY VZ0 BIAS_TIA BIAS_RST BIAS_FOLO BIAS_FOLZ BIAS_CORE FAST bias_ref
+Xbias VDD_BIAS VSS EN VCM VRY VZ0 BIAS_TIA BIAS_RST BIAS_FOLO BIAS_FOLZ BIAS_CORE FAST IB_TRIM bias_ref
 Xtia VDD_TIA VSS IPD AMP TIAO VCM IB_TIA FAST EN tia
 Xrestore VDD_RST VSS EN IPD SENSE VCM IB_RST AMPO CINT FAST restore
 Xrefin REF VRY YP YN VSS refin
