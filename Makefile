@@ -6,7 +6,7 @@ GDS := build/gds/mult_core.gds
 # (make crossings JOBS=8 on an idle machine)
 JOBS := 2
 
-.PHONY: run test deps layout layout-png crossings sweeps results datasheet signoff clean
+.PHONY: run test deps layout layout-png crossings sweeps results trim-drift datasheet signoff clean
 
 # channel at typical, 5 uA tone on 200 uA DC: prints idd_ua and reading_mv
 run: $(DEPS) $(GDS)
@@ -80,6 +80,11 @@ sweeps: $(DEPS) $(GDS)
 # written as a failed row and fails the target at the end.
 results: $(DEPS) $(GDS)
 	$(PYTHON) -m lunartone.results --jobs $(JOBS)
+
+# trimmed offset at -40 and 85 C with each sample's code found at 27 C,
+# 30 samples at tt, into doc/results/trim_drift.csv (outside CI)
+trim-drift: $(DEPS) $(GDS)
+	$(PYTHON) -m lunartone.results --jobs $(JOBS) trim_drift
 
 # datasheet curves under doc/ from every CSV in doc/results
 datasheet: $(DEPS)

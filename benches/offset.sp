@@ -1,14 +1,15 @@
-lunartone offset: output with no tone, then with 5 uA, for the sample's own gain
+lunartone offset: output with no tone, again at the sample's own offset code, then with 5 uA
 .include $ROOT/cells/detector.spice
 .include $ROOT/benches/harness.spice
 .param idc=2e-4
+.param offset_step=3.3m
 
 Vsup VDD 0 {vdd}
 Vpin VDD VDDC 0
 Vcath VDD VDDPD 0
-* the tone starts at 10.1 ms, in phase with REF; the reading 6 ms later is
-* within 0.12% of its final value, far closer than the gain needs
-Xpd IPD VDDPD photodiode idc={idc} itone=5u tonedelay=10.1m
+* The trim code goes in at 10.1 ms and the tone at 15.1 ms, in phase with REF.
+* Each reading is taken 5 or 6 ms after its step, within 0.2% of final.
+Xpd IPD VDDPD photodiode idc={idc} itone=5u tonedelay=15.1m
 * EN rises after the operating point: with EN high the closed restore loop has
 * no DC solution that ngspice finds reliably
 Ven ENS 0 pwl(0 0 100u 0 100.1u {vdd})
@@ -18,16 +19,51 @@ Rref REFS REF 10k
 Xdut VDDC 0 EN IPD REF OUT VZ detector
 Xload_out OUT 0 adc_load
 Xload_vz VZ 0 adc_load
+* the offset DAC's step at OUT at tt, which the trim search divides by
+Vstep STEP 0 {offset_step}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save out vz
+save out vz vddd step
 * Written every 2 us, at most 1 us a step. A 2 us step read three mismatch
 * samples at tt within 0.0003 uA of their 1 us offsets, but one sample of 30
 * stopped with "timestep too small" 20 us after the VCM fast path let go.
-tran 2u 16.1m 0 1u
+stop when time > 10.1m
+tran 2u 21.1m 0 1u
+
+* the production search: the code that cancels the no-tone reading
+meas tran zero avg v(out,vz) from=10.05m to=10.1m
+let lsb = v(step)[0]
+let code = floor(-zero / lsb + 0.5)
+if code > 31
+  let code = 31
+end
+if code < -32
+  let code = -32
+end
+let word = code
+if code < 0
+  let word = code + 64
+end
+let high = v(vddd)[length(v(vddd)) - 1]
+let o5 = (floor(word / 32) - 2 * floor(word / 64)) * high
+let o4 = (floor(word / 16) - 2 * floor(word / 32)) * high
+let o3 = (floor(word / 8) - 2 * floor(word / 16)) * high
+let o2 = (floor(word / 4) - 2 * floor(word / 8)) * high
+let o1 = (floor(word / 2) - 2 * floor(word / 4)) * high
+let o0 = (word - 2 * floor(word / 2)) * high
+alter v.xtrim.vo5 dc = $&o5
+alter v.xtrim.vo4 dc = $&o4
+alter v.xtrim.vo3 dc = $&o3
+alter v.xtrim.vo2 dc = $&o2
+alter v.xtrim.vo1 dc = $&o1
+alter v.xtrim.vo0 dc = $&o0
+delete all
+resume
+
 let vo = v(out) - v(vz)
 wrdata offset.txt vo
+print code lsb zero > offset_code.txt
 .endc
 .end

@@ -1,9 +1,10 @@
-lunartone phase: readings of a 5 uA tone with REF in phase and 90 degrees ahead, and the offset
+lunartone phase: readings with no tone, 5 uA with REF in phase and 90 degrees ahead, and no tone with 10 mV of supply ripple
 .include $ROOT/cells/detector.spice
 .include $ROOT/benches/harness.spice
-.param idc=2e-4 itone=0 refphase=0
+.param idc=2e-4 itone=0 refphase=0 ripple=0
 
-Vsup VDD 0 {vdd}
+* 20 kHz on VDD in phase with REF; the photodiode cathode rides on it too
+Vsup VDD 0 sin({vdd} {ripple} 20k)
 Vcath VDD VDDPD 0
 Xpd IPD VDDPD photodiode idc={idc} itone={itone}
 * EN rises after the operating point: with EN high the closed restore loop has
@@ -25,7 +26,7 @@ save out vz
 * at slow_cold stopped with "timestep too small" as the TIA's output stage
 * was released 19 us after EN, and ran through at 1 us.
 * Each reading is taken 10.1 ms after a fresh start, so the offset's own slow
-* settling is the same in all three and drops out of the differences.
+* settling is the same in all four and drops out of the differences.
 alterparam itone = 0
 reset
 tran 2u 10.1m 0 1u
@@ -45,5 +46,14 @@ reset
 tran 2u 10.1m 0 1u
 let vo = v(out) - v(vz)
 wrdata phase_quad.txt vo
+destroy all
+
+alterparam itone = 0
+alterparam refphase = 0
+alterparam ripple = 10m
+reset
+tran 2u 10.1m 0 1u
+let vo = v(out) - v(vz)
+wrdata ripple_on.txt vo
 .endc
 .end

@@ -65,8 +65,12 @@ DRIFT_LIMIT_V = 1e-4
 
 
 # offset bench: no tone up to 10.1 ms, then 5 uA read at 16.1 ms
-OFFSET_TONE_START = 10.1e-3
-OFFSET_STOP = 16.1e-3
+OFFSET_TRIM_START = 10.1e-3
+OFFSET_TONE_START = 15.1e-3
+OFFSET_STOP = 21.1e-3
+OFFSET_CODES = (-32, 31)
+# offset_drift bench: each temperature's run, tone from OFFSET_TRIM_START
+DRIFT_STOP = 16.1e-3
 # every corner reads 25 to 100 mV/uA; below 1 mV/uA the channel is not detecting
 OFFSET_MIN_GAIN = 1e-3
 
@@ -116,16 +120,81 @@ def linearity(folder):
 
 
 def offset(folder):
+    """Offset at code 0 and at the code that the deck's search chose, in uA of tone."""
     data = read(folder / "offset.txt", ["vo"])
     t = data["scale"]
     if t[-1] < OFFSET_STOP * (1 - 1e-6):
         raise measure.MeasureError(f"offset run ends at {1e3 * t[-1]:.4g} ms of {1e3 * OFFSET_STOP:g} ms")
-    zero = measure.period_mean(t, data["vo"], OFFSET_TONE_START)
+    zero = measure.period_mean(t, data["vo"], OFFSET_TRIM_START)
+    trimmed = measure.period_mean(t, data["vo"], OFFSET_TONE_START)
     tone = measure.period_mean(t, data["vo"], OFFSET_STOP)
-    gain = (tone - zero) / 5.0
+    gain = (tone - trimmed) / 5.0
     if gain < OFFSET_MIN_GAIN:
         raise measure.MeasureError(f"no gain: {1e3 * gain:g} mV/uA")
-    return {"offset_ua": zero / gain, "gain_mv_ua": 1e3 * gain}
+    step = search_step(folder / "offset_code.txt")
+    code, _ = trim_code(folder / "offset_code.txt", -zero / step, OFFSET_CODES)
+    return {
+        "offset_ua": zero / gain,
+        "gain_mv_ua": 1e3 * gain,
+        "offset_trimmed_ua": trimmed / gain,
+        "offset_code": code,
+        "offset_step_ua": step / gain,
+    }
+
+
+def offset_drift(folder):
+    """Offset at -40 and 85 C with the code that the search found at 27 C, in uA of tone."""
+    start = read(folder / "offset_27.txt", ["vo"])
+    if start["scale"][-1] < OFFSET_TRIM_START * (1 - 1e-6):
+        raise measure.MeasureError(f"search run ends at {1e3 * start['scale'][-1]:.4g} ms")
+    zero = measure.period_mean(start["scale"], start["vo"], OFFSET_TRIM_START)
+    step = search_step(folder / "offset_code.txt")
+    code, _ = trim_code(folder / "offset_code.txt", -zero / step, OFFSET_CODES)
+    figures = {"offset_code": code}
+    for name in ("cold", "hot"):
+        data = read(folder / f"offset_{name}.txt", ["vo"])
+        t = data["scale"]
+        if t[-1] < DRIFT_STOP * (1 - 1e-6):
+            raise measure.MeasureError(f"{name} run ends at {1e3 * t[-1]:.4g} ms of {1e3 * DRIFT_STOP:g} ms")
+        trimmed = measure.period_mean(t, data["vo"], OFFSET_TRIM_START)
+        gain = (measure.period_mean(t, data["vo"], DRIFT_STOP) - trimmed) / 5.0
+        if gain < OFFSET_MIN_GAIN:
+            raise measure.MeasureError(f"{name}: no gain: {1e3 * gain:g} mV/uA")
+        figures[f"offset_{name}_ua"] = trimmed / gain
+        figures[f"gain_{name}_mv_ua"] = 1e3 * gain
+    return figures
+
+
+def search_step(path):
+    """The step that a search deck wrote beside its code (lsb = ...)."""
+    for line in Path(path).read_text().splitlines():
+        name, _, number = line.partition("=")
+        if name.strip() == "lsb" and number.strip():
+            step = float(number)
+            if step > 0:
+                return step
+    raise measure.MeasureError(f"{Path(path).name}: no code or step")
+
+
+def trim_code(path, wanted, codes):
+    """The code that a search deck applied, read from path and checked against wanted.
+
+    wanted is the unrounded code that the written readings ask for. The deck
+    measures the same windows, so the two agree unless its measurement failed;
+    a code that rounds the other way at a half step is accepted.
+    """
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        name, _, number = line.partition("=")
+        if number.strip():
+            values[name.strip()] = float(number)
+    if {"code", "lsb"} - values.keys():
+        raise measure.MeasureError(f"{Path(path).name}: no code or step")
+    code = values["code"]
+    expected = float(np.clip(wanted, codes[0], codes[1]))
+    if code not in range(codes[0], codes[1] + 1) or abs(code - expected) > 0.5 + 1e-3:
+        raise measure.MeasureError(f"the deck applied code {code:g}, the readings ask for {expected:.3f}")
+    return int(code), values["lsb"]
 
 
 def change_pct(path, stop, reference_stop):
@@ -537,10 +606,13 @@ PHASE_MIN_V = 10e-3
 
 
 def ripple(folder):
-    """Reading change from supply ripple, in uA of tone, against the clean supply's offset."""
+    """Reading change from supply ripple, in uA of tone, against the clean supply's offset.
+
+    The clean runs are the phase bench's no-tone and in-phase runs.
+    """
     rippled = reading(folder / "ripple_on.txt")
-    offset = reading(folder / "ripple_off.txt")
-    gain = (reading(folder / "ripple_tone.txt") - offset) / RIPPLE_TONE_UA
+    offset = reading(folder / "phase_off.txt")
+    gain = (reading(folder / "phase_in.txt") - offset) / RIPPLE_TONE_UA
     if not gain > 0:
         raise measure.MeasureError(f"no positive gain: {gain:g} V/uA")
     change = rippled - offset
@@ -575,8 +647,8 @@ BENCHES = {
     "restore_loop": restore_loop, "startup": startup, "noise": noise,
     "mult_gain": mult_gain,
     "start": start,
-    "ripple": ripple,
-    "phase": phase,
+    "phase": lambda folder: {**phase(folder), **ripple(folder)},
+    "offset_drift": offset_drift,
 }
 
 

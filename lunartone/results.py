@@ -13,6 +13,9 @@ from . import measure, post
 from .wrdata import read
 
 CONFIG = "signoff/detector.toml"
+# the drift bench, outside CI: the offset code found at 27 C, then -40 and 85 C
+DRIFT_CONFIG = "sweeps/trim_drift.toml"
+DRIFT_SAMPLES = 30
 CORNERS = ("tt", "slow_cold", "fast_hot")
 TEMPERATURES_C = (-40, 0, 27, 55, 85)
 STARTUP_IDC_A = (2e-5, 4e-4)
@@ -177,6 +180,31 @@ def startup_rows(runs, printed):
     return rows, ok
 
 
+def drift_rows(runs, printed):
+    """Each mismatch sample's code and trimmed offsets from its post.log.
+
+    signoff sim prints one summary line for all samples, so each sample's own
+    post output decides.
+    """
+    rows, ok = [], True
+    for sample in range(1, DRIFT_SAMPLES + 1):
+        folder = Path(runs) / "spec" / "offset_drift" / f"tt_sample_{sample}"
+        try:
+            check_post(folder)
+            figures = {}
+            for line in (folder / "post.log").read_text().splitlines():
+                name, _, number = line.partition("=")
+                if number.strip():
+                    figures[name.strip()] = float(number)
+            rows.append([sample, f"{figures['offset_code']:g}", f"{figures['offset_cold_ua']:.5g}",
+                         f"{figures['offset_hot_ua']:.5g}", "ok"])
+        except (ValueError, KeyError) as error:
+            report(f"sample {sample}: {error}")
+            rows.append([sample, "", "", "", "failed"])
+            ok = False
+    return rows, ok
+
+
 # figures printed after a run
 
 def largest_deviation_pct(temps, gains, reference=27):
@@ -209,6 +237,14 @@ def summary(name, rows):
         if 27 in temps:
             spread = largest_deviation_pct(temps, gains)
             return f"{min(gains):.4g} to {max(gains):.4g} mV/uA, largest deviation from 27 C {spread:+.3g}%"
+    if name == "trim_drift":
+        lines = []
+        for column, label in ((2, "-40 C"), (3, "85 C")):
+            values = np.array([float(row[column]) for row in good])
+            if len(values):
+                mean, sigma = values.mean(), values.std(ddof=1) if len(values) > 1 else 0.0
+                lines.append(f"{label} {mean - 3 * sigma:+.3f} to {mean + 3 * sigma:+.3f} uA (mean +-3 sigma of {len(values)})")
+        return ", ".join(lines)
     if name in ("dcstep_response", "startup"):
         labels = dict.fromkeys(row[0] for row in good)
         finals = [f"{label}: {float([row for row in good if row[0] == label][-1][2]):.5g} mV at the end"
@@ -220,13 +256,16 @@ def summary(name, rows):
 # commands and files
 
 def command(bench, corners, out, at=None, jobs=2):
-    words = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners)]
+    config = DRIFT_CONFIG if bench == "offset_drift" else CONFIG
+    words = ["signoff", "sim", config, bench, "--corner", ",".join(corners)]
     if at:
         words += ["--at", at]
     if bench == "offset":
         # The offset row asks for 30 mismatch samples at every point, and the gain
         # curve wants the nominal circuit alone.
         words += ["--samples", "0"]
+    if bench == "offset_drift":
+        words += ["--samples", str(DRIFT_SAMPLES)]
     return words + ["--out", str(out), "-j", str(jobs)]
 
 
@@ -258,6 +297,8 @@ RESULTS = {
     "dcstep_response": (("dcstep", CORNERS, None), ["corner", "time_ms", "reading_mv", "status"], dcstep_rows),
     "startup": (("settle", ("tt",), "idc=" + ",".join(f"{i:g}" for i in STARTUP_IDC_A)),
                 ["idc_ua", "time_ms", "reading_mv", "status"], startup_rows),
+    "trim_drift": (("offset_drift", ("tt",), None),
+                   ["sample", "offset_code", "offset_cold_ua", "offset_hot_ua", "status"], drift_rows),
 }
 
 

@@ -3,9 +3,12 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module detector_va(VDD, VSS, EN, IPD, REF, OUT, VZ);
-    inout VDD, VSS, EN, IPD, REF, OUT, VZ;
-    electrical VDD, VSS, EN, IPD, REF, OUT, VZ;
+module detector_va(VDD, VSS, EN, IPD, REF, OUT, VZ, VDDD,
+                   OFFSET5, OFFSET4, OFFSET3, OFFSET2, OFFSET1, OFFSET0, GAIN4, GAIN3, GAIN2, GAIN1, GAIN0);
+    inout VDD, VSS, EN, IPD, REF, OUT, VZ, VDDD;
+    inout OFFSET5, OFFSET4, OFFSET3, OFFSET2, OFFSET1, OFFSET0, GAIN4, GAIN3, GAIN2, GAIN1, GAIN0;
+    electrical VDD, VSS, EN, IPD, REF, OUT, VZ, VDDD;
+    electrical OFFSET5, OFFSET4, OFFSET3, OFFSET2, OFFSET1, OFFSET0, GAIN4, GAIN3, GAIN2, GAIN1, GAIN0;
 
     // TIA output against its filtered VCM, integrator output, sink gate,
     // one-shot, reference at the tail pair and inside the multiplier,
@@ -59,11 +62,33 @@ module detector_va(VDD, VSS, EN, IPD, REF, OUT, VZ);
 
     parameter real idd = 30e-6 from [0:inf);
 
+    // trims: offset DAC current into IOUT and R_L change, a code step each
+    parameter real offset_step = 2e-9;
+    parameter real gain_step = 0.01;
+
     real en, acq, it, vx, vy, ov, usink, isink, imult, speed;
+    real good, offset_code, gain_code, r_trim;
+
+    // a trim input as 0 or 1 against half of VDDD
+    analog function real bit;
+        input level, supply;
+        real level, supply;
+        bit = 0.5 * (1 + tanh((level - 0.5 * supply) / 0.02));
+    endfunction
 
     analog begin
         en = 0.5 * (1 + tanh((V(EN, VSS) - 0.5 * V(VDD, VSS)) / 0.05));
         I(VDD, VSS) <+ en * idd;
+
+        // trim codes, two's complement, all zero while VDDD is below 0.9 V
+        good = 0.5 * (1 + tanh((V(VDDD, VSS) - 0.9) / 0.02));
+        offset_code = good * (-32 * bit(V(OFFSET5, VSS), V(VDDD, VSS)) + 16 * bit(V(OFFSET4, VSS), V(VDDD, VSS))
+            + 8 * bit(V(OFFSET3, VSS), V(VDDD, VSS)) + 4 * bit(V(OFFSET2, VSS), V(VDDD, VSS))
+            + 2 * bit(V(OFFSET1, VSS), V(VDDD, VSS)) + bit(V(OFFSET0, VSS), V(VDDD, VSS)));
+        gain_code = good * (-16 * bit(V(GAIN4, VSS), V(VDDD, VSS)) + 8 * bit(V(GAIN3, VSS), V(VDDD, VSS))
+            + 4 * bit(V(GAIN2, VSS), V(VDDD, VSS)) + 2 * bit(V(GAIN1, VSS), V(VDDD, VSS))
+            + bit(V(GAIN0, VSS), V(VDDD, VSS)));
+        r_trim = r_l * (1 + gain_step * gain_code);
 
         // one-shot: charged while asleep, runs down after EN
         I(dly) <+ ddt(t_acq * V(dly)) + en * V(dly) - (1 - en) * (1 - V(dly)) * 1e3;
@@ -96,8 +121,8 @@ module detector_va(VDD, VSS, EN, IPD, REF, OUT, VZ);
         I(ym) <+ V(ym) - V(yp) + ddt(V(ym) / (`M_TWO_PI * fp_mult));
         vy = V(ym);
         imult = en * (i_off + k_mult * V(tz) * (1 - a3 * V(tz) * V(tz)) * vy);
-        I(iout, VSS) <+ -imult;
-        I(iout, VZ) <+ V(iout, VZ) / r_l;
+        I(iout, VSS) <+ -imult - en * offset_step * offset_code;
+        I(iout, VZ) <+ V(iout, VZ) / r_trim;
         I(iout, VSS) <+ ddt(c1 * V(iout, VSS));
         I(iout, lpo) <+ V(iout, lpo) / r2;
         I(lpo, VSS) <+ ddt(c2 * V(lpo, VSS));

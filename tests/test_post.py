@@ -88,21 +88,52 @@ def test_linearity_missing_tone_fails(tmp_path):
         post.linearity(tmp_path)
 
 
-@pytest.mark.parametrize("zero, expected", [(0.010, 0.2), (-0.010, -0.2)])
-def test_offset_is_divided_by_own_gain(tmp_path, zero, expected):
-    write_reading(tmp_path / "offset.txt", zero, stop=post.OFFSET_STOP,
-                  step=(post.OFFSET_TONE_START + 1e-6, zero + 0.25))
-    assert post.offset(tmp_path)["offset_ua"] == pytest.approx(expected, rel=1e-3)
+def write_offset(folder, zero, trimmed, gain, code, step=3.3e-3, stop=None):
+    """No-tone reading, the trimmed one from OFFSET_TRIM_START, then 5 uA from OFFSET_TONE_START."""
+    stop = post.OFFSET_STOP if stop is None else stop
+    t = np.linspace(0, stop, int(stop / 0.5e-6) + 1)
+    level = np.where(t < post.OFFSET_TRIM_START + 1e-6, zero,
+                     np.where(t < post.OFFSET_TONE_START + 1e-6, trimmed, trimmed + 5 * gain))
+    write(folder / "offset.txt", "time", {"scale": t, "vo": tone_reading(t, level)})
+    (folder / "offset_code.txt").write_text(f"code = {code:e}\nlsb = {step:e}\nzero = {zero:e}\n")
+
+
+@pytest.mark.parametrize("zero, expected, code", [(0.010, 0.2, -3), (-0.010, -0.2, 3)])
+def test_offset_is_divided_by_own_gain(tmp_path, zero, expected, code):
+    write_offset(tmp_path, zero, 0.0001, 0.05, code)
+    figures = post.offset(tmp_path)
+    assert figures["offset_ua"] == pytest.approx(expected, rel=1e-3)
+    assert figures["offset_trimmed_ua"] == pytest.approx(0.002, rel=1e-2)
+    assert figures["offset_code"] == code
+    assert figures["offset_step_ua"] == pytest.approx(0.066, rel=1e-3)
+
+
+def test_offset_code_is_clipped(tmp_path):
+    write_offset(tmp_path, 0.2, 0.09, 0.05, -32)
+    assert post.offset(tmp_path)["offset_code"] == -32
+
+
+def test_offset_wrong_code_fails(tmp_path):
+    write_offset(tmp_path, 0.010, 0.0001, 0.05, -2)
+    with pytest.raises(MeasureError, match="code"):
+        post.offset(tmp_path)
+
+
+def test_offset_missing_code_fails(tmp_path):
+    write_offset(tmp_path, 0.010, 0.0001, 0.05, -3)
+    (tmp_path / "offset_code.txt").write_text("code = -3\n")
+    with pytest.raises(MeasureError, match="no code"):
+        post.offset(tmp_path)
 
 
 def test_offset_without_gain_fails(tmp_path):
-    write_reading(tmp_path / "offset.txt", 0.01, stop=post.OFFSET_STOP)
+    write_offset(tmp_path, 0.01, 0.01, 0.0, -3)
     with pytest.raises(MeasureError):
         post.offset(tmp_path)
 
 
 def test_offset_short_run_fails(tmp_path):
-    write_reading(tmp_path / "offset.txt", 0.01, stop=12e-3, step=(post.OFFSET_TONE_START + 1e-6, 0.26))
+    write_offset(tmp_path, 0.01, 0.0001, 0.05, -3, stop=12e-3)
     with pytest.raises(MeasureError, match="ends at"):
         post.offset(tmp_path)
 
@@ -370,3 +401,17 @@ def test_print_figures_refuses_a_non_finite_figure_and_prints_none(capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "gain_spread_pct is not finite" in captured.err
+
+
+def test_offset_drift_uses_each_temperature_gain(tmp_path):
+    t = np.linspace(0, post.OFFSET_TRIM_START, int(post.OFFSET_TRIM_START / 0.5e-6) + 1)
+    write(tmp_path / "offset_27.txt", "time", {"scale": t, "vo": tone_reading(t, 0.010)})
+    (tmp_path / "offset_code.txt").write_text("code = -3\nlsb = 3.3e-3\nzero = 0.01\n")
+    for name, trimmed, gain in (("cold", 0.002, 0.05), ("hot", -0.001, 0.04)):
+        t = np.linspace(0, post.DRIFT_STOP, int(post.DRIFT_STOP / 0.5e-6) + 1)
+        level = np.where(t < post.OFFSET_TRIM_START + 1e-6, trimmed, trimmed + 5 * gain)
+        write(tmp_path / f"offset_{name}.txt", "time", {"scale": t, "vo": tone_reading(t, level)})
+    figures = post.offset_drift(tmp_path)
+    assert figures["offset_code"] == -3
+    assert figures["offset_cold_ua"] == pytest.approx(0.04, rel=1e-2)
+    assert figures["offset_hot_ua"] == pytest.approx(-0.025, rel=1e-2)

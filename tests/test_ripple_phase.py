@@ -79,7 +79,7 @@ def test_ripple_without_gain_fails(tmp_path):
 
 def test_ripple_without_its_clean_run_fails(tmp_path):
     folder = bench_folder(tmp_path, "ripple_up")
-    (folder / "ripple_off.txt").unlink()
+    (folder / "phase_off.txt").unlink()
     with pytest.raises(ValueError, match="missing"):
         post.ripple(folder)
 
