@@ -9,7 +9,7 @@ Ren ENS EN 1k
 Xbf VDD 0 EN VCMF VRYF VZ0F IBF_TIA IBF_RST IBF_FOLO IBF_FOLZ IBF_CORE FAST IB_TRIM_NC bias_ref
 Xlf IBF_TIA IBF_RST NC_F1 NC_F2 IBF_CORE VDD 0 bias_loads
 Iinf 0 IOUTF dc 0 ac 1
-Xlpff IOUTF VZF LPOF 0 lpf
+Xlpff IOUTF VZF LPOF 0 VDD 0 0 0 0 0 lpf
 Xfollow_outf VDD 0 LPOF OUTF OUTF IBF_FOLO EN follower
 Xfollow_vzf VDD 0 VZ0F VZF VZF IBF_FOLZ EN follower
 Xload_outf OUTF 0 adc_load

@@ -29,7 +29,7 @@ Cw_vcmx VCMX VSS 30f
 Bxn XN VSS v = v(VCMF) - {ax} * sin(2 * pi * 2e4 * time + {px}) * min(time / 50e-6, 1)
 Xrefin REF VRY YP YN VSS refin
 Xmult VDD VSS VCMX XN YP YN IOUT IB_CORE mult_core
-Xlpf IOUTL VZ LPO VSS lpf
+Xlpf IOUTL VZ LPO VSS VDD VSS VSS VSS VSS VSS lpf
 Xfollow_vz VDD VSS VZ0 VZ VZ IB_FOLZ EN follower
 Xload_vz VZ VSS adc_load
 Cw_vcm VCM VSS 150f

@@ -20,7 +20,7 @@ Iact 0 IPDT dc 0 ac 1
 Xmt VDD 0 VCMXT TIAOT VRYT VRYT IOUTT IBT_CORE mult_core
 XRxpt VCMT VCMXT 0 rhigh w=0.5u l=270u b=9
 XCxpt VCMXT 0 cap_cmim w=81.6u l=81.6u
-Xlpft IOUTT VZT LPOT 0 lpf
+Xlpft IOUTT VZT LPOT 0 VDD 0 0 0 0 0 lpf
 Vzt VZT 0 0.6
 Cwt_ipd IPDT 0 150f
 Cwt_tiao TIAOT 0 100f

@@ -13,7 +13,7 @@ Xtia VDD_TIA VSS IPD AMP TIAO VCM IB_TIA FAST EN tia
 Xrestore VDD_RST VSS EN IPD SENSE VCM IB_RST AMPO CINT FAST restore
 Xrefin REF VRY YP YN VSS refin
 Xmult VDD_CORE VSS VCMX TIAO YP YN IOUT IB_CORE mult_core
-Xlpf IOUT VZ LPO VSS lpf
+Xlpf IOUT VZ LPO VSS VDD VSS VSS VSS VSS VSS lpf
 Xfollow_out VDD_FOLO VSS LPO OUT OUT IB_FOLO EN follower
 Xfollow_vz VDD_FOLZ VSS VZ0 VZ VZ IB_FOLZ EN follower
 
