@@ -187,6 +187,33 @@ def mult_gain(folder):
             "iout_mean_na": 1e9 * np.mean([data["iout_yp"], data["iout_yn"]])}
 
 
+def gain_dac(folder):
+    """R_L trim of lpf over its 32 codes, in % of the code-0 value and in LSB.
+
+    The LSB is the mean step from code -16 to +15; dnl_lsb is the largest
+    departure of one step from it.
+    """
+    data = read(folder / "gain_dac.txt", ["rl", "rl_ref", "leak", "idd"])
+    codes = data["scale"]
+    if not np.array_equal(codes, np.arange(-16, 16)):
+        raise measure.MeasureError(f"codes {codes} are not -16 to +15")
+    rl, reference = data["rl"], data["rl_ref"]
+    if np.any(rl <= 0) or np.any(reference <= 0) or np.ptp(reference) > 0:
+        raise measure.MeasureError("R_L or its reference is not a positive resistance")
+    zero = rl[codes == 0][0]
+    steps = np.diff(rl)
+    mean_step = (rl[-1] - rl[0]) / (len(rl) - 1)
+    return {"step_pct": 100 * mean_step / zero,
+            "dnl_lsb": np.max(np.abs(steps / mean_step - 1)),
+            "nonmonotonic": float(np.count_nonzero(steps <= 0)),
+            "range_pos_pct": 100 * (rl[-1] / zero - 1),
+            "range_neg_pct": 100 * (rl[0] / zero - 1),
+            "zero_err_pct": 100 * (zero / reference[0] - 1),
+            "max_step_pct": 100 * np.max(steps) / zero,
+            "leak_na": 1e9 * np.max(np.abs(data["leak"])),
+            "idd_na": 1e9 * np.max(np.abs(data["idd"]))}
+
+
 def settle(folder):
     error, _ = change_pct(folder / "settle.txt", 10.1e-3, 20.1e-3)
     return {"err_pct": error}
@@ -574,6 +601,7 @@ BENCHES = {
     "settle": settle, "hd3": hd3, "tia_loop": tia_loop, "follower_loop": follower_loop,
     "restore_loop": restore_loop, "startup": startup, "noise": noise,
     "mult_gain": mult_gain,
+    "gain_dac": gain_dac,
     "start": start,
     "ripple": ripple,
     "phase": phase,
