@@ -36,10 +36,11 @@ XMi1n G1B G1 VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 XMi0p G0B G0 VDD VDD sg13_hv_pmos w=1u l=1u ng=1
 XMi0n G0B G0 VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 
-* C1 stays fixed, so the R_L C1 pole moves with the code (4.4 to 5.9 kHz
-* over the range). Nothing needs it to hold: the reading is the DC part of
-* IOUT, the 200 Hz filter sets settling and bandwidth, and well above the
-* pole the 40 kHz product term at IOUT is set by C1 alone.
+* C1 stays fixed, so the IOUT pole moves with the code (5.5, 4.6 and
+* 3.9 kHz at codes -16, 0 and +15, lpf alone at tt). Nothing needs it to
+* hold: the reading is the DC part of IOUT, the 200 Hz filter sets settling
+* and bandwidth, and at 40 kHz C1 alone sets IOUT's impedance (within 0.3%
+* over the codes), so the product term at OUT does not move.
 XC1 IOUT VSS cap_cmim w=118.3u l=118.3u
 
 * 200 Hz at typical, about 125 Hz at slow and cold

@@ -920,3 +920,91 @@ repair of DR10, sample 13 at fast_hot stopped in its no-tone transient
 136 us after EN with "timestep too small" at IPD (commit 148c50d); on
 4ee10ce all 30 samples at both corners ran, and `make crossings` ended
 without a failure.
+
+## lpf gain trim
+
+R_L is a chain of rppd segments from IOUT to VZ: a fixed part, then
+segments of 16, 8, 4, 2 and 1 steps. The 16-step segment is in the chain
+while G4 is low, and each lower segment while its bit is high, so that
+R_L = R0 (1 + 0.0096 code) for the two's complement code G4..G0 from -16 to
++15. Each segment is shorted by one NMOS switch (w 40u, l 0.45u, 8 fingers)
+with its gate at VDD or VSS, and four inverters make the complements of
+G3..G0 inside the block. At code 0 the switches of G3..G0 are on, and their
+resistance (about 4 x 45 ohm at tt) is taken out of the fixed part, so code
+0 is the old single resistor (w 0.5u, l 366.7u, b 7, 1.4924 Mohm at tt).
+Every segment keeps w 0.5u and legs near 56 um, so their ratios to the fixed
+part hold over process and temperature.
+
+| Segment | Steps | rppd (w 0.5u) | R at tt |
+|---|---|---|---|
+| XRl (fixed) | | l 354.65u, b 6 | 1.263 Mohm |
+| XRs4 | 16 | l 55.76u, b 7 | 229 kohm |
+| XRs3 | 8 | l 55.81u, b 3 | 115 kohm |
+| XRs2 | 4 | l 55.92u, b 1 | 57.3 kohm |
+| XRs1 | 2 | l 56.15u, b 0 | 28.7 kohm |
+| XRs0 | 1 | l 27.94u, b 0 | 14.3 kohm |
+
+The segments sit at the VZ end of the chain. VZ is about 0.6 V in the
+channel (0.54 to 0.65 V over the supply), and a full 10 uA reading puts the
+switches at most some 0.1 V above it, so the switches have 2 V or more of
+gate drive at every corner. The largest steps are the carries: from code -1
+to 0 three more switches turn on, which adds 3 Ron to the step (0.01 LSB).
+
+The gain_dac bench drives 0.2 uA into IOUT with VZ held at 0.6 V, runs an
+operating point at each code, and takes R_L from the voltage across the
+block. A second operating point with the current off gives the leakage, the
+current that the chain loses to VSS and returns through the VZ source, and
+the VDD current. An untrimmed copy of the old resistor in the same deck is
+the code-0 reference. Figures from `signoff sim signoff/detector.toml
+gain_dac --corner CORNER` at b44e304 (schematic):
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| step_pct (%) | 0.9595 | 0.9596 | 0.9595 |
+| dnl_lsb (LSB) | 0.011 | 0.010 | 0.011 |
+| nonmonotonic | 0 | 0 | 0 |
+| range_pos_pct (%) | 14.39 | 14.39 | 14.39 |
+| range_neg_pct (%) | -15.36 | -15.36 | -15.36 |
+| zero_err_pct (%) | -0.0001 | -0.0022 | 0.0020 |
+| max_step_pct (%) | 0.970 | 0.969 | 0.970 |
+| leak_na (nA) | 0.0001 | 0.00001 | 0.0006 |
+| idd_na (nA) | 0.0008 | 0.00001 | 0.055 |
+
+The code-0 value is within 0.0023% of the old resistor, a quarter of a
+hundredth of a step. The gain needs +11.8% with the fast process and bcs
+passives and -9.1% with the slow process and wcs passives at 27 C and 3.3 V,
+or +12.4% and -9.6% with 5% to spare, against +14.4% and -15.4% of range.
+The same bench at the slow_cold and fast_hot process with 27 C
+(`--at temp=27`) gives the same range and at most 0.015 LSB. With VZ held at
+1.0 V and 1.5 V (`--at vz=1.5`) the worst figures are 0.022 LSB, a largest
+step of 0.980% and a code-0 error of 0.013%, all at slow_cold with 1.5 V, so
+the trim does not depend on where VZ sits.
+
+C1 is not switched. The IOUT pole then moves with the code, from 5.5 kHz at
+code -16 through 4.6 kHz at code 0 to 3.9 kHz at +15 (AC of lpf alone at tt,
+a scratch deck). Nothing in the channel needs it to hold. The reading is the
+DC part of IOUT, settling and bandwidth are set by the 200 Hz filter, and at
+40 kHz C1 alone sets IOUT's impedance, which moves by 0.3% over the codes, so
+the product term at OUT stays where it was. A switched C1 would have needed
+MIM segments with switches on their plates, with more leakage at IOUT.
+
+**Transmission gates.** The first switches were transmission gates (w 20u
+each half), so that they would also serve with IOUT and VZ near 1.5 V. At
+fast_hot the chain then lost up to 0.86 nA to VDD with the bits set
+(0.16 nA from each off PMOS with its gate at VDD, and some 50 pA of PMOS
+junction leakage), about 0.03 uA of tone. NMOS switches alone leak 0.6 pA
+there and still meet every figure with VZ at 1.5 V.
+
+**Switch width.** With the NMOS switches at w 20u the largest step with VZ
+at 1.5 V reached 0.997% at slow_cold, too close to the 1% bound. At w 40u it
+is 0.980%, and the fixed part was lengthened by 0.28 um to take the lower
+code-0 resistance.
+
+The hd3 bench (`--schematic`, tt) runs with the new block and reads
+-49.3 dBc. The supply bench at tt (`--schematic`) reads 29.84 uA and
+219.1 mV at 5 uA, run on a copy of b44e304 whose Xbias line passes the
+IB_TRIM net, which this commit's detector.spice lacks. No other channel
+bench, no crossing and no mismatch run was made with the trim. The mult_gain
+bench still instantiates lpf with its old four ports and does not run until
+its instance is updated, and the planted fault of the swapped signal inputs
+carries the old Xlpf line as context, so its patch no longer applies.
