@@ -16,7 +16,7 @@ XRs2 S2 S1 VSS rppd w=0.5u l=55.92u b=1
 XRs1 S1 S0 VSS rppd w=0.5u l=56.15u b=0
 XRs0 S0 VZ VSS rppd w=0.5u l=27.94u b=0
 
-* The segments sit at the VZ end, within some 0.1 V of VZ at a full reading,
+* The segments sit at the VZ end, within some 0.15 V of VZ at a full reading,
 * so NMOS switches with their gates at VDD have 2 V or more of drive. PMOS
 * halves were tried and dropped: with the gate at VDD an off PMOS leaked
 * 0.16 nA into the chain at fast_hot.

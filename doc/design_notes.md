@@ -945,9 +945,9 @@ part hold over process and temperature.
 | XRs0 | 1 | l 27.94u, b 0 | 14.3 kohm |
 
 The segments sit at the VZ end of the chain. VZ is about 0.6 V in the
-channel (0.54 to 0.65 V over the supply), and a full 10 uA reading puts the
-switches at most some 0.1 V above it, so the switches have 2 V or more of
-gate drive at every corner. The largest steps are the carries: from code -1
+channel (0.18 of VDD from the divider in bias_ref), and a 10 uA reading at
+code +15 puts the switches at most some 0.15 V above it, so they have 2 V or
+more of gate drive at every corner. The largest steps are the carries: from code -1
 to 0 three more switches turn on, which adds 3 Ron to the step (0.01 LSB).
 
 The gain_dac bench drives 0.2 uA into IOUT with VZ held at 0.6 V, runs an
