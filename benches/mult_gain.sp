@@ -21,7 +21,7 @@ Vyn VRY YN 0
 Xmult VDD 0 VCM XN YP YN IOUT IB_CORE mult_core
 
 Vmeas IOUT IOUTL 0
-Xlpf IOUTL VZ LPO 0 lpf
+Xlpf IOUTL VZ LPO 0 VDD 0 0 0 0 0 lpf
 Xfollow_vz VDD 0 VZ0 VZ VZ IB_FOLZ EN follower
 Xload_vz VZ 0 adc_load
 
