@@ -1,9 +1,11 @@
 lunartone linearity: detected output against tone amplitude at 200 uA DC
 .include $ROOT/cells/detector.spice
 .include $ROOT/benches/harness.spice
-.param idc=2e-4 itone=0
+.param idc=2e-4 itone=0 vddd=1.2
 
 Vsup VDD 0 {vdd}
+Vddd VDDD 0 {vddd}
+Xtrim OFFSET[5] OFFSET[4] OFFSET[3] OFFSET[2] OFFSET[1] OFFSET[0] GAIN[4] GAIN[3] GAIN[2] GAIN[1] GAIN[0] 0 trim_inputs
 Vpin VDD VDDC 0
 Vcath VDD VDDPD 0
 Xpd IPD VDDPD photodiode idc={idc} itone={itone}
@@ -15,7 +17,7 @@ Vref REFS 0 sin(1.5 0.2 20k)
 Rref REFS REF 10k
 * the top cell's channel with a 0 V source between the TIA output stage and
 * TIAO, so that the current into Rf and the TIAO load can be saved
-Xdut VDDC 0 EN IPD REF OUT VZ AMP TIAO TIAO RAMP RAMP channel
+Xdut VDDC 0 EN IPD REF OUT VZ AMP TIAO TIAO RAMP RAMP VDDD OFFSET[5] OFFSET[4] OFFSET[3] OFFSET[2] OFFSET[1] OFFSET[0] GAIN[4] GAIN[3] GAIN[2] GAIN[1] GAIN[0] channel
 Vtia AMP TIAO 0
 Xload_out OUT 0 adc_load
 Xload_vz VZ 0 adc_load

@@ -1,9 +1,11 @@
 lunartone noise: TIA input noise near 20 kHz and output noise below 200 Hz, and the gain that refers it
 .include $ROOT/cells/detector.spice
 .include $ROOT/benches/harness.spice
-.param idc=2e-4
+.param idc=2e-4 vddd=1.2
 
 Vsup VDD 0 {vdd}
+Vddd VDDD 0 {vddd}
+Xtrim OFFSET[5] OFFSET[4] OFFSET[3] OFFSET[2] OFFSET[1] OFFSET[0] GAIN[4] GAIN[3] GAIN[2] GAIN[1] GAIN[0] 0 trim_inputs
 Vpin VDD VDDC 0
 Vcath VDD VDDPD 0
 * the 5 uA tone starts at 1 ms of the gain transient; the operating point and
@@ -15,7 +17,7 @@ Ven ENS 0 {vdd}
 Ren ENS EN 1k
 Vref REFS 0 sin(1.5 0.2 20k)
 Rref REFS REF 10k
-Xdut VDDC 0 EN IPD REF OUT VZ detector
+Xdut VDDC 0 EN IPD REF OUT VZ VDDD OFFSET[5] OFFSET[4] OFFSET[3] OFFSET[2] OFFSET[1] OFFSET[0] GAIN[4] GAIN[3] GAIN[2] GAIN[1] GAIN[0] detector
 Xload_out OUT 0 adc_load
 Xload_vz VZ 0 adc_load
 

@@ -1,10 +1,12 @@
 lunartone offset_drift: offset code found at 27 C, then the offset with that code at -40 and 85 C
 .include $ROOT/cells/detector.spice
 .include $ROOT/benches/harness.spice
-.param idc=2e-4
+.param idc=2e-4 vddd=1.2
 .param offset_step=3.3m
 
 Vsup VDD 0 {vdd}
+Vddd VDDD 0 {vddd}
+Xtrim OFFSET[5] OFFSET[4] OFFSET[3] OFFSET[2] OFFSET[1] OFFSET[0] GAIN[4] GAIN[3] GAIN[2] GAIN[1] GAIN[0] 0 trim_inputs
 Vpin VDD VDDC 0
 Vcath VDD VDDPD 0
 * 5 uA in phase with REF from 10.1 ms, for each temperature's own gain
@@ -15,7 +17,7 @@ Ven ENS 0 pwl(0 0 100u 0 100.1u {vdd})
 Ren ENS EN 1k
 Vref REFS 0 sin(1.5 0.2 20k)
 Rref REFS REF 10k
-Xdut VDDC 0 EN IPD REF OUT VZ detector
+Xdut VDDC 0 EN IPD REF OUT VZ VDDD OFFSET[5] OFFSET[4] OFFSET[3] OFFSET[2] OFFSET[1] OFFSET[0] GAIN[4] GAIN[3] GAIN[2] GAIN[1] GAIN[0] detector
 Xload_out OUT 0 adc_load
 Xload_vz VZ 0 adc_load
 * the offset DAC's step at OUT at tt, which the trim search divides by

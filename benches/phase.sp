@@ -1,10 +1,12 @@
 lunartone phase: readings with no tone, 5 uA with REF in phase and 90 degrees ahead, and no tone with 10 mV of supply ripple
 .include $ROOT/cells/detector.spice
 .include $ROOT/benches/harness.spice
-.param idc=2e-4 itone=0 refphase=0 ripple=0
+.param idc=2e-4 itone=0 refphase=0 ripple=0 vddd=1.2
 
 * 20 kHz on VDD in phase with REF; the photodiode cathode rides on it too
 Vsup VDD 0 sin({vdd} {ripple} 20k)
+Vddd VDDD 0 {vddd}
+Xtrim OFFSET[5] OFFSET[4] OFFSET[3] OFFSET[2] OFFSET[1] OFFSET[0] GAIN[4] GAIN[3] GAIN[2] GAIN[1] GAIN[0] 0 trim_inputs
 Vcath VDD VDDPD 0
 Xpd IPD VDDPD photodiode idc={idc} itone={itone}
 * EN rises after the operating point: with EN high the closed restore loop has
@@ -13,7 +15,7 @@ Ven ENS 0 pwl(0 0 100u 0 100.1u {vdd})
 Ren ENS EN 1k
 Vref REFS 0 sin(1.5 0.2 20k 0 0 {refphase})
 Rref REFS REF 10k
-Xdut VDD 0 EN IPD REF OUT VZ detector
+Xdut VDD 0 EN IPD REF OUT VZ VDDD OFFSET[5] OFFSET[4] OFFSET[3] OFFSET[2] OFFSET[1] OFFSET[0] GAIN[4] GAIN[3] GAIN[2] GAIN[1] GAIN[0] detector
 Xload_out OUT 0 adc_load
 Xload_vz VZ 0 adc_load
 

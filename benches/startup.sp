@@ -1,10 +1,12 @@
 lunartone startup: bias currents into the blocks after EN rises and after a slow supply ramp
 .include $ROOT/cells/detector.spice
 .include $ROOT/benches/harness.spice
-.param idc=2e-4 itone=0 ramp=0
+.param idc=2e-4 itone=0 ramp=0 vddd=1.2
 
 * ramp=0: supply steady, EN edge at 20 us; ramp=1: supply and EN ramp together over 1 ms
 Vsup VDD 0 pwl(0 {vdd*(1-ramp)} 1m {vdd})
+Vddd VDDD 0 {vddd}
+Xtrim OFFSET[5] OFFSET[4] OFFSET[3] OFFSET[2] OFFSET[1] OFFSET[0] GAIN[4] GAIN[3] GAIN[2] GAIN[1] GAIN[0] 0 trim_inputs
 Vpin VDD VDDC 0
 Vcath VDD VDDPD 0
 Xpd IPD VDDPD photodiode idc={idc} itone={itone}
@@ -13,7 +15,7 @@ Venr ENR 0 pwl(0 0 1m {vdd*ramp})
 Ren ENS EN 1k
 Vref REFS 0 sin(1.5 0.2 20k)
 Rref REFS REF 10k
-Xdut VDDC 0 EN IPD REF OUT VZ detector
+Xdut VDDC 0 EN IPD REF OUT VZ VDDD OFFSET[5] OFFSET[4] OFFSET[3] OFFSET[2] OFFSET[1] OFFSET[0] GAIN[4] GAIN[3] GAIN[2] GAIN[1] GAIN[0] detector
 Xload_out OUT 0 adc_load
 Xload_vz VZ 0 adc_load
 

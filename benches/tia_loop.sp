@@ -1,9 +1,11 @@
 lunartone tia_loop: TIA loop gain by injection at the amplifier output, 400 uA DC
 .include $ROOT/cells/detector.spice
 .include $ROOT/benches/harness.spice
-.param idc=4e-4 mode=0
+.param idc=4e-4 mode=0 vddd=1.2
 
 Vsup VDD 0 {vdd}
+Vddd VDDD 0 {vddd}
+Xtrim OFFSET[5] OFFSET[4] OFFSET[3] OFFSET[2] OFFSET[1] OFFSET[0] GAIN[4] GAIN[3] GAIN[2] GAIN[1] GAIN[0] 0 trim_inputs
 Vcath VDD VDDPD 0
 Xpd IPD VDDPD photodiode idc={idc} itone=0
 Ven ENS 0 {vdd}
@@ -12,7 +14,7 @@ Vref REFS 0 1.5
 Rref REFS REF 10k
 
 * channel with the TIA loop opened between its output AMP and TIAO
-Xdut VDD 0 EN IPD REF OUT VZ AMP TIAO TIAO RAMP RAMP channel
+Xdut VDD 0 EN IPD REF OUT VZ AMP TIAO TIAO RAMP RAMP VDDD OFFSET[5] OFFSET[4] OFFSET[3] OFFSET[2] OFFSET[1] OFFSET[0] GAIN[4] GAIN[3] GAIN[2] GAIN[1] GAIN[0] channel
 Xload_out OUT 0 adc_load
 Xload_vz VZ 0 adc_load
 

@@ -1,21 +1,36 @@
 * lunartone detector top: blocks and inter-block wire loads
-.subckt detector VDD VSS EN IPD REF OUT VZ
-Xchannel VDD VSS EN IPD REF OUT VZ TIAO TIAO TIAO RAMP RAMP channel
+.subckt detector VDD VSS EN IPD REF OUT VZ VDDD OFFSET[5] OFFSET[4] OFFSET[3] OFFSET[2] OFFSET[1] OFFSET[0] GAIN[4] GAIN[3] GAIN[2] GAIN[1] GAIN[0]
+Xchannel VDD VSS EN IPD REF OUT VZ TIAO TIAO TIAO RAMP RAMP VDDD OFFSET[5] OFFSET[4] OFFSET[3] OFFSET[2] OFFSET[1] OFFSET[0] GAIN[4] GAIN[3] GAIN[2] GAIN[1] GAIN[0] channel
 .ends
 
 * the same channel with its two loops brought out: the TIA output AMP drives
 * TIAO, and the restore integrator's output AMPO drives C_int's plate CINT;
 * the loop benches open them with a probe, the top ties them
-.subckt channel VDD VSS EN IPD REF OUT VZ AMP TIAO SENSE AMPO CINT
+.subckt channel VDD VSS EN IPD REF OUT VZ AMP TIAO SENSE AMPO CINT VDDD OFFSET[5] OFFSET[4] OFFSET[3] OFFSET[2] OFFSET[1] OFFSET[0] GAIN[4] GAIN[3] GAIN[2] GAIN[1] GAIN[0]
 
 Xbias VDD_BIAS VSS EN VCM VRY VZ0 BIAS_TIA BIAS_RST BIAS_FOLO BIAS_FOLZ BIAS_CORE FAST IB_TRIM bias_ref
 Xtia VDD_TIA VSS IPD AMP TIAO VCM IB_TIA FAST EN tia
 Xrestore VDD_RST VSS EN IPD SENSE VCM IB_RST AMPO CINT FAST restore
 Xrefin REF VRY YP YN VSS refin
 Xmult VDD_CORE VSS VCMX TIAO YP YN IOUT IB_CORE mult_core
-Xlpf IOUT VZ LPO VSS VDD VSS VSS VSS VSS VSS lpf
+Xlpf IOUT VZ LPO VSS VDD_TRIM GNS4 GNS3 GNS2 GNS1 GNS0 lpf
 Xfollow_out VDD_FOLO VSS LPO OUT OUT IB_FOLO EN follower
 Xfollow_vz VDD_FOLZ VSS VZ0 VZ VZ IB_FOLZ EN follower
+
+* trim: VDDD-good, a level shifter a bit, offset DAC on IOUT, R_L trim in lpf
+Xgood VDD_TRIM VSS VDDD EN IB_TRIM OKB vddd_good
+Xshift_o5 VDD_TRIM VSS OFFSET[5] IB_TRIM OKB OFS5 level_up
+Xshift_o4 VDD_TRIM VSS OFFSET[4] IB_TRIM OKB OFS4 level_up
+Xshift_o3 VDD_TRIM VSS OFFSET[3] IB_TRIM OKB OFS3 level_up
+Xshift_o2 VDD_TRIM VSS OFFSET[2] IB_TRIM OKB OFS2 level_up
+Xshift_o1 VDD_TRIM VSS OFFSET[1] IB_TRIM OKB OFS1 level_up
+Xshift_o0 VDD_TRIM VSS OFFSET[0] IB_TRIM OKB OFS0 level_up
+Xshift_g4 VDD_TRIM VSS GAIN[4] IB_TRIM OKB GNS4 level_up
+Xshift_g3 VDD_TRIM VSS GAIN[3] IB_TRIM OKB GNS3 level_up
+Xshift_g2 VDD_TRIM VSS GAIN[2] IB_TRIM OKB GNS2 level_up
+Xshift_g1 VDD_TRIM VSS GAIN[1] IB_TRIM OKB GNS1 level_up
+Xshift_g0 VDD_TRIM VSS GAIN[0] IB_TRIM OKB GNS0 level_up
+Xdac VDD_TRIM VSS IB_CORE IOUT OFS5 OFS4 OFS3 OFS2 OFS1 OFS0 offset_dac
 
 * supply current probes, read by the start and start-up benches
 Vdd_bias VDD VDD_BIAS 0
@@ -24,6 +39,7 @@ Vdd_rst VDD VDD_RST 0
 Vdd_core VDD VDD_CORE 0
 Vdd_folo VDD VDD_FOLO 0
 Vdd_folz VDD VDD_FOLZ 0
+Vdd_trim VDD VDD_TRIM 0
 
 * bias current probes, read by the start-up bench
 Vib_tia BIAS_TIA IB_TIA 0
@@ -59,5 +75,18 @@ Cw_ibr IB_RST VSS 30f
 Cw_ibo IB_FOLO VSS 30f
 Cw_ibz IB_FOLZ VSS 30f
 Cw_ibc IB_CORE VSS 30f
+Cw_ibtrim IB_TRIM VSS 100f
+Cw_okb OKB VSS 60f
+Cw_ofs5 OFS5 VSS 20f
+Cw_ofs4 OFS4 VSS 20f
+Cw_ofs3 OFS3 VSS 20f
+Cw_ofs2 OFS2 VSS 20f
+Cw_ofs1 OFS1 VSS 20f
+Cw_ofs0 OFS0 VSS 20f
+Cw_gns4 GNS4 VSS 20f
+Cw_gns3 GNS3 VSS 20f
+Cw_gns2 GNS2 VSS 20f
+Cw_gns1 GNS1 VSS 20f
+Cw_gns0 GNS0 VSS 20f
 
 .ends
