@@ -569,6 +569,108 @@ def phase(folder):
     return channel_phase(*(reading(folder / f"phase_{name}.txt") for name in ("off", "in", "quad")))
 
 
+# level_up bench: eleven shifters, checked at settled points of three runs.
+# Each checkpoint is (run, the end of the last supply or input event before
+# it, checkpoint time); the outputs must hold their value over the window
+# that ends at the checkpoint.
+LEVEL_UP_BITS = 11
+LEVEL_UP_CHECKPOINTS = (
+    ("vdd_first", 1.01e-3, 1.35e-3),
+    ("vdd_first", 1.5e-3, 1.8e-3),
+    ("vddd_first", 1.2e-3, 1.6e-3),
+    ("vddd_absent", 0.0, 0.25e-3),
+    ("vddd_absent", 0.35e-3, 0.5e-3),
+    ("vddd_absent", 0.6e-3, 0.85e-3),
+    ("vddd_absent", 0.901e-3, 1.15e-3),
+)
+LEVEL_UP_WINDOW = 50e-6
+# A supply counts as settled within 1% of its final value. Under 0.7 V VDDD
+# is absent or too low (the bench holds it at 0 and 0.65 V), and vddd_good
+# must hold every output low; its threshold is aimed near 0.9 V.
+LEVEL_UP_SUPPLY_BAND = 0.01
+LEVEL_UP_LOW_V = 0.7
+
+
+def falling_crossing(x, y, level):
+    """x where y falls through level, which it must do exactly once."""
+    above = np.asarray(y) > level
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    rises = np.nonzero(~above[:-1] & above[1:])[0]
+    if len(falls) != 1 or len(rises) or not above[0]:
+        raise measure.MeasureError(f"{len(falls)} falling and {len(rises)} rising crossings of "
+                                   f"{level:.4g} V, one fall from above expected")
+    k = falls[0]
+    return x[k] + (level - y[k]) * (x[k + 1] - x[k]) / (y[k + 1] - y[k])
+
+
+def level_up_checkpoint(data, since, stop):
+    """Wrong outputs, settling time, VDDD current and shifter 0's current at one checkpoint.
+
+    The expected output is the input bit with VDDD at its final value and 0 with
+    VDDD under LEVEL_UP_LOW_V; a checkpoint in any other supply state is an error.
+    """
+    t = data["scale"]
+    if t[-1] < stop * (1 - 1e-6):
+        raise measure.MeasureError(f"run ends at {1e6 * t[-1]:.1f} us, before the checkpoint at {1e6 * stop:g} us")
+    window = (t >= stop - LEVEL_UP_WINDOW) & (t <= stop)
+    supply = data["vdd"][window]
+    logic = data["vddd"][window]
+    if np.any(np.abs(supply - data["vdd"][-1]) > LEVEL_UP_SUPPLY_BAND * data["vdd"][-1]):
+        raise measure.MeasureError(f"VDD is not settled at {1e6 * stop:g} us")
+    if np.all(np.abs(logic - data["vddd"][-1]) <= LEVEL_UP_SUPPLY_BAND * data["vddd"][-1]):
+        good = True
+    elif np.all(logic < LEVEL_UP_LOW_V):
+        good = False
+    else:
+        raise measure.MeasureError(f"VDDD is neither settled nor low at {1e6 * stop:g} us")
+
+    wrong = 0
+    last_wrong = since
+    span = (t >= since) & (t <= stop)
+    for bit in range(LEVEL_UP_BITS):
+        levels = data[f"p{bit}"][window]
+        if np.ptp(levels) > 0.5:
+            raise measure.MeasureError(f"input {bit} changes inside the window before {1e6 * stop:g} us")
+        expected = good and levels[0] > 0.5
+        high = data[f"out{bit}"] > data["vdd"] / 2
+        wrong += bool(np.any(high[window] != expected))
+        missed = np.nonzero(span & (high != expected))[0]
+        if len(missed):
+            last_wrong = max(last_wrong, t[min(missed[-1] + 1, len(t) - 1)])
+
+    shifter = None
+    if good and data["p0"][window][0] > 0.5:
+        shifter = measure.window_mean(t, data["ishift"], stop - LEVEL_UP_WINDOW, stop)
+    return {"wrong": wrong, "settle": last_wrong - since,
+            "logic": np.max(np.abs(data["ilogic"][window])), "shifter": shifter}
+
+
+def level_up(folder):
+    """Wrong outputs over every checkpoint, thresholds of a shifter and of VDDD, currents."""
+    names = ["vdd", "vddd", "okb", "ilogic", "ishift",
+             *(f"out{bit}" for bit in range(LEVEL_UP_BITS)), *(f"p{bit}" for bit in range(LEVEL_UP_BITS))]
+    runs = {run: read(folder / f"level_up_{run}.txt", names)
+            for run in dict.fromkeys(run for run, _, _ in LEVEL_UP_CHECKPOINTS)}
+    checks = [level_up_checkpoint(runs[run], since, stop) for run, since, stop in LEVEL_UP_CHECKPOINTS]
+    shifter = [check["shifter"] for check in checks if check["shifter"] is not None]
+    if not shifter:
+        raise measure.MeasureError("no checkpoint with VDDD up and bit 0 set")
+
+    # bit 0's input swept down from VDDD, then VDDD swept up, at the corner's VDD
+    sweep = read(folder / "level_up_input.txt", ["in0", "out0", "vdd"])
+    threshold = falling_crossing(sweep["in0"], sweep["out0"], sweep["vdd"][0] / 2)
+    logic = read(folder / "level_up_vddd.txt", ["okb", "vdd"])
+    logic_threshold = falling_crossing(logic["scale"], logic["okb"], logic["vdd"][0] / 2)
+
+    return {"wrong_bits": sum(check["wrong"] for check in checks),
+            "checked_bits": LEVEL_UP_BITS * len(checks),
+            "threshold_v": threshold,
+            "vddd_threshold_v": logic_threshold,
+            "vddd_ua": 1e6 * max(check["logic"] for check in checks),
+            "shifter_na": 1e9 * max(shifter),
+            "settle_us": 1e6 * max(check["settle"] for check in checks)}
+
+
 BENCHES = {
     "supply": supply, "linearity": linearity, "offset": offset, "dcstep": dcstep,
     "settle": settle, "hd3": hd3, "tia_loop": tia_loop, "follower_loop": follower_loop,
@@ -577,6 +679,7 @@ BENCHES = {
     "start": start,
     "ripple": ripple,
     "phase": phase,
+    "level_up": level_up,
 }
 
 
