@@ -16,12 +16,14 @@ Ren VDD EN 1k
 Vlogic VDDD 0 pwl(0 {vddd*vddd_up} {vddd_start} {vddd*vddd_up} {vddd_start+50u} 0.65
 + {vddd_start+50u+vddd_hold} 0.65 {vddd_start+100u+vddd_hold} {vddd})
 
+* bias_ref with EN tied to VDD, its IB_TRIM sink on PB
 Xbias VDD 0 EN VCM VRY VZ0 IB_TIA IB_RST IB_FOLO IB_FOLZ IB_CORE FAST PB bias_ref
 Xloads IB_TIA IB_RST IB_FOLO IB_FOLZ IB_CORE VDD 0 bias_loads
 Xgood VDD 0 VDDD EN PB OKB vddd_good
 
 * inputs: a standard cell's output, 2 kohm to VDDD or to VSS, so that any
-* current out of an input pin shows in the VDDD supply
+* current out of an input pin shows in the VDDD supply. The off switches
+* leak 1.2 pA each, more than the cells draw from VDDD once settled.
 .model drive_up sw(vt=0.5 ron=2k roff=1e12)
 .model drive_down sw(vt=-0.5 ron=2k roff=1e12)
 * the pattern flips to its complement at flip
