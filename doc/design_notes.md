@@ -920,3 +920,121 @@ repair of DR10, sample 13 at fast_hot stopped in its no-tone transient
 136 us after EN with "timestep too small" at IPD (commit 148c50d); on
 4ee10ce all 30 samples at both corners ran, and `make crossings` ended
 without a failure.
+
+## level_up and vddd_good
+
+Each trim bit crosses from VDDD to VDD through one level_up, a static
+single-ended shifter. Its input NMOS pulls node X down against a PMOS
+pull-up of a few nA whose gate is PB, and OUT is NOR(X, OKB). The input
+drives a gate only, so no current can flow from VDD into VDDD in any state.
+One vddd_good is shared by all eleven shifters. It holds the PMOS diode on
+PB (bias_ref's IB_TRIM sink), senses VDDD with a long NMOS against a PB
+pull-up, and raises OKB while VDDD is low, while EN is low or while the
+bias is absent. With OKB high every output is low and the trims fall back
+to code 0.
+
+| Cell | Port | Direction | Description |
+|---|---|---|---|
+| level_up | IN | input | trim bit at VDDD levels, gate only |
+| level_up | PB | input | pull-up gate line from vddd_good |
+| level_up | OKB | input | high holds OUT low |
+| level_up | OUT | output | trim bit at VDD levels, high when set |
+| vddd_good | VDDD | input | logic supply, sensed by a gate only |
+| vddd_good | EN | input | low holds OKB high |
+| vddd_good | PB | bias | IB_TRIM of bias_ref, about 16 nA with EN high, pulled to VDD with EN low |
+| vddd_good | OKB | output | high while VDDD is below its threshold, EN is low or the bias is absent |
+
+The input NMOS (w 1u, l 1u) has a wide margin over the pull-up, a quarter
+of the diode. At ss, 3.6 V and -40 C with 1.08 V on its gate it would carry
+about 14 uA with its drain at VDD/2, against 3.5 nA from the pull-up, so X
+sits within 0.1 mV of VSS with the bit set. We found these figures in a
+scratch DC run with a copy of the device. The shifter's input threshold is
+where the two currents meet, 0.34 to 0.59 V over the corners.
+
+We set the VDDD sense threshold with the overdrive rather than with Vt
+alone. XMs is w 0.5u, l 120u, so the 16 nA from PB needs some 0.2 V of
+overdrive at tt. The beta multiplier's current falls at cold and rises when
+hot, which moves the overdrive against Vt's drift, and the threshold spans
+only 0.79 to 0.96 V over the corners and crossings while the hv NMOS Vt
+moves by about 0.25 V. The second stage pulls T high with an eighth of the
+diode, half a shifter's pull-up, so that when the bias comes up on a VDD
+ramp T rises after the X nodes and OKB falls only once they have settled.
+OKB is NAND(T, EN), so with EN low it is high whatever T does.
+
+With EN low, PB is at VDD and every pull-up is off. A shifter with IN low
+then leaves X floating, but its NOR has XMpo (gate OKB, high) in series
+with the X-driven PMOS, so no path from VDD to VSS exists whatever X does.
+Likewise S and T in vddd_good may float with VDDD absent, and the NAND's
+EN-driven NMOS cuts its only path.
+
+### Results
+
+The level_up bench runs bias_ref with EN tied to VDD, one vddd_good and
+eleven level_up with the pattern 10110010110 on their inputs (bit 0 first),
+each input switched to VDDD or VSS through 2 kohm. Three transients check the
+outputs over a 50 us window at each of seven settled points: VDD ramped over
+1 ms and then VDDD over 100 us (VDDD absent, then up), VDDD first and then VDD
+(one point), and VDD up with VDDD at 0 V, then held at 0.65 V, then up, then
+with the pattern flipped to its complement. The 0.65 V hold lies above every
+shifter's input threshold and below every VDDD threshold, so it is the point
+that needs the OKB gate. Two DC sweeps give the thresholds. settle_us is the
+longest time from the end of a supply ramp or of the pattern flip until
+every output is right.
+
+These are `signoff sim signoff/detector.toml level_up --corner CORNER` and
+`signoff sim sweeps/crossings.toml level_up --corner CROSSING` at commit
+dcacb6e, schematic. The level shifters' hard case (ss, 3.6 V, -40 C, VDDD
+1.08 V) is the crossing ss_3v6_cold_wcs.
+
+| Corner | wrong_bits | threshold_v | vddd_threshold_v | shifter_na | settle_us |
+|---|---|---|---|---|---|
+| tt | 0 | 0.467 | 0.871 | 4.21 | 6.9 |
+| slow_cold | 0 | 0.585 | 0.915 | 3.38 | 7.9 |
+| fast_hot | 0 | 0.349 | 0.843 | 5.40 | 5.9 |
+| ss_3v6_cold_wcs | 0 | 0.585 | 0.917 | 3.46 | 12.2 |
+| ss_3v0_cold_bcs | 0 | 0.593 | 0.957 | 4.54 | 7.5 |
+| ff_3v0_hot_bcs | 0 | 0.349 | 0.839 | 5.28 | 5.1 |
+| ff_3v6_hot_wcs | 0 | 0.337 | 0.789 | 4.05 | 8.3 |
+
+All 77 checked outputs are right at every corner and crossing. A shifter
+with its bit set draws at most 5.4 nA from VDD (fast_hot), against 20 nA
+allowed. vddd_ua reads 12 to 15 pA (1.2e-5 to 1.5e-5 uA), which is the
+bench's own off switches (1 Tohm each); the cells draw less from VDDD once
+settled, and some 4 nA while VDDD ramps and charges the input gates.
+
+In a scratch copy of the bench (not part of the project) with EN driven
+low and a 0 V source in the VDD line of vddd_good and the eleven shifters,
+these cells drew 0.58 / 0.0007 / 0.10 nA at tt / slow_cold / fast_hot with
+VDDD absent, at 0.65 V and up, in both patterns. The tt figure is the
+pull-ups' leakage at zero gate drive, about 40 pA a shifter, and it stays
+far below the 1 uA standby row. In the same copy with EN tied to VDD, the
+largest 1 us mean of their VDD current was 0.24 / 0.60 / 0.09 uA through the
+VDD ramp with VDDD already up, so they add little to the supply ramp row. It
+was 6 to 13 uA just after VDDD ramps up with VDD present, and 10 to 17 uA
+just after the pattern flips, because X and OKB cross the middle slowly
+and each NOR conducts for a few microseconds. These scratch runs were made
+on the devices of af3f47b, which dcacb6e keeps unchanged.
+
+Not run: mismatch samples, VDDD falling while VDD is up, the trims' DACs
+as loads on OUT, and the VDD current with EN low in a project bench. The
+detector has no hysteresis, so a VDDD ramp with noise around its threshold
+can toggle OKB, which only moves the trims between their code and code 0
+until VDDD is up.
+
+### Design notes of level_up and vddd_good
+
+**Sense threshold at typical.** The first sense device, w 0.5u l 80u,
+flipped at 0.81 V at tt, 0.87 V at slow_cold and 0.90 V at ss_3v0_cold_bcs.
+We lengthened it to l 120u, which gave 0.87 V at tt and at most 0.96 V at
+the crossings, still 0.12 V under the lowest VDDD.
+
+**A bench that could not see the gate.** The first bench checked the
+outputs only with VDDD at 0 V or fully up. With VDDD at 0 V every input is
+at 0 V, so a shifter reads 0 with or without OKB, and a scratch copy of
+level_up with both OKB gates tied to VSS still passed. The VDDD-absent run
+now holds VDDD at 0.65 V for 200 us, and the same scratch copy gives
+wrong_bits = 6 at tt.
+
+**PWL time points.** A ramp that starts at t = 0 repeats the PWL's first
+time point, which ngspice only warns about. Every ramp now starts at 10 us
+or later.
