@@ -954,9 +954,9 @@ where the two currents meet, 0.34 to 0.59 V over the corners.
 We set the VDDD sense threshold with the overdrive rather than with Vt
 alone. XMs is w 0.5u, l 120u, so the 16 nA from PB needs some 0.2 V of
 overdrive at tt. The beta multiplier's current falls at cold and rises when
-hot, which moves the overdrive against Vt's drift, and the threshold spans
-only 0.79 to 0.96 V over the corners and crossings while the hv NMOS Vt
-moves by about 0.25 V. The second stage pulls T high with an eighth of the
+hot, which moves the overdrive against Vt's drift. The threshold spans
+0.79 to 0.96 V over the corners and crossings, while the shifters' input
+thresholds, set by Vt at a nearly fixed current, span 0.34 to 0.59 V. The second stage pulls T high with an eighth of the
 diode, half a shifter's pull-up, so that when the bias comes up on a VDD
 ramp T rises after the X nodes and OKB falls only once they have settled.
 OKB is NAND(T, EN), so with EN low it is high whatever T does.
