@@ -26,7 +26,7 @@ XMtia IB_TIA VN VSS VSS sg13_hv_nmos w=8u l=8u ng=4
 XMrst IB_RST VN VSS VSS sg13_hv_nmos w=2u l=8u ng=1
 XMfolo IB_FOLO VN VSS VSS sg13_hv_nmos w=4u l=8u ng=2
 XMfolz IB_FOLZ VN VSS VSS sg13_hv_nmos w=4u l=8u ng=2
-* 16 nA for the level shifters' pull-ups, a sixteenth of a branch
+* about 13 nA at tt for the level shifters' pull-ups, a sixteenth of a branch by W/L
 XMtrim IB_TRIM VN VSS VSS sg13_hv_nmos w=0.5u l=32u ng=1
 
 * sink outputs to VDD while EN is low
