@@ -569,6 +569,37 @@ def phase(folder):
     return channel_phase(*(reading(folder / f"phase_{name}.txt") for name in ("off", "in", "quad")))
 
 
+# offset DAC bench: the 64 codes of the two's complement word, in order
+DAC_CODES = np.arange(-32, 32)
+
+
+def offset_dac(folder):
+    """Steps, range, code-0 leakage and supply of the offset DAC from its DC sweep.
+
+    The LSB is the end-point fit. A positive code must add current into IOUT,
+    so a falling transfer is an error rather than a DAC with a negative LSB.
+    """
+    data = read(folder / "offset_dac.txt", ["iout", "idd", "ib_core"])
+    codes = data["scale"]
+    if len(codes) != len(DAC_CODES) or not np.allclose(codes, DAC_CODES):
+        raise measure.MeasureError(f"{len(codes)} codes from {codes[0]:g} to {codes[-1]:g}, "
+                                   f"not the {len(DAC_CODES)} from -32 to 31")
+    iout = data["iout"]
+    lsb = (iout[-1] - iout[0]) / (len(iout) - 1)
+    if lsb <= 0:
+        raise measure.MeasureError(f"IOUT falls from code -32 to 31 ({1e9 * lsb:.3g} nA a step)")
+    steps = np.diff(iout) / lsb
+    zero = np.flatnonzero(codes == 0)[0]
+    return {"lsb_na": 1e9 * lsb,
+            "dnl_lsb": float(np.max(np.abs(steps - 1))),
+            "nonmonotonic": int(np.count_nonzero(steps <= 0)),
+            "range_pos_na": 1e9 * iout[-1],
+            "range_neg_na": 1e9 * iout[0],
+            "zero_pa": 1e12 * iout[zero],
+            "supply_na": 1e9 * np.max(data["idd"]),
+            "ib_core_na": 1e9 * data["ib_core"][zero]}
+
+
 BENCHES = {
     "supply": supply, "linearity": linearity, "offset": offset, "dcstep": dcstep,
     "settle": settle, "hd3": hd3, "tia_loop": tia_loop, "follower_loop": follower_loop,
@@ -577,6 +608,7 @@ BENCHES = {
     "start": start,
     "ripple": ripple,
     "phase": phase,
+    "offset_dac": offset_dac,
 }
 
 
