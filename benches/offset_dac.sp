@@ -6,8 +6,11 @@ lunartone offset_dac: IOUT current and supply of the offset DAC over its 64 code
 * IOUT is held near VZ
 .param viout=1.2
 
+* 0 for the standby check
+.param enable=1
+
 Vsup VDD 0 {vdd}
-Ven ENS 0 {vdd}
+Ven ENS 0 {enable * vdd}
 Ren ENS EN 1k
 Xbias VDD 0 EN VCM VRY VZ0 IB_TIA IB_RST IB_FOLO IB_FOLZ IB_CORE FAST IB_TRIM_NC bias_ref
 

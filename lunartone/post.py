@@ -571,6 +571,10 @@ def phase(folder):
 
 # offset DAC bench: the 64 codes of the two's complement word, in order
 DAC_CODES = np.arange(-32, 32)
+# The ladder draws the same current at every code. A DC point whose supply
+# falls away from the others is a false operating point with the ladder off,
+# which ngspice now and then accepts after gmin stepping.
+DAC_SUPPLY_SPREAD = 0.02
 
 
 def offset_dac(folder):
@@ -584,6 +588,12 @@ def offset_dac(folder):
     if len(codes) != len(DAC_CODES) or not np.allclose(codes, DAC_CODES):
         raise measure.MeasureError(f"{len(codes)} codes from {codes[0]:g} to {codes[-1]:g}, "
                                    f"not the {len(DAC_CODES)} from -32 to 31")
+    supply = data["idd"]
+    spread = np.abs(supply / np.median(supply) - 1)
+    if np.any(spread > DAC_SUPPLY_SPREAD):
+        bad = codes[spread > DAC_SUPPLY_SPREAD]
+        raise measure.MeasureError(f"supply off the median by over {100 * DAC_SUPPLY_SPREAD:g}% "
+                                   f"at codes {', '.join(f'{c:g}' for c in bad)}: false operating points")
     iout = data["iout"]
     lsb = (iout[-1] - iout[0]) / (len(iout) - 1)
     if lsb <= 0:
@@ -596,7 +606,7 @@ def offset_dac(folder):
             "range_pos_na": 1e9 * iout[-1],
             "range_neg_na": 1e9 * iout[0],
             "zero_pa": 1e12 * iout[zero],
-            "supply_na": 1e9 * np.max(data["idd"]),
+            "supply_na": 1e9 * np.max(supply),
             "ib_core_na": 1e9 * data["ib_core"][zero]}
 
 

@@ -55,9 +55,9 @@ def test_sign_mirror_error(tmp_path):
 
 def test_supply_is_the_largest(tmp_path):
     idd = np.full(len(CODES), 200e-9)
-    idd[40] = 230e-9
+    idd[40] = 203e-9
     write_sweep(tmp_path, dac_current([1, 2, 4, 8, 16, -32]), idd=idd)
-    assert post.offset_dac(tmp_path)["supply_na"] == pytest.approx(230)
+    assert post.offset_dac(tmp_path)["supply_na"] == pytest.approx(203)
 
 
 def test_falling_transfer(tmp_path):
@@ -74,4 +74,14 @@ def test_sweep_cut_short(tmp_path):
 
 def test_missing_file(tmp_path):
     with pytest.raises(DataError, match="missing"):
+        post.offset_dac(tmp_path)
+
+
+def test_false_operating_point(tmp_path):
+    # code -23 with the ladder off: only the bias copy's 40 nA from VDD
+    iout = dac_current([1, 2, 4, 8, 16, -32])
+    idd = np.full(len(CODES), 200e-9)
+    iout[9], idd[9] = 0.0, 40e-9
+    write_sweep(tmp_path, iout, idd=idd)
+    with pytest.raises(MeasureError, match="codes -23: false"):
         post.offset_dac(tmp_path)
