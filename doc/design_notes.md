@@ -920,3 +920,58 @@ repair of DR10, sample 13 at fast_hot stopped in its no-tone transient
 136 us after EN with "timestep too small" at IPD (commit 148c50d); on
 4ee10ce all 30 samples at both corners ran, and `make crossings` ended
 without a failure.
+
+## offset_dac
+
+The offset DAC adds a signed current into IOUT, where mult_core's own offset current appears, so a code moves OUT through R_L like an offset of the opposite sign. The current is derived from IB_CORE, so the trim follows the tail current, and with it the offset, over process and temperature. With EN low, IB_CORE falls to VSS and the DAC carries no current.
+
+| Port | Description |
+|---|---|
+| IB | IB_CORE, gate load only |
+| IOUT | mult_core output, near VZ |
+| B5 to B0 | two's complement code at VDD levels, B5 the sign |
+
+### Circuit
+
+A stack of eight NMOS (w=0.55u, l=8u) on IB copies the core bias at about a thirtieth, 40.5 nA at tt. Its devices have the length of mult_core's tail-bias diode, so the copy tracks it. A single w=0.5u l=50u copy did not (below). The copy feeds a PMOS reference of two units in series, and the units of an M-2M ladder (after K. Bult and G. Geelen, "An inherently linear and compact MOST-only current division technique", IEEE JSSC, 1992) share its gate. The ladder has one unit per leg and two in parallel per rung, with every bulk on VDD, so series and parallel units compose exactly. The whole ladder is two units against the reference's half unit, so it carries four times the copy (162 nA) and splits it into legs of 32, 16, 8, 4, 2 and 1 LSB plus a 1 LSB terminator. Every unit is w=1u l=16u.
+
+Each leg is steered by a pair of PMOS switches, to IOUT when its bit is set and to VSS otherwise. A dumping leg's drain sits about 1.27 V above VSS (a PMOS Vgs with its body effect at VDD), close to IOUT, so the legs see similar drain voltages either way. The terminator runs through an always-on switch of the same kind. The 32 LSB leg goes instead to a 1:1 NMOS mirror (w=1u l=16u) whose output sinks from IOUT, so code -1 is -32 + 31. Its gate is clamped to VSS while B5 is low, so at code 0 nothing reaches IOUT but the off switches' leakage. mult_core's output mirror diode A could take this current directly, but A is inside the drawn cell, so the DAC uses a mirror of its own rather than adding a port to mult_core.
+
+The supply current is five copies, about 203 nA at tt, independent of the code. We chose the half-unit reference for this reason. With a one-unit reference, as first planned, the ladder carries twice the copy, and the same LSB costs three copies of a larger current (about 300 nA).
+
+### LSB and range
+
+IB_CORE comes out within 3% of 1.25 uA at all three corners of the lock, because the constant-overdrive bias absorbs the process and supply shifts together with the temperature. The DAC's LSB is therefore nearly the same at every corner, while the tone equivalent of one nA at IOUT is not (0.0338, 0.0285 and 0.0394 uA/nA at tt, slow_cold and fast_hot). The binding corner for the range is therefore slow_cold. At least 2.0 uA of tone at 31 LSB needs 2.26 nA there. The LSB is sized at 2.54 nA at tt (0.086 uA of tone) to leave about 12% of margin at slow_cold. The 1.6 nA that the architecture's Offset trim section names would reach only about 1.4 uA of tone at slow_cold.
+
+At tt alone the LSB follows IB_CORE over temperature. At -40 C IB_CORE is 1.684 uA and the LSB 3.373 nA, and at 85 C they are 0.966 uA and 1.980 nA. The ratio (2.00, 2.02 and 2.05 nA per uA) moves by about 2%.
+
+### Results
+
+DC bench of the DAC alone (benches/offset_dac.sp), schematic, IOUT held at 1.2 V, run as `signoff sim signoff/detector.toml offset_dac --corner CORNER` at e0426db.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| lsb_na (end-point fit) | 2.538 | 2.556 | 2.571 |
+| dnl_lsb (limit 0.5) | 0.181 | 0.202 | 0.165 |
+| nonmonotonic | 0 | 0 | 0 |
+| range_pos_na | 78.91 | 79.48 | 79.91 |
+| range_neg_na | -80.99 | -81.52 | -82.05 |
+| zero_pa | 0.008 | -0.0005 | 6.46 |
+| supply_na | 202.7 | 204.2 | 205.4 |
+| ib_core_na | 1256.9 | 1284.6 | 1252.1 |
+| range as tone, +31 codes (uA) | 2.66 | 2.26 | 3.15 |
+
+The leakage at code 0 is 0.0025 LSB at fast_hot, against the limit of 0.1 LSB. The largest step error is always at the step from -1 to 0, where the 32 LSB sink meets the sum of the other legs. Each leg takes about 0.6% less than half of its node's current, so the lower bits weigh slightly more than their binary share. This is systematic and the same at every corner.
+
+The same bench with `--at viout=1.0,1.5,1.8` at tt gives dnl_lsb of 0.237, 0.153 and 0.156, and at slow_cold 0.266, 0.152 and 0.155. With `--at temp=-40,85` at tt it gives 0.193 and 0.176. With `--at enable=0` at tt, a 2 ms transient at codes -25 and 3 ends with under 4 pA at IOUT and 0.6 nA from the DAC's supply.
+
+The planted fault (the bit-weight patch under tests/faults, B3 and B4 swapped at the switches) was applied to a scratch copy of the tree and run at tt. It gives dnl_lsb = 16.03 and two non-monotonic steps.
+
+Not run: mismatch samples of the DAC, the DAC in the channel (the trimmed offset bench), and the crossings.
+
+### Design failures met
+
+- A single long copy (w=0.5u, l=64u, then 50u) gave an LSB per uA of IB_CORE of 1.92, 2.09 and 2.21 at slow_cold, tt and fast_hot. The stack of l=8u devices holds it within 2%.
+- First sized for 2.04 nA at tt, assuming that the LSB would rise by some 46% at slow_cold as the core bias does at -40 C. At slow_cold it was 1.92 nA, 1.69 uA of tone, because the bias moves little across the corners of the lock. The LSB was raised to 2.54 nA.
+- Bits that ramp between codes in the DC sweep, meant to help convergence, made it worse. Part way through a ramp both switches of a leg are off, and gmin and source stepping failed. The bench steps the bits at once.
+- With l=32u ladder units, the DC sweep at IOUT 1.0 V and 1.8 V accepted false operating points with the ladder off (G near VDD, only the copy's 40 nA from VDD), even from a fresh `op`. The result was dnl_lsb of 23 to 25. The units stay at l=16u, where none was seen. The post now fails a run whose supply at any code is more than 2% off the median.
