@@ -937,7 +937,7 @@ A stack of eight NMOS (w=0.55u, l=8u) on IB copies the core bias at about a thir
 
 Each leg is steered by a pair of PMOS switches, to IOUT when its bit is set and to VSS otherwise. A dumping leg's drain sits about 1.27 V above VSS (a PMOS Vgs with its body effect at VDD), close to IOUT, so the legs see similar drain voltages either way. The terminator runs through an always-on switch of the same kind. The 32 LSB leg goes instead to a 1:1 NMOS mirror (w=1u l=16u) whose output sinks from IOUT, so code -1 is -32 + 31. Its gate is clamped to VSS while B5 is low, so at code 0 nothing reaches IOUT but the off switches' leakage. mult_core's output mirror diode A could take this current directly, but A is inside the drawn cell, so the DAC uses a mirror of its own rather than adding a port to mult_core.
 
-The supply current is five copies, about 203 nA at tt, independent of the code. We chose the half-unit reference for this reason. With a one-unit reference, as first planned, the ladder carries twice the copy, and the same LSB costs three copies of a larger current (about 300 nA).
+The supply current is five copies, about 203 nA at tt, independent of the code. We chose the half-unit reference for this reason. With a one-unit reference the ladder carries twice the copy, and the same LSB costs 96 LSB of supply current (about 244 nA at tt) against 80.
 
 ### LSB and range
 
@@ -959,11 +959,11 @@ DC bench of the DAC alone (benches/offset_dac.sp), schematic, IOUT held at 1.2 V
 | zero_pa | 0.008 | -0.0005 | 6.46 |
 | supply_na | 202.7 | 204.2 | 205.4 |
 | ib_core_na | 1256.9 | 1284.6 | 1252.1 |
-| range as tone, +31 codes (uA) | 2.66 | 2.26 | 3.15 |
+| range as tone, +31 codes (uA) | 2.66 | 2.26 | 3.14 |
 
 The leakage at code 0 is 0.0025 LSB at fast_hot, against the limit of 0.1 LSB. The largest step error is always at the step from -1 to 0, where the 32 LSB sink meets the sum of the other legs. Each leg takes about 0.6% less than half of its node's current, so the lower bits weigh slightly more than their binary share. This is systematic and the same at every corner.
 
-The same bench with `--at viout=1.0,1.5,1.8` at tt gives dnl_lsb of 0.237, 0.153 and 0.156, and at slow_cold 0.266, 0.152 and 0.155. With `--at temp=-40,85` at tt it gives 0.193 and 0.176. With `--at enable=0` at tt, a 2 ms transient at codes -25 and 3 ends with under 4 pA at IOUT and 0.6 nA from the DAC's supply.
+The same bench with `--at viout=1.0,1.5,1.8` at tt gives dnl_lsb of 0.237, 0.153 and 0.156, and at slow_cold 0.266, 0.152 and 0.155. With `--at temp=-40,85` at tt it gives 0.193 and 0.176. With EN low (`--at enable=0` at tt) the DC sweep gives false operating points at five codes, because every node of the DAC floats. A 2 ms transient from a scratch copy of that deck, at codes -25 and 3, ends with under 4 pA at IOUT and 0.6 nA from the DAC's supply.
 
 The planted fault (the bit-weight patch under tests/faults, B3 and B4 swapped at the switches) was applied to a scratch copy of the tree and run at tt. It gives dnl_lsb = 16.03 and two non-monotonic steps.
 
