@@ -2,7 +2,7 @@ lunartone offset_drift: offset code found at 27 C, then the offset with that cod
 .include $ROOT/cells/detector.spice
 .include $ROOT/benches/harness.spice
 .param idc=2e-4 vddd=1.2
-.param offset_step=3.3m
+.param offset_step=3.79m
 
 Vsup VDD 0 {vdd}
 Vddd VDDD 0 {vddd}

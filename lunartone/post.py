@@ -769,6 +769,46 @@ def level_up(folder):
             "shifter_na": 1e9 * max(shifter),
             "settle_us": 1e6 * max(check["settle"] for check in checks)}
 
+# offset DAC bench: the 64 codes of the two's complement word, in order
+DAC_CODES = np.arange(-32, 32)
+# The ladder draws the same current at every code. A DC point whose supply
+# falls away from the others is a false operating point with the ladder off,
+# which ngspice now and then accepts after gmin stepping.
+DAC_SUPPLY_SPREAD = 0.02
+
+
+def offset_dac(folder):
+    """Steps, range, code-0 leakage and supply of the offset DAC from its DC sweep.
+
+    The LSB is the end-point fit. A positive code must add current into IOUT,
+    so a falling transfer is an error rather than a DAC with a negative LSB.
+    """
+    data = read(folder / "offset_dac.txt", ["iout", "idd", "ib_core"])
+    codes = data["scale"]
+    if len(codes) != len(DAC_CODES) or not np.allclose(codes, DAC_CODES):
+        raise measure.MeasureError(f"{len(codes)} codes from {codes[0]:g} to {codes[-1]:g}, "
+                                   f"not the {len(DAC_CODES)} from -32 to 31")
+    supply = data["idd"]
+    spread = np.abs(supply / np.median(supply) - 1)
+    if np.any(spread > DAC_SUPPLY_SPREAD):
+        bad = codes[spread > DAC_SUPPLY_SPREAD]
+        raise measure.MeasureError(f"supply off the median by over {100 * DAC_SUPPLY_SPREAD:g}% "
+                                   f"at codes {', '.join(f'{c:g}' for c in bad)}: false operating points")
+    iout = data["iout"]
+    lsb = (iout[-1] - iout[0]) / (len(iout) - 1)
+    if lsb <= 0:
+        raise measure.MeasureError(f"IOUT falls from code -32 to 31 ({1e9 * lsb:.3g} nA a step)")
+    steps = np.diff(iout) / lsb
+    zero = np.flatnonzero(codes == 0)[0]
+    return {"lsb_na": 1e9 * lsb,
+            "dnl_lsb": float(np.max(np.abs(steps - 1))),
+            "nonmonotonic": int(np.count_nonzero(steps <= 0)),
+            "range_pos_na": 1e9 * iout[-1],
+            "range_neg_na": 1e9 * iout[0],
+            "zero_pa": 1e12 * iout[zero],
+            "supply_na": 1e9 * np.max(supply),
+            "ib_core_na": 1e9 * data["ib_core"][zero]}
+
 
 BENCHES = {
     "supply": supply, "linearity": linearity, "offset": offset, "dcstep": dcstep,
@@ -780,6 +820,7 @@ BENCHES = {
     "phase": lambda folder: {**phase(folder), **ripple(folder)},
     "offset_drift": offset_drift,
     "level_up": level_up,
+    "offset_dac": offset_dac,
 }
 
 

@@ -258,7 +258,7 @@ def test_model_deck_swaps_the_channel_for_the_model():
     card = model.model_card({name: 1.0 for name in model.MODEL_PARAMETERS})
     deck = model.channel_deck(header, "cells.spice", "detector.osdi", card, params={"itone": 2e-6})
     assert "pre_osdi detector.osdi" in deck
-    assert "Ndut VDDC 0 EN IPD REF OUT VZ detector_model" in deck
+    assert "Ndut VDDC 0 EN IPD REF OUT VZ VDDD OFFSET[5]" in deck and deck.count(" detector_model\n") == 1
     assert "Xdut" not in deck and ".lib" not in deck and "detector.spice" not in deck
     assert "itone=2e-06" in deck
 
@@ -266,7 +266,7 @@ def test_model_deck_swaps_the_channel_for_the_model():
 def test_transistor_deck_keeps_the_channel():
     header = "* tt\n.lib kit.lib mos_tt\n.temp 27\n.param vdd=3.3\n"
     deck = model.channel_deck(header, "cells.spice", params={"idc": 2e-5}, stop="5m")
-    assert "Xdut VDDC 0 EN IPD REF OUT VZ detector" in deck
+    assert "Xdut VDDC 0 EN IPD REF OUT VZ VDDD OFFSET[5]" in deck and " GAIN[0] detector\n" in deck
     assert ".include cells.spice" in deck and "idc=2e-05" in deck and "tran 0.25u 5m 0 0.25u" in deck
 
 
