@@ -35,7 +35,8 @@ stop when time > 10.1m
 tran 2u 21.1m 0 1u
 
 * the production search: the code that cancels the no-tone reading
-meas tran zero avg v(out,vz) from=10.05m to=10.1m
+let vo = v(out) - v(vz)
+meas tran zero avg vo from=10.05m to=10.1m
 let lsb = v(step)[0]
 let code = floor(-zero / lsb + 0.5)
 if code > 31

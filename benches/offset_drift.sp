@@ -33,7 +33,8 @@ save out vz vddd step
 * search at 27 C, as production would trim
 set temp=27
 tran 2u 10.1m 0 1u
-meas tran zero avg v(out,vz) from=10.05m to=10.1m
+let vo = v(out) - v(vz)
+meas tran zero avg vo from=10.05m to=10.1m
 let lsb = v(step)[0]
 let code = floor(-zero / lsb + 0.5)
 if code > 31

@@ -17,12 +17,14 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from . import measure
-from .post import channel_phase, phase, print_figures
+from .post import channel_phase, gain_dac, offset_dac, phase, print_figures
 from .post import reading as post_reading
 from .wrdata import read
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK_DECKS = ("tia", "restore", "mult", "filter")
+# the trims' DC benches, whose steps the model takes as they are
+TRIM_DECKS = ("offset_dac", "gain_dac")
 CHANNEL_DECK = ROOT / "benches" / "model_channel.sp"
 PHASE_DECK = ROOT / "benches" / "phase.sp"
 MODEL_SOURCE = ROOT / "models" / "detector.va"
@@ -315,13 +317,16 @@ def parameters(folder):
     dc = {name: np.array([float(point[name][0]) for point in sweep]) for name in names}
     dc["scale"] = np.array(FILTER_CURRENTS_NA) * 1e-9
     values.update(filter_parameters(dc, read(lowpass / "ac.txt", ["zf", "zi"])))
+
+    values["offset_step"] = 1e-9 * offset_dac(folder / "offset_dac")["lsb_na"]
+    values["gain_step"] = 1e-2 * gain_dac(folder / "gain_dac")["step_pct"]
     return values
 
 
 # the model's own parameters; the rest are checks
 MODEL_PARAMETERS = ("vcm", "rin", "rf", "fp_tia", "tau_int", "fp_gate", "vt", "rs", "c_sink",
                     "c_ref", "c_yp", "r_ref", "k_mult", "a3", "i_off", "fp_mult", "r_l", "c1", "r2", "c2",
-                    "g_fol", "v_fol", "r_out", "vz0")
+                    "g_fol", "v_fol", "r_out", "vz0", "offset_step", "gain_step")
 
 
 # decks
@@ -433,11 +438,13 @@ def gain_spread_pct(gains, reference_temp=27):
 
 
 def block_parameters(folder, header_text, netlist, temp, workers=1):
-    """Run the four block benches at temp, workers of them at a time, and fit the parameters."""
+    """Run the four block benches and the two trim benches at temp, workers at a time, and fit the parameters."""
     folder = Path(folder)
     text = spice_header(header_text, temp)
     with ThreadPoolExecutor(workers) as pool:
         runs = [pool.submit(run_deck, folder / name, block_deck(name, text, netlist)) for name in BLOCK_DECKS]
+        runs += [pool.submit(run_deck, folder / name, bench_deck(ROOT / "benches" / f"{name}.sp", text, netlist))
+                 for name in TRIM_DECKS]
         for run in runs:
             run.result()
     return parameters(folder)
@@ -543,7 +550,7 @@ PRINTED = (("vcm", "vcm_v", 1), ("rin", "rin_ohm", 1), ("rf", "rf_kohm", 1e-3), 
            ("fp_mult", "fp_mult_mhz", 1e-6), ("mult_phase_deg", "mult_phase_deg", 1),
            ("r_l", "r_l_mohm", 1e-6), ("c1", "c1_pf", 1e12), ("r2", "r2_mohm", 1e-6), ("c2", "c2_pf", 1e12),
            ("g_fol", "g_fol", 1), ("v_fol", "v_fol_mv", 1e3), ("r_out", "r_out_ohm", 1),
-           ("vz0", "vz0_v", 1))
+           ("vz0", "vz0_v", 1), ("offset_step", "offset_step_na", 1e9), ("gain_step", "gain_step_pct", 1e2))
 
 
 def printed_parameters(values):

@@ -50,7 +50,7 @@ def main(argv=None):
         return 2
     try:
         folder, header, netlist, _ = command_environment()
-        run = run_deck(Path(folder) / "gain_trim", bench_deck(GAIN_DECK, header, netlist))
+        run = run_deck(Path(folder) / "gain_trim", bench_deck(GAIN_DECK, Path(header).read_text(), netlist))
         figures = gain_figures(run)
     except (ModelError, ValueError, OSError) as error:
         print(f"gain_trim: {error}", file=sys.stderr)
