@@ -25,7 +25,7 @@ Xload_vz VZ 0 adc_load
 set wr_singlescale
 set wr_vecnames
 save vdd out vz ipd xdut.tiao xdut.xchannel.vcm xdut.xchannel.xtia.vcmf xdut.xchannel.xrestore.gate
-tran 1u 24m 0 1u
+tran 2u 24m 0 2u
 let vo = v(out) - v(vz)
 let supply = v(vdd)
 let ipd_v = v(ipd)

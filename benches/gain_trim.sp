@@ -30,7 +30,7 @@ save out vz vddd target step
 
 * code 0: no tone until 10.1 ms, 5 uA until 16.1 ms
 stop when time > 16.1m
-tran 2u 38.1m 0 1u
+tran 2u 38.1m 0 2u
 let vo = v(out) - v(vz)
 meas tran zero avg vo from=10.05m to=10.1m
 meas tran tone avg vo from=16.05m to=16.1m

@@ -7,8 +7,11 @@ Itone K A sin(0 {itone} {ftone} {tonedelay})
 Cj A K 5p
 Dj A K pd_junction
 Rsh A K 100meg
-* junction of a monitor photodiode of some 0.01 mm2; its capacitance is Cj
-.model pd_junction D(is=1e-12 n=1.2 rs=20 cjo=0)
+* junction of a monitor photodiode of some 0.01 mm2; its capacitance is Cj.
+* No series resistance: its internal node stopped transients with "timestep
+* too small" at the ns edges of FAST and of restore's PRE, and the junction
+* never conducts forward in any bench.
+.model pd_junction D(is=1e-12 n=1.2 cjo=0)
 .ends
 
 * ADC input on OUT and VZ

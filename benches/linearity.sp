@@ -30,7 +30,7 @@ save out vz vtia#branch
 foreach na 0 500 1000 2000 5000 10000
   alterparam itone = {$na}e-9
   reset
-  tran 1u 10.1m 0 1u
+  tran 2u 10.1m 0 2u
   let vo = v(out) - v(vz)
   let itia = i(vtia)
   wrdata lin_{$na}.txt vo itia

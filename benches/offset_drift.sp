@@ -32,7 +32,7 @@ save out vz vddd step
 
 * search at 27 C, as production would trim
 set temp=27
-tran 2u 10.1m 0 1u
+tran 2u 10.1m 0 2u
 let vo = v(out) - v(vz)
 meas tran zero avg vo from=10.05m to=10.1m
 let lsb = v(step)[0]
@@ -66,11 +66,11 @@ alter v.xtrim.vo0 dc = $&o0
 
 * the same code, cold and hot
 set temp=-40
-tran 2u 16.1m 0 1u
+tran 2u 16.1m 0 2u
 let vo = v(out) - v(vz)
 wrdata offset_cold.txt vo
 set temp=85
-tran 2u 16.1m 0 1u
+tran 2u 16.1m 0 2u
 let vo = v(out) - v(vz)
 wrdata offset_hot.txt vo
 .endc

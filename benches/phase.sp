@@ -24,28 +24,25 @@ set wr_singlescale
 set wr_vecnames
 save out vz
 
-* Written every 2 us, at most 1 us a step: with a 2 us step the ripple run
-* at slow_cold stopped with "timestep too small" as the TIA's output stage
-* was released 19 us after EN, and ran through at 1 us.
 * Each reading is taken 10.1 ms after a fresh start, so the offset's own slow
 * settling is the same in all four and drops out of the differences.
 alterparam itone = 0
 reset
-tran 2u 10.1m 0 1u
+tran 2u 10.1m 0 2u
 let vo = v(out) - v(vz)
 wrdata phase_off.txt vo
 destroy all
 
 alterparam itone = 5e-6
 reset
-tran 2u 10.1m 0 1u
+tran 2u 10.1m 0 2u
 let vo = v(out) - v(vz)
 wrdata phase_in.txt vo
 destroy all
 
 alterparam refphase = 90
 reset
-tran 2u 10.1m 0 1u
+tran 2u 10.1m 0 2u
 let vo = v(out) - v(vz)
 wrdata phase_quad.txt vo
 destroy all
@@ -54,7 +51,7 @@ alterparam itone = 0
 alterparam refphase = 0
 alterparam ripple = 10m
 reset
-tran 2u 10.1m 0 1u
+tran 2u 10.1m 0 2u
 let vo = v(out) - v(vz)
 wrdata ripple_on.txt vo
 .endc

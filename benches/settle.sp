@@ -22,7 +22,7 @@ Xload_vz VZ 0 adc_load
 set wr_singlescale
 set wr_vecnames
 save out vz
-tran 1u 20.1m 0 1u
+tran 2u 20.1m 0 2u
 let vo = v(out) - v(vz)
 wrdata settle.txt vo
 .endc

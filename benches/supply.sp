@@ -23,7 +23,7 @@ Xload_vz VZ 0 adc_load
 set wr_singlescale
 set wr_vecnames
 save vpin#branch out vz
-tran 1u 10.1m 0 1u
+tran 2u 10.1m 0 2u
 * the pin ammeter carries the whole VDD current but the photocurrent
 let idd = i(vpin)
 let vo = v(out) - v(vz)

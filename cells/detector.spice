@@ -75,6 +75,19 @@ Cw_ibr IB_RST VSS 30f
 Cw_ibo IB_FOLO VSS 30f
 Cw_ibz IB_FOLZ VSS 30f
 Cw_ibc IB_CORE VSS 30f
+* trim inputs, from the register at the edge of the block
+Cw_offset5 OFFSET[5] VSS 50f
+Cw_offset4 OFFSET[4] VSS 50f
+Cw_offset3 OFFSET[3] VSS 50f
+Cw_offset2 OFFSET[2] VSS 50f
+Cw_offset1 OFFSET[1] VSS 50f
+Cw_offset0 OFFSET[0] VSS 50f
+Cw_gain4 GAIN[4] VSS 50f
+Cw_gain3 GAIN[3] VSS 50f
+Cw_gain2 GAIN[2] VSS 50f
+Cw_gain1 GAIN[1] VSS 50f
+Cw_gain0 GAIN[0] VSS 50f
+Cw_vddd VDDD VSS 50f
 Cw_ibtrim IB_TRIM VSS 100f
 Cw_okb OKB VSS 60f
 Cw_ofs5 OFS5 VSS 20f
