@@ -39,12 +39,13 @@ $(DEPS): pyproject.toml
 	mkdir -p $(dir $@)
 	touch $@
 
-# one short bench for each block at the crossings, the loops and the no-tone
+# one short bench for each block at the crossings (the level shifters and the
+# trims' DC benches among them), the loops and the no-tone
 # start with the standby current at both DC ends, and the offset mismatch run
 # at the outer corners
 SWEEP := sweeps/crossings.toml
 CROSSINGS := ss_3v0_cold_bcs,ff_3v0_hot_bcs,ff_3v6_hot_wcs,ss_3v6_cold_wcs
-CROSSING_BENCHES := supply follower_loop startup hd3 dcstep
+CROSSING_BENCHES := supply follower_loop startup hd3 dcstep level_up offset_dac gain_dac
 CROSSING_LOOPS := tia_loop restore_loop
 
 # Every run goes ahead even after a failure, so that the tables are complete,

@@ -9,9 +9,8 @@ Vddd VDDD 0 {vddd}
 Xtrim OFFSET[5] OFFSET[4] OFFSET[3] OFFSET[2] OFFSET[1] OFFSET[0] GAIN[4] GAIN[3] GAIN[2] GAIN[1] GAIN[0] 0 trim_inputs
 Vpin VDD VDDC 0
 Vcath VDD VDDPD 0
-* 5 uA from 10.1 to 22.1 ms: the second source cancels the first
+* 5 uA in phase with REF from 10.1 ms in every run
 Xpd IPD VDDPD photodiode idc={idc} itone=5u tonedelay=10.1m
-Xoff IPD VDDPD photodiode idc=0 itone=-5u tonedelay=22.1m
 Ven ENS 0 pwl(0 0 100u 0 100.1u {vdd})
 Ren ENS EN 1k
 Vref REFS 0 sin(1.5 0.2 20k)
@@ -27,11 +26,14 @@ Vstep STEP 0 {gain_step}
 set wr_singlescale
 set wr_vecnames
 save out vz vddd target step
+* Each run starts afresh with its codes on the trim inputs, as a part would
+* power up after its trim. Codes stepped inside one run stopped it with
+* "timestep too small" at the step.
 
 * code 0: no tone until 10.1 ms, 5 uA until 16.1 ms
-stop when time > 16.1m
-tran 2u 38.1m 0 2u
+tran 2u 16.1m 0 2u
 let vo = v(out) - v(vz)
+wrdata gain_code0.txt vo
 meas tran zero avg vo from=10.05m to=10.1m
 meas tran tone avg vo from=16.05m to=16.1m
 let gain = (tone - zero) / 5
@@ -55,35 +57,36 @@ let g2 = (floor(word / 4) - 2 * floor(word / 8)) * high
 let g1 = (floor(word / 2) - 2 * floor(word / 4)) * high
 let g0 = (word - 2 * floor(word / 2)) * high
 print code lsb gain > gain_code.txt
-alter v.xtrim.vg4 dc = $&g4
-alter v.xtrim.vg3 dc = $&g3
-alter v.xtrim.vg2 dc = $&g2
-alter v.xtrim.vg1 dc = $&g1
-alter v.xtrim.vg0 dc = $&g0
+alter @v.xtrim.vg4[pwl] = [ 0 $&g4 1 $&g4 ]
+alter @v.xtrim.vg3[pwl] = [ 0 $&g3 1 $&g3 ]
+alter @v.xtrim.vg2[pwl] = [ 0 $&g2 1 $&g2 ]
+alter @v.xtrim.vg1[pwl] = [ 0 $&g1 1 $&g1 ]
+alter @v.xtrim.vg0[pwl] = [ 0 $&g0 1 $&g0 ]
 
-* trimmed: 5 uA until 22.1 ms, no tone until 28.1 ms, then the offset
-* DAC at +31 until 33.1 ms and at -32 until 38.1 ms
-delete all
-stop when time > 28.1m
-resume
-alter v.xtrim.vo4 dc = $&high
-alter v.xtrim.vo3 dc = $&high
-alter v.xtrim.vo2 dc = $&high
-alter v.xtrim.vo1 dc = $&high
-alter v.xtrim.vo0 dc = $&high
-delete all
-stop when time > 33.1m
-resume
-alter v.xtrim.vo5 dc = $&high
-alter v.xtrim.vo4 dc = 0
-alter v.xtrim.vo3 dc = 0
-alter v.xtrim.vo2 dc = 0
-alter v.xtrim.vo1 dc = 0
-alter v.xtrim.vo0 dc = 0
-delete all
-resume
-
+* the trimmed gain
+tran 2u 16.1m 0 2u
 let vo = v(out) - v(vz)
-wrdata gain_trim.txt vo
+wrdata gain_trimmed.txt vo
+
+* the offset DAC at +31, then at -32, no tone
+let high = v(vddd)[length(v(vddd)) - 1]
+alter @v.xtrim.vo4[pwl] = [ 0 $&high 1 $&high ]
+alter @v.xtrim.vo3[pwl] = [ 0 $&high 1 $&high ]
+alter @v.xtrim.vo2[pwl] = [ 0 $&high 1 $&high ]
+alter @v.xtrim.vo1[pwl] = [ 0 $&high 1 $&high ]
+alter @v.xtrim.vo0[pwl] = [ 0 $&high 1 $&high ]
+tran 2u 10.1m 0 2u
+let vo = v(out) - v(vz)
+wrdata gain_offset_up.txt vo
+let high = v(vddd)[length(v(vddd)) - 1]
+alter @v.xtrim.vo5[pwl] = [ 0 $&high 1 $&high ]
+alter @v.xtrim.vo4[pwl] = [ 0 0 1 0 ]
+alter @v.xtrim.vo3[pwl] = [ 0 0 1 0 ]
+alter @v.xtrim.vo2[pwl] = [ 0 0 1 0 ]
+alter @v.xtrim.vo1[pwl] = [ 0 0 1 0 ]
+alter @v.xtrim.vo0[pwl] = [ 0 0 1 0 ]
+tran 2u 10.1m 0 2u
+let vo = v(out) - v(vz)
+wrdata gain_offset_down.txt vo
 .endc
 .end

@@ -30,28 +30,29 @@ XMcore IB_CORE IB_CORE VSS VSS sg13_hv_nmos w=2u l=8u ng=1
 .ends
 
 * trim register outputs, each bit a source behind a standard cell's output
-* resistance; every bit at level, so code 0 unless a bench alters the sources
+* resistance; every bit at level, so code 0 unless a bench alters the sources.
+* PWL, so that a bench can ramp a bit from where a stopped run stands.
 .subckt trim_inputs O5 O4 O3 O2 O1 O0 G4 G3 G2 G1 G0 VSS params: level=0
-Vo5 SO5 VSS {level}
+Vo5 SO5 VSS pwl(0 {level} 1 {level})
 Ro5 SO5 O5 2k
-Vo4 SO4 VSS {level}
+Vo4 SO4 VSS pwl(0 {level} 1 {level})
 Ro4 SO4 O4 2k
-Vo3 SO3 VSS {level}
+Vo3 SO3 VSS pwl(0 {level} 1 {level})
 Ro3 SO3 O3 2k
-Vo2 SO2 VSS {level}
+Vo2 SO2 VSS pwl(0 {level} 1 {level})
 Ro2 SO2 O2 2k
-Vo1 SO1 VSS {level}
+Vo1 SO1 VSS pwl(0 {level} 1 {level})
 Ro1 SO1 O1 2k
-Vo0 SO0 VSS {level}
+Vo0 SO0 VSS pwl(0 {level} 1 {level})
 Ro0 SO0 O0 2k
-Vg4 SG4 VSS {level}
+Vg4 SG4 VSS pwl(0 {level} 1 {level})
 Rg4 SG4 G4 2k
-Vg3 SG3 VSS {level}
+Vg3 SG3 VSS pwl(0 {level} 1 {level})
 Rg3 SG3 G3 2k
-Vg2 SG2 VSS {level}
+Vg2 SG2 VSS pwl(0 {level} 1 {level})
 Rg2 SG2 G2 2k
-Vg1 SG1 VSS {level}
+Vg1 SG1 VSS pwl(0 {level} 1 {level})
 Rg1 SG1 G1 2k
-Vg0 SG0 VSS {level}
+Vg0 SG0 VSS pwl(0 {level} 1 {level})
 Rg0 SG0 G0 2k
 .ends

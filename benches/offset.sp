@@ -1,17 +1,17 @@
-lunartone offset: output with no tone, again at the sample's own offset code, then with 5 uA
+lunartone offset: output with no tone, then with 5 uA, and again with no tone at the sample's own offset code
 .include $ROOT/cells/detector.spice
 .include $ROOT/benches/harness.spice
 .param idc=2e-4 vddd=1.2
-.param offset_step=3.79m
+.param offset_step=3.95m
 
 Vsup VDD 0 {vdd}
 Vddd VDDD 0 {vddd}
 Xtrim OFFSET[5] OFFSET[4] OFFSET[3] OFFSET[2] OFFSET[1] OFFSET[0] GAIN[4] GAIN[3] GAIN[2] GAIN[1] GAIN[0] 0 trim_inputs
 Vpin VDD VDDC 0
 Vcath VDD VDDPD 0
-* The trim code goes in at 10.1 ms and the tone at 15.1 ms, in phase with REF.
-* Each reading is taken 5 or 6 ms after its step, within 0.2% of final.
-Xpd IPD VDDPD photodiode idc={idc} itone=5u tonedelay=15.1m
+* the tone starts at 10.1 ms, in phase with REF; the reading 6 ms later is
+* within 0.12% of its final value, far closer than the gain needs
+Xpd IPD VDDPD photodiode idc={idc} itone=5u tonedelay=10.1m
 * EN rises after the operating point: with EN high the closed restore loop has
 * no DC solution that ngspice finds reliably
 Ven ENS 0 pwl(0 0 100u 0 100.1u {vdd})
@@ -30,8 +30,9 @@ set wr_vecnames
 save out vz vddd step
 * At most 2 us a step: the nominal run at tt reads within 0.0001 uA of the
 * offset and 0.05% of the gain of a 1 us run.
-stop when time > 10.1m
-tran 2u 21.1m 0 2u
+tran 2u 16.1m 0 2u
+let vo = v(out) - v(vz)
+wrdata offset.txt vo
 
 * the production search: the code that cancels the no-tone reading
 let vo = v(out) - v(vz)
@@ -55,17 +56,19 @@ let o3 = (floor(word / 8) - 2 * floor(word / 16)) * high
 let o2 = (floor(word / 4) - 2 * floor(word / 8)) * high
 let o1 = (floor(word / 2) - 2 * floor(word / 4)) * high
 let o0 = (word - 2 * floor(word / 2)) * high
-alter v.xtrim.vo5 dc = $&o5
-alter v.xtrim.vo4 dc = $&o4
-alter v.xtrim.vo3 dc = $&o3
-alter v.xtrim.vo2 dc = $&o2
-alter v.xtrim.vo1 dc = $&o1
-alter v.xtrim.vo0 dc = $&o0
-delete all
-resume
-
-let vo = v(out) - v(vz)
-wrdata offset.txt vo
 print code lsb zero > offset_code.txt
+
+* The trimmed run starts afresh with the code on the trim inputs, as a part
+* would power up after its trim. Stepping the code inside the first run
+* stopped a third of the samples with "timestep too small" at the step.
+alter @v.xtrim.vo5[pwl] = [ 0 $&o5 1 $&o5 ]
+alter @v.xtrim.vo4[pwl] = [ 0 $&o4 1 $&o4 ]
+alter @v.xtrim.vo3[pwl] = [ 0 $&o3 1 $&o3 ]
+alter @v.xtrim.vo2[pwl] = [ 0 $&o2 1 $&o2 ]
+alter @v.xtrim.vo1[pwl] = [ 0 $&o1 1 $&o1 ]
+alter @v.xtrim.vo0[pwl] = [ 0 $&o0 1 $&o0 ]
+tran 2u 10.1m 0 2u
+let vo = v(out) - v(vz)
+wrdata offset_trimmed.txt vo
 .endc
 .end

@@ -2,7 +2,7 @@ lunartone offset_drift: offset code found at 27 C, then the offset with that cod
 .include $ROOT/cells/detector.spice
 .include $ROOT/benches/harness.spice
 .param idc=2e-4 vddd=1.2
-.param offset_step=3.79m
+.param offset_step=3.95m
 
 Vsup VDD 0 {vdd}
 Vddd VDDD 0 {vddd}
@@ -57,12 +57,12 @@ let o0 = (word - 2 * floor(word / 2)) * high
 print code lsb zero > offset_code.txt
 let vo = v(out) - v(vz)
 wrdata offset_27.txt vo
-alter v.xtrim.vo5 dc = $&o5
-alter v.xtrim.vo4 dc = $&o4
-alter v.xtrim.vo3 dc = $&o3
-alter v.xtrim.vo2 dc = $&o2
-alter v.xtrim.vo1 dc = $&o1
-alter v.xtrim.vo0 dc = $&o0
+alter @v.xtrim.vo5[pwl] = [ 0 $&o5 1 $&o5 ]
+alter @v.xtrim.vo4[pwl] = [ 0 $&o4 1 $&o4 ]
+alter @v.xtrim.vo3[pwl] = [ 0 $&o3 1 $&o3 ]
+alter @v.xtrim.vo2[pwl] = [ 0 $&o2 1 $&o2 ]
+alter @v.xtrim.vo1[pwl] = [ 0 $&o1 1 $&o1 ]
+alter @v.xtrim.vo0[pwl] = [ 0 $&o0 1 $&o0 ]
 
 * the same code, cold and hot
 set temp=-40

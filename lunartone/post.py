@@ -65,11 +65,12 @@ DRIFT_LIMIT_V = 1e-4
 
 
 # offset bench: no tone up to 10.1 ms, then 5 uA read at 16.1 ms
-OFFSET_TRIM_START = 10.1e-3
-OFFSET_TONE_START = 15.1e-3
-OFFSET_STOP = 21.1e-3
+OFFSET_TONE_START = 10.1e-3
+OFFSET_STOP = 16.1e-3
+# the trimmed run, no tone
+OFFSET_TRIMMED_STOP = 10.1e-3
 OFFSET_CODES = (-32, 31)
-# offset_drift bench: each temperature's run, tone from OFFSET_TRIM_START
+# offset_drift bench: each temperature's run, tone from OFFSET_TONE_START
 DRIFT_STOP = 16.1e-3
 # every corner reads 25 to 100 mV/uA; below 1 mV/uA the channel is not detecting
 OFFSET_MIN_GAIN = 1e-3
@@ -120,19 +121,23 @@ def linearity(folder):
 
 
 def offset(folder):
-    """Offset at code 0 and at the code that the deck's search chose, in uA of tone."""
+    """Offset at code 0 and, from a second run, at the code that the deck's search chose, in uA of tone."""
     data = read(folder / "offset.txt", ["vo"])
     t = data["scale"]
     if t[-1] < OFFSET_STOP * (1 - 1e-6):
         raise measure.MeasureError(f"offset run ends at {1e3 * t[-1]:.4g} ms of {1e3 * OFFSET_STOP:g} ms")
-    zero = measure.period_mean(t, data["vo"], OFFSET_TRIM_START)
-    trimmed = measure.period_mean(t, data["vo"], OFFSET_TONE_START)
+    zero = measure.period_mean(t, data["vo"], OFFSET_TONE_START)
     tone = measure.period_mean(t, data["vo"], OFFSET_STOP)
-    gain = (tone - trimmed) / 5.0
+    gain = (tone - zero) / 5.0
     if gain < OFFSET_MIN_GAIN:
         raise measure.MeasureError(f"no gain: {1e3 * gain:g} mV/uA")
     step = search_step(folder / "offset_code.txt")
     code, _ = trim_code(folder / "offset_code.txt", -zero / step, OFFSET_CODES)
+    again = read(folder / "offset_trimmed.txt", ["vo"])
+    if again["scale"][-1] < OFFSET_TRIMMED_STOP * (1 - 1e-6):
+        raise measure.MeasureError(f"trimmed run ends at {1e3 * again['scale'][-1]:.4g} ms "
+                                   f"of {1e3 * OFFSET_TRIMMED_STOP:g} ms")
+    trimmed = measure.period_mean(again["scale"], again["vo"], OFFSET_TRIMMED_STOP)
     return {
         "offset_ua": zero / gain,
         "gain_mv_ua": 1e3 * gain,
@@ -145,9 +150,9 @@ def offset(folder):
 def offset_drift(folder):
     """Offset at -40 and 85 C with the code that the search found at 27 C, in uA of tone."""
     start = read(folder / "offset_27.txt", ["vo"])
-    if start["scale"][-1] < OFFSET_TRIM_START * (1 - 1e-6):
+    if start["scale"][-1] < OFFSET_TONE_START * (1 - 1e-6):
         raise measure.MeasureError(f"search run ends at {1e3 * start['scale'][-1]:.4g} ms")
-    zero = measure.period_mean(start["scale"], start["vo"], OFFSET_TRIM_START)
+    zero = measure.period_mean(start["scale"], start["vo"], OFFSET_TONE_START)
     step = search_step(folder / "offset_code.txt")
     code, _ = trim_code(folder / "offset_code.txt", -zero / step, OFFSET_CODES)
     figures = {"offset_code": code}
@@ -156,7 +161,7 @@ def offset_drift(folder):
         t = data["scale"]
         if t[-1] < DRIFT_STOP * (1 - 1e-6):
             raise measure.MeasureError(f"{name} run ends at {1e3 * t[-1]:.4g} ms of {1e3 * DRIFT_STOP:g} ms")
-        trimmed = measure.period_mean(t, data["vo"], OFFSET_TRIM_START)
+        trimmed = measure.period_mean(t, data["vo"], OFFSET_TONE_START)
         gain = (measure.period_mean(t, data["vo"], DRIFT_STOP) - trimmed) / 5.0
         if gain < OFFSET_MIN_GAIN:
             raise measure.MeasureError(f"{name}: no gain: {1e3 * gain:g} mV/uA")
@@ -771,23 +776,40 @@ def level_up(folder):
 
 # offset DAC bench: the 64 codes of the two's complement word, in order
 DAC_CODES = np.arange(-32, 32)
+# offset_dac staircase: the first code ends at 300 us, then one every 40 us
+DAC_FIRST_END = 300e-6
+DAC_HOLD = 40e-6
+DAC_WINDOW = 10e-6
 # The ladder draws the same current at every code. A DC point whose supply
 # falls away from the others is a false operating point with the ladder off,
 # which ngspice now and then accepts after gmin stepping.
 DAC_SUPPLY_SPREAD = 0.02
 
 
-def offset_dac(folder):
-    """Steps, range, code-0 leakage and supply of the offset DAC from its DC sweep.
+def staircase(data):
+    """Per-code means of a DAC staircase, with the code as the scale."""
+    t = data["scale"]
+    ends = DAC_FIRST_END + DAC_HOLD * (DAC_CODES - DAC_CODES[0])
+    if t[-1] < ends[-1] * (1 - 1e-6):
+        raise measure.MeasureError(f"staircase ends at {1e3 * t[-1]:.4g} ms of {1e3 * ends[-1]:g} ms")
+    out = {"scale": DAC_CODES.astype(float)}
+    for name in ("iout", "idd", "ib_core"):
+        out[name] = np.array([measure.window_mean(t, data[name], end - DAC_WINDOW, end) for end in ends])
+    held = np.array([measure.window_mean(t, data["code"], end - DAC_WINDOW, end) for end in ends])
+    if not np.allclose(held, DAC_CODES, atol=1e-3):
+        raise measure.MeasureError("the bench's code does not follow the staircase")
+    return out
 
-    The LSB is the end-point fit. A positive code must add current into IOUT,
-    so a falling transfer is an error rather than a DAC with a negative LSB.
+
+def offset_dac(folder):
+    """Steps, range, code-0 leakage and supply of the offset DAC from its code staircase.
+
+    Each code is read as the mean over the last DAC_WINDOW of its hold. The LSB
+    is the end-point fit. A positive code must add current into IOUT, so a
+    falling transfer is an error rather than a DAC with a negative LSB.
     """
-    data = read(folder / "offset_dac.txt", ["iout", "idd", "ib_core"])
+    data = staircase(read(folder / "offset_dac.txt", ["iout", "idd", "ib_core", "code"]))
     codes = data["scale"]
-    if len(codes) != len(DAC_CODES) or not np.allclose(codes, DAC_CODES):
-        raise measure.MeasureError(f"{len(codes)} codes from {codes[0]:g} to {codes[-1]:g}, "
-                                   f"not the {len(DAC_CODES)} from -32 to 31")
     supply = data["idd"]
     spread = np.abs(supply / np.median(supply) - 1)
     if np.any(spread > DAC_SUPPLY_SPREAD):

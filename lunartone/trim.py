@@ -14,25 +14,31 @@ GAIN_DECK = ROOT / "benches" / "gain_trim.sp"
 GAIN_CODES = (-16, 15)
 GAIN_TARGET = 43.0e-3
 TONE_UA = 5.0
-# ends of the phases in gain_trim.sp: no tone, 5 uA at code 0, 5 uA trimmed,
-# no tone trimmed, offset DAC at +31, offset DAC at -32
-ZERO, TONE, TRIMMED_TONE, TRIMMED_ZERO, OFFSET_HIGH, OFFSET_LOW = 10.1e-3, 16.1e-3, 22.1e-3, 28.1e-3, 33.1e-3, 38.1e-3
+# every run of gain_trim.sp: no tone until ZERO, 5 uA until TONE
+ZERO, TONE = 10.1e-3, 16.1e-3
+
+
+def run_readings(path, stops):
+    data = read(Path(path), ["vo"])
+    t = data["scale"]
+    if t[-1] < stops[-1] * (1 - 1e-6):
+        raise measure.MeasureError(f"{Path(path).name} ends at {1e3 * t[-1]:.4g} ms of {1e3 * stops[-1]:g} ms")
+    return [measure.period_mean(t, data["vo"], stop) for stop in stops]
 
 
 def gain_figures(folder):
     """Gain at code 0, the code that the search chose, the trimmed gain and the offset DAC's reach."""
-    data = read(Path(folder) / "gain_trim.txt", ["vo"])
-    t, vo = data["scale"], data["vo"]
-    if t[-1] < OFFSET_LOW * (1 - 1e-6):
-        raise measure.MeasureError(f"gain_trim run ends at {1e3 * t[-1]:.4g} ms of {1e3 * OFFSET_LOW:g} ms")
-    zero, tone, trimmed_tone, trimmed_zero, high, low = (
-        measure.period_mean(t, vo, stop) for stop in (ZERO, TONE, TRIMMED_TONE, TRIMMED_ZERO, OFFSET_HIGH, OFFSET_LOW))
+    folder = Path(folder)
+    zero, tone = run_readings(folder / "gain_code0.txt", (ZERO, TONE))
+    trimmed_zero, trimmed_tone = run_readings(folder / "gain_trimmed.txt", (ZERO, TONE))
+    high, = run_readings(folder / "gain_offset_up.txt", (ZERO,))
+    low, = run_readings(folder / "gain_offset_down.txt", (ZERO,))
     gain = (tone - zero) / TONE_UA
     trimmed = (trimmed_tone - trimmed_zero) / TONE_UA
     if gain <= 0 or trimmed <= 0:
         raise measure.MeasureError(f"no gain: {1e3 * gain:g} and {1e3 * trimmed:g} mV/uA")
-    step = search_step(Path(folder) / "gain_code.txt")
-    code, _ = trim_code(Path(folder) / "gain_code.txt", (GAIN_TARGET / gain - 1) / step, GAIN_CODES)
+    step = search_step(folder / "gain_code.txt")
+    code, _ = trim_code(folder / "gain_code.txt", (GAIN_TARGET / gain - 1) / step, GAIN_CODES)
     return {
         "gain_mv_ua": 1e3 * gain,
         "gain_code": code,

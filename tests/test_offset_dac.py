@@ -16,10 +16,15 @@ def dac_current(weights, lsb=2.5e-9, leakage=0.0):
 
 
 def write_sweep(folder, iout, codes=CODES, idd=None):
+    """The bench's staircase: each code held until its window ends, 1 us samples."""
     idd = np.full(len(codes), 200e-9) if idd is None else idd
-    ib_core = np.full(len(codes), 1.25e-6)
-    lines = ["v-sweep iout idd ib_core"]
-    lines += [f"{c:.10e} {i:.10e} {d:.10e} {b:.10e}" for c, i, d, b in zip(codes, iout, idd, ib_core)]
+    ends = post.DAC_FIRST_END + post.DAC_HOLD * np.arange(len(codes))
+    t = np.arange(0, ends[-1] + 0.5e-6, 1e-6)
+    index = np.minimum(np.searchsorted(ends, t - 1e-9), len(codes) - 1)
+    columns = [t, np.asarray(iout)[index], np.asarray(idd)[index], np.full(len(t), 1.25e-6),
+               np.asarray(codes, dtype=float)[index]]
+    lines = ["time iout idd ib_core code"]
+    lines += [" ".join(f"{v:.10e}" for v in row) for row in zip(*columns)]
     (folder / "offset_dac.txt").write_text("\n".join(lines) + "\n")
 
 
@@ -68,7 +73,7 @@ def test_falling_transfer(tmp_path):
 
 def test_sweep_cut_short(tmp_path):
     write_sweep(tmp_path, dac_current([1, 2, 4, 8, 16, -32])[:40], codes=CODES[:40])
-    with pytest.raises(MeasureError, match="40 codes"):
+    with pytest.raises(MeasureError, match="staircase ends"):
         post.offset_dac(tmp_path)
 
 

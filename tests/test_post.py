@@ -89,12 +89,13 @@ def test_linearity_missing_tone_fails(tmp_path):
 
 
 def write_offset(folder, zero, trimmed, gain, code, step=3.3e-3, stop=None):
-    """No-tone reading, the trimmed one from OFFSET_TRIM_START, then 5 uA from OFFSET_TONE_START."""
+    """No-tone reading then 5 uA from OFFSET_TONE_START, and the trimmed run with no tone."""
     stop = post.OFFSET_STOP if stop is None else stop
     t = np.linspace(0, stop, int(stop / 0.5e-6) + 1)
-    level = np.where(t < post.OFFSET_TRIM_START + 1e-6, zero,
-                     np.where(t < post.OFFSET_TONE_START + 1e-6, trimmed, trimmed + 5 * gain))
+    level = np.where(t < post.OFFSET_TONE_START + 1e-6, zero, zero + 5 * gain)
     write(folder / "offset.txt", "time", {"scale": t, "vo": tone_reading(t, level)})
+    t = np.linspace(0, post.OFFSET_TRIMMED_STOP, int(post.OFFSET_TRIMMED_STOP / 0.5e-6) + 1)
+    write(folder / "offset_trimmed.txt", "time", {"scale": t, "vo": tone_reading(t, np.full_like(t, trimmed))})
     (folder / "offset_code.txt").write_text(f"code = {code:e}\nlsb = {step:e}\nzero = {zero:e}\n")
 
 
@@ -404,12 +405,12 @@ def test_print_figures_refuses_a_non_finite_figure_and_prints_none(capsys):
 
 
 def test_offset_drift_uses_each_temperature_gain(tmp_path):
-    t = np.linspace(0, post.OFFSET_TRIM_START, int(post.OFFSET_TRIM_START / 0.5e-6) + 1)
+    t = np.linspace(0, post.OFFSET_TONE_START, int(post.OFFSET_TONE_START / 0.5e-6) + 1)
     write(tmp_path / "offset_27.txt", "time", {"scale": t, "vo": tone_reading(t, 0.010)})
     (tmp_path / "offset_code.txt").write_text("code = -3\nlsb = 3.3e-3\nzero = 0.01\n")
     for name, trimmed, gain in (("cold", 0.002, 0.05), ("hot", -0.001, 0.04)):
         t = np.linspace(0, post.DRIFT_STOP, int(post.DRIFT_STOP / 0.5e-6) + 1)
-        level = np.where(t < post.OFFSET_TRIM_START + 1e-6, trimmed, trimmed + 5 * gain)
+        level = np.where(t < post.OFFSET_TONE_START + 1e-6, trimmed, trimmed + 5 * gain)
         write(tmp_path / f"offset_{name}.txt", "time", {"scale": t, "vo": tone_reading(t, level)})
     figures = post.offset_drift(tmp_path)
     assert figures["offset_code"] == -3

@@ -115,7 +115,7 @@ def offset_runs(tmp_path, low_at=None, missing_at=None):
         if temp == missing_at:
             continue
         case = "results_offset_low.txt" if temp == low_at else "results_offset.txt"
-        run(tmp_path, "offset", f"tt_temp_{float(temp)}", {"offset.txt": case, "offset_code.txt": "results_offset_code.txt"})
+        run(tmp_path, "offset", f"tt_temp_{float(temp)}", {"offset.txt": case, "offset_code.txt": "results_offset_code.txt", "offset_trimmed.txt": "results_offset_trimmed.txt"})
 
 
 def test_gain_from_the_two_readings(tmp_path):

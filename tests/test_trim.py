@@ -9,12 +9,15 @@ from test_post import tone_reading, write
 ZERO, GAIN, TRIMMED_GAIN, TRIMMED_ZERO, DAC_HIGH, DAC_LOW = 0.002, 0.0385, 0.0431, 0.0021, 0.0950, -0.0950
 
 
-def write_run(folder, code=12, step=0.01, stop=trim.OFFSET_LOW):
-    t = np.linspace(0, stop, int(stop / 0.5e-6) + 1)
-    ends = [trim.ZERO, trim.TONE, trim.TRIMMED_TONE, trim.TRIMMED_ZERO, trim.OFFSET_HIGH, np.inf]
-    levels = [ZERO, ZERO + 5 * GAIN, TRIMMED_ZERO + 5 * TRIMMED_GAIN, TRIMMED_ZERO, DAC_HIGH, DAC_LOW]
-    level = np.select([t < end + 1e-6 for end in ends], levels)
-    write(folder / "gain_trim.txt", "time", {"scale": t, "vo": tone_reading(t, level)})
+def write_run(folder, code=12, step=0.01, stop=trim.TONE):
+    def reading(name, first, second, end):
+        t = np.linspace(0, end, int(end / 0.5e-6) + 1)
+        level = np.where(t < trim.ZERO + 1e-6, first, second)
+        write(folder / name, "time", {"scale": t, "vo": tone_reading(t, level)})
+    reading("gain_code0.txt", ZERO, ZERO + 5 * GAIN, stop)
+    reading("gain_trimmed.txt", TRIMMED_ZERO, TRIMMED_ZERO + 5 * TRIMMED_GAIN, trim.TONE)
+    reading("gain_offset_up.txt", DAC_HIGH, DAC_HIGH, trim.ZERO)
+    reading("gain_offset_down.txt", DAC_LOW, DAC_LOW, trim.ZERO)
     (folder / "gain_code.txt").write_text(f"code = {code:e}\nlsb = {step:e}\ngain = {GAIN:e}\n")
 
 
@@ -41,6 +44,6 @@ def test_gain_code_is_clipped(tmp_path):
 
 
 def test_gain_short_run_fails(tmp_path):
-    write_run(tmp_path, stop=30e-3)
+    write_run(tmp_path, stop=12e-3)
     with pytest.raises(MeasureError, match="ends at"):
         trim.gain_figures(tmp_path)

@@ -22,7 +22,10 @@ to 85 C and draws about 30 uA.
 - reference tone coupled on chip, driven through 10 kohm at any DC level
   from 0.5 to 2.5 V
 - pseudo-differential output into an ADC (OUT against the zero level VZ)
-- no clocked logic: EN is a static enable
+- offset and gain trims, 6 and 5 bits at logic levels of a 1.2 V supply, that
+  bring the offset within a fraction of an LSB and the gain to 43.0 mV/uA
+  within 1% at every process corner
+- no clocked logic: EN is a static enable, and the trim inputs are static
 - a Verilog-A model of the channel that agrees with the transistors within
   0.22% and 0.61 degrees at typical
 
@@ -56,12 +59,16 @@ into the VZ follower. The 200 Hz filter removes the 40 kHz product term.
 | REF | input | 200 mV peak, DC level 0.5 to 2.5 V | reference tone in phase with the photodiode tone, through 10 kohm |
 | OUT | output | VZ + 44 mV per uA peak at typical | detected output |
 | VZ | output | about 0.6 V | zero level, read as OUT minus VZ |
+| VDDD | supply | 1.08 to 1.32 V | logic supply; the trim inputs switch against it |
+| OFFSET[5:0] | input | CMOS to VDDD | offset trim code, two's complement |
+| GAIN[4:0] | input | CMOS to VDDD | gain trim code, two's complement |
 
 ## Operating conditions
 
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
 | Supply VDD | 3.0 | 3.3 | 3.6 | V |
+| Logic supply VDDD | 1.08 | 1.2 | 1.32 | V |
 | Temperature | -40 | 27 | 85 | C |
 | DC photocurrent | 20 | 200 | 400 | uA |
 | Tone amplitude | 0.5 | | 10 | uA peak |
@@ -197,6 +204,26 @@ impedance, so the ADC's load sets their level (VSS through 10 Mohm). The
 same holds through a supply ramp with EN tied high until each amplifier's
 own bias is up.
 
+**Trims.** The offset code adds a signed current at the multiplier's
+output, 2.65 nA a step (3.95 mV at OUT and 0.090 uA of tone at typical), and
+follows the multiplier's bias, so a trim made at 27 C holds over
+temperature as the offset itself moves. The gain code changes R_L by 0.96%
+a step, from -15.4% to +14.4%. Both codes are two's complement, and code 0
+is the untrimmed part that the tables above describe. The trims are found
+with the part at its operating DC photocurrent and REF present:
+
+1. Power up with the register held in reset while VDDD ramps, raise EN and
+   wait 10 ms.
+2. With no tone, read OUT minus VZ over whole tone periods. The offset code
+   is minus the reading over 3.95 mV, rounded and clipped to -32..31.
+3. At 27 C, add a 5 uA tone in phase with REF and read again. The gain code
+   is (43.0 mV/uA over the measured gain, minus 1) over 0.0096, rounded and
+   clipped to -16..15.
+
+VDD and VDDD may come up in either order. While VDDD is below its good
+threshold (0.79 to 0.96 V) or EN is low, both trims sit at code 0, and no
+current flows from VDD into VDDD in any state.
+
 **DC steps.** A fast step of the DC photocurrent pushes IPD up until the
 clamp takes the extra current, at 2.2 to 2.6 V and at least 0.68 V below
 VDD, and the reading recovers within 2% in at most 5.12 ms over the
@@ -207,8 +234,8 @@ moves at most 0.57% between 20 and 400 uA.
 
 - Only mult_core is drawn and extracted. The other blocks are schematics with
   estimated wire loads, and there is no top-level layout, pad ring or ESD.
-- Offset and gain trim and a second tone channel are later work. The offset
-  figures are before trim.
+- The serial register that drives the trim inputs, and a second tone
+  channel, are later work.
 - Supply rejection is simulated only for 20 kHz ripple in phase with the
   reference, the case that reads as tone. Substrate coupling, ageing and
   the photodiode's own noise are not simulated. The noise figure is an

@@ -921,7 +921,185 @@ repair of DR10, sample 13 at fast_hot stopped in its no-tone transient
 4ee10ce all 30 samples at both corners ran, and `make crossings` ended
 without a failure.
 
-## lpf gain trim
+## Trims
+
+The offset and gain trims sit behind eleven level shifters that bring the
+register's bits from VDDD to VDD. The offset DAC adds a signed current at
+IOUT, and the gain trim changes R_L in lpf. Code 0 of both trims is the
+circuit that the specification's rows judge, so every bench except the trim
+benches runs with its trim inputs held low through 2 kohm. The sections below
+take the blocks in signal order.
+
+### Level shifters and VDDD-good detector
+
+Each trim bit crosses from VDDD to VDD through one level_up, a static
+single-ended shifter. Its input NMOS pulls node X down against a PMOS
+pull-up of a few nA whose gate is PB, and OUT is NOR(X, OKB). The input
+drives a gate only, so no current can flow from VDD into VDDD in any state.
+One vddd_good is shared by all eleven shifters. It holds the PMOS diode on
+PB (bias_ref's IB_TRIM sink), senses VDDD with a long NMOS against a PB
+pull-up, and raises OKB while VDDD is low, while EN is low or while the
+bias is absent. With OKB high every output is low and the trims fall back
+to code 0.
+
+| Cell | Port | Direction | Description |
+|---|---|---|---|
+| level_up | IN | input | trim bit at VDDD levels, gate only |
+| level_up | PB | input | pull-up gate line from vddd_good |
+| level_up | OKB | input | high holds OUT low |
+| level_up | OUT | output | trim bit at VDD levels, high when set |
+| vddd_good | VDDD | input | logic supply, sensed by a gate only |
+| vddd_good | EN | input | low holds OKB high |
+| vddd_good | PB | bias | IB_TRIM of bias_ref, about 13 nA at tt with EN high, pulled to VDD with EN low |
+| vddd_good | OKB | output | high while VDDD is below its threshold, EN is low or the bias is absent |
+
+The input NMOS (w 1u, l 1u) has a wide margin over the pull-up, a quarter
+of the diode. At ss, 3.6 V and -40 C with 1.08 V on its gate it would carry
+about 14 uA with its drain at VDD/2, against 3.5 nA from the pull-up, so X
+sits within 0.1 mV of VSS with the bit set. We found these figures in a
+scratch DC run with a copy of the device. The shifter's input threshold is
+where the two currents meet, 0.34 to 0.59 V over the corners.
+
+We set the VDDD sense threshold with the overdrive rather than with Vt
+alone. XMs is w 0.5u, l 120u, so the 13 nA from PB needs some 0.2 V of
+overdrive at tt. The beta multiplier's current falls at cold and rises when
+hot, which moves the overdrive against Vt's drift. The threshold spans
+0.79 to 0.96 V over the corners and crossings, while the shifters' input
+thresholds, set by Vt at a nearly fixed current, span 0.34 to 0.59 V. The second stage pulls T high with an eighth of the
+diode, half a shifter's pull-up, so that when the bias comes up on a VDD
+ramp T rises after the X nodes and OKB falls only once they have settled.
+OKB is NAND(T, EN), so with EN low it is high whatever T does.
+
+With EN low, PB is at VDD and every pull-up is off. A shifter with IN low
+then leaves X floating, but its NOR has XMpo (gate OKB, high) in series
+with the X-driven PMOS, so no path from VDD to VSS exists whatever X does.
+Likewise S and T in vddd_good may float with VDDD absent, and the NAND's
+EN-driven NMOS cuts its only path.
+
+#### Results
+
+The level_up bench runs bias_ref with EN tied to VDD, one vddd_good and
+eleven level_up with the pattern 10110010110 on their inputs (bit 0 first),
+each input switched to VDDD or VSS through 2 kohm. Three transients check the
+outputs over a 50 us window at each of seven settled points: VDD ramped over
+1 ms and then VDDD over 100 us (VDDD absent, then up), VDDD first and then VDD
+(one point), and VDD up with VDDD at 0 V, then held at 0.65 V, then up, then
+with the pattern flipped to its complement. The 0.65 V hold lies above every
+shifter's input threshold and below every VDDD threshold, so it is the point
+that needs the OKB gate. Two DC sweeps give the thresholds. settle_us is the
+longest time from the end of a supply ramp or of the pattern flip until
+every output is right.
+
+These are `signoff sim signoff/detector.toml level_up --corner CORNER` and
+`signoff sim sweeps/crossings.toml level_up --corner CROSSING` at commit
+dcacb6e, schematic. The level shifters' hard case (ss, 3.6 V, -40 C, VDDD
+1.08 V) is the crossing ss_3v6_cold_wcs.
+
+| Corner | wrong_bits | threshold_v | vddd_threshold_v | shifter_na | settle_us |
+|---|---|---|---|---|---|
+| tt | 0 | 0.467 | 0.871 | 4.21 | 6.9 |
+| slow_cold | 0 | 0.585 | 0.915 | 3.38 | 7.9 |
+| fast_hot | 0 | 0.349 | 0.843 | 5.40 | 5.9 |
+| ss_3v6_cold_wcs | 0 | 0.585 | 0.917 | 3.46 | 12.2 |
+| ss_3v0_cold_bcs | 0 | 0.593 | 0.957 | 4.54 | 7.5 |
+| ff_3v0_hot_bcs | 0 | 0.349 | 0.839 | 5.28 | 5.1 |
+| ff_3v6_hot_wcs | 0 | 0.337 | 0.789 | 4.05 | 8.3 |
+
+All 77 checked outputs are right at every corner and crossing. A shifter
+with its bit set draws at most 5.4 nA from VDD (fast_hot), against 20 nA
+allowed. vddd_ua reads 12 to 15 pA (1.2e-5 to 1.5e-5 uA), which is the
+bench's own off switches (1 Tohm each); the cells draw less from VDDD once
+settled, and some 4 nA while VDDD ramps and charges the input gates.
+
+In a scratch copy of the bench (not part of the project) with EN driven
+low and a 0 V source in the VDD line of vddd_good and the eleven shifters,
+these cells drew 0.58 / 0.0007 / 0.10 nA at tt / slow_cold / fast_hot with
+VDDD absent, at 0.65 V and up, in both patterns. The tt figure is the
+pull-ups' leakage at zero gate drive, about 40 pA a shifter, and it stays
+far below the 1 uA standby row. In the same copy with EN tied to VDD, the
+largest 1 us mean of their VDD current was 0.24 / 0.60 / 0.09 uA through the
+VDD ramp with VDDD already up, so they add little to the supply ramp row. It
+was 6 to 13 uA just after VDDD ramps up with VDD present, and 10 to 17 uA
+just after the pattern flips, because X and OKB cross the middle slowly
+and each NOR conducts for a few microseconds. These scratch runs were made
+on the devices of af3f47b, which dcacb6e keeps unchanged.
+
+Not run: mismatch samples, VDDD falling while VDD is up, the trims' DACs
+as loads on OUT, and the VDD current with EN low in a project bench. The
+detector has no hysteresis, so a VDDD ramp with noise around its threshold
+can toggle OKB, which only moves the trims between their code and code 0
+until VDDD is up.
+
+#### Failures met in level_up and vddd_good
+
+**Sense threshold at typical.** The first sense device, w 0.5u l 80u,
+flipped at 0.81 V at tt, 0.87 V at slow_cold and 0.90 V at ss_3v0_cold_bcs.
+We lengthened it to l 120u, which gave 0.87 V at tt and at most 0.96 V at
+the crossings, still 0.12 V under the lowest VDDD.
+
+**A bench that could not see the gate.** The first bench checked the
+outputs only with VDDD at 0 V or fully up. With VDDD at 0 V every input is
+at 0 V, so a shifter reads 0 with or without OKB, and a scratch copy of
+level_up with both OKB gates tied to VSS still passed. The VDDD-absent run
+now holds VDDD at 0.65 V for 200 us, and the same scratch copy gives
+wrong_bits = 6 at tt.
+
+**PWL time points.** A ramp that starts at t = 0 repeats the PWL's first
+time point, which ngspice only warns about. Every ramp now starts at 10 us
+or later.
+
+### Offset DAC
+
+The offset DAC adds a signed current into IOUT, where mult_core's own offset current appears, so a code moves OUT through R_L like an offset of the opposite sign. The current is derived from IB_CORE, so the trim follows the tail current, and with it the offset, over process and temperature. With EN low, IB_CORE falls to VSS and the DAC carries no current.
+
+| Port | Description |
+|---|---|
+| IB | IB_CORE, gate load only |
+| IOUT | mult_core output, near VZ |
+| B5 to B0 | two's complement code at VDD levels, B5 the sign |
+
+#### Circuit
+
+A stack of eight NMOS (w=1.1u, l=16u) on IB copies the core bias at about a thirtieth, 42 nA at tt. Its devices have the length of mult_core's tail-bias diode, so the copy tracks it. A single w=0.5u l=50u copy did not (below). The copy feeds a one-unit PMOS reference, and the units of an M-2M ladder (after K. Bult and G. Geelen, "An inherently linear and compact MOST-only current division technique", IEEE JSSC, 1992) share its gate. The ladder has one unit per leg and two in parallel per rung, with every bulk on VDD, so series and parallel units compose exactly. The whole ladder is two units against the reference's one, so it carries twice the copy (85 nA, 32 LSB) and splits it into legs of 16, 8, 4, 2 and 1 LSB plus a 1 LSB terminator. Every unit is w=2u l=32u.
+
+The code is two's complement, but the DAC steers sign and magnitude. B5 sends every leg either to the positive side (U) or to the negative side (V). On the positive side a leg goes to IOUT when its bit is set. On the negative side it goes to SD, the diode of a 1:1 NMOS mirror (w=1u l=16u) that sinks from IOUT, when its bit is clear, and the terminator joins it. A negative code is then its low bits inverted plus one LSB, which is its magnitude. The other switch of each pair goes to VSS, so no node between two switches is ever left floating. The mirror's gate is clamped to VSS while B5 is low, so at code 0 nothing reaches IOUT but the off switches' leakage. mult_core's output mirror diode A could take the negative current directly, but A is inside the drawn cell, so the DAC uses a mirror of its own rather than adding a port to mult_core.
+
+The supply current is three copies, about 127 nA at tt, independent of the code.
+
+#### LSB and range
+
+IB_CORE comes out within 3% of 1.25 uA at all three corners of the lock, because the constant-overdrive bias absorbs the process and supply shifts together with the temperature. The DAC's LSB is therefore nearly the same at every corner, while the tone equivalent of one nA at IOUT is not (0.0338, 0.0285 and 0.0394 uA/nA at tt, slow_cold and fast_hot). The binding corner for the range is slow_cold. At least 2.0 uA of tone at 31 LSB needs 2.26 nA there, so the LSB is sized at about 2.6 nA (0.090 uA of tone at tt). The 1.6 nA that the architecture's Offset trim section names would reach only about 1.4 uA of tone at slow_cold.
+
+At tt alone the LSB follows IB_CORE over temperature. With the first version of the block, at -40 C IB_CORE was 1.684 uA and the LSB 3.373 nA, and at 85 C 0.966 uA and 1.980 nA, a ratio that moves by about 2%. The copy and the ladder units are unchanged since.
+
+#### Results
+
+The offset_dac bench holds IOUT at 1.2 V, feeds mult_core's tail-bias diode from an ideal 1.25 uA and steps the code from -32 to 31 in a transient, one code every 40 us after a 300 us start. Each code is read over the last 10 us of its hold. Figures from `signoff sim signoff/detector.toml offset_dac --corner CORNER` on the tree of the trim landing (schematic):
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| lsb_na (end-point fit) | 2.645 | 2.613 | 2.677 |
+| dnl_lsb (limit 0.5) | 0.169 | 0.169 | 0.174 |
+| nonmonotonic | 0 | 0 | 0 |
+| range_pos_na | 81.86 | 80.88 | 82.83 |
+| range_neg_na | -84.78 | -83.75 | -85.80 |
+| zero_pa | 0.004 | -0.0006 | 5.93 |
+| supply_na | 126.6 | 125.1 | 128.2 |
+
+The leakage at code 0 is 0.0023 LSB at fast_hot, against the limit of 0.1 LSB. In the channel the offset DAC's reach at the trimmed gain is a row of the gain_trim bench (below). The planted fault (the bit-weight patch under tests/faults, B3 and B4 swapped at the switches) applied to a scratch copy of the tree gives dnl_lsb = 16.0 at tt.
+
+Not run on the DAC alone: mismatch samples and the crossings' temperatures beyond the corners. The DAC in the channel, with mismatch, is in "Trims in the channel" below.
+
+#### Failures met in offset_dac
+
+- A single long copy (w=0.5u, l=64u, then 50u) gave an LSB per uA of IB_CORE of 1.92, 2.09 and 2.21 at slow_cold, tt and fast_hot. The stack of l=8u devices holds it within 2%.
+- First sized for 2.04 nA at tt, assuming that the LSB would rise by some 46% at slow_cold as the core bias does at -40 C. At slow_cold it was 1.92 nA, 1.69 uA of tone, because the bias moves little across the corners of the lock. The LSB was raised to about 2.6 nA.
+- The mirror was first w=1u l=16u a device. In the offset bench's samples the negative codes then missed by up to 0.07 uA of tone after the search (code -6, where the nominal step left 0.017 uA), while the positive codes landed within 0.004 uA of the nominal step's prediction. At 128 um2 a device (w=4u l=32u) its mismatch is about a third of that. The residual at code -6 was still 0.054 uA, so the copy stack and the ladder units went to four times their area too (w=1.1u l=16u and w=2u l=32u, the same ratios), which moved the LSB from 2.55 to 2.65 nA.
+- The first block was a plain two's complement DAC: a 32 LSB leg through the mirror against the sum of the others. In the offset bench's 30 mismatch samples, the samples whose search gave a negative code missed by 0.05 to 0.10 uA of tone after the trim (0.6 to 1.2 LSB), where the positive codes landed within half an LSB: code -1 is -32 + 31, so it hangs on the match of the 32 LSB leg and its mirror to the other legs. The sign and magnitude steering puts small codes on small legs.
+- The DC sweep of the first bench accepted false operating points (the ladder off) at some codes, with long ladder units and then with the series switches of the sign and magnitude steering. The bench now steps the code in a transient.
+- With bias_ref in the bench the staircase stopped with "timestep too small" at its bit edges, and with an ideal bias at 1 us steps it still stopped at the first edge, on IB_CORE. The bench takes an ideal bias and at most 0.1 us a step (37 s for the three corners).
+
+### Gain trim on R_L
 
 R_L is a chain of rppd segments from IOUT to VZ: a fixed part, then
 segments of 16, 8, 4, 2 and 1 steps. The 16-step segment is in the chain
@@ -1000,184 +1178,57 @@ at 1.5 V reached 0.997% at slow_cold, too close to the 1% bound. At w 40u it
 is 0.980%, and the fixed part was lengthened by 0.28 um to take the lower
 code-0 resistance.
 
-The hd3 bench (`--schematic`, tt) runs with the new block and reads
--49.3 dBc. The supply bench at tt (`--schematic`) reads 29.84 uA and
-219.1 mV at 5 uA, run on a copy of b44e304 whose Xbias line passes the
-IB_TRIM net, which this commit's detector.spice lacks. No other channel
-bench, no crossing and no mismatch run was made with the trim. The mult_gain
-bench still instantiates lpf with its old four ports and does not run until
-its instance is updated, and the planted fault of the swapped signal inputs
-carries the old Xlpf line as context, so its patch no longer applies.
+### Trims in the channel
 
-## level_up and vddd_good
+In the top cell the eleven shifters and vddd_good sit on their own 0 V
+supply probe (Vdd_trim), with the offset DAC and lpf's inverters. The DAC
+copies IB_CORE, the gate of mult_core's tail mirror, and adds its current at
+IOUT. Every trim input and VDDD carries 50 fF of wire from the register's
+side of the block. Every channel bench drives VDDD from the corner's vddd and
+the eleven inputs from sources behind 2 kohm (benches/harness.spice,
+trim_inputs), at code 0 unless the bench is a trim bench. The start bench
+sets every input high instead, so that the standby row sees the largest
+count of set bits.
 
-Each trim bit crosses from VDDD to VDD through one level_up, a static
-single-ended shifter. Its input NMOS pulls node X down against a PMOS
-pull-up of a few nA whose gate is PB, and OUT is NOR(X, OKB). The input
-drives a gate only, so no current can flow from VDD into VDDD in any state.
-One vddd_good is shared by all eleven shifters. It holds the PMOS diode on
-PB (bias_ref's IB_TRIM sink), senses VDDD with a long NMOS against a PB
-pull-up, and raises OKB while VDDD is low, while EN is low or while the
-bias is absent. With OKB high every output is low and the trims fall back
-to code 0.
+The offset search runs inside each mismatch sample of the offset bench. A
+first 16.1 ms run gives the no-tone reading at 10.1 ms and the 5 uA reading
+6 ms later. The deck then takes the code that cancels the no-tone reading
+with the DAC's nominal step at OUT (3.95 mV, 2.645 nA through R_L at tt),
+sets it on the trim inputs and runs a second 10.1 ms transient from power-up,
+whose no-tone reading divided by the first run's gain is offset_trimmed.
+ngspice keeps the sample's mismatch across the two runs, since no reset
+comes between them. The post recomputes the code from the written reading
+and fails the run if the deck applied another one. The gain search is the
+command bench gain_trim (lunartone/trim.py with benches/gain_trim.sp) at
+each corner's process and passives, at 27 C and 3.3 V: a run at code 0 gives
+the gain at 5 uA, the code is (43.0 mV/uA over it, minus 1) over the gain
+step (0.9595%, from the gain_dac bench at tt), a second run gives the trimmed
+gain, and two more runs at offset codes +31 and -32 give the offset DAC's
+reach in uA of tone at the trimmed gain.
 
-| Cell | Port | Direction | Description |
-|---|---|---|---|
-| level_up | IN | input | trim bit at VDDD levels, gate only |
-| level_up | PB | input | pull-up gate line from vddd_good |
-| level_up | OKB | input | high holds OUT low |
-| level_up | OUT | output | trim bit at VDD levels, high when set |
-| vddd_good | VDDD | input | logic supply, sensed by a gate only |
-| vddd_good | EN | input | low holds OKB high |
-| vddd_good | PB | bias | IB_TRIM of bias_ref, about 16 nA with EN high, pulled to VDD with EN low |
-| vddd_good | OKB | output | high while VDDD is below its threshold, EN is low or the bias is absent |
+**Codes stepped inside a run.** The first decks stopped the run after the
+search, changed the trim sources with alter and resumed. A third of the
+offset samples, and the gain search at times, then stopped with "timestep too
+small" at the step, where each shifter's output switches in nanoseconds. A
+2 us ramp on the sources, started 5 us after the stop, did not help. Each
+code now gets a run of its own from power-up, as a part would start after
+its trim, at some 10 ms of transient more a sample.
 
-The input NMOS (w 1u, l 1u) has a wide margin over the pull-up, a quarter
-of the diode. At ss, 3.6 V and -40 C with 1.08 V on its gate it would carry
-about 14 uA with its drain at VDD/2, against 3.5 nA from the pull-up, so X
-sits within 0.1 mV of VSS with the bit set. We found these figures in a
-scratch DC run with a copy of the device. The shifter's input threshold is
-where the two currents meet, 0.34 to 0.59 V over the corners.
+**Transient stops in the channel.** With the trim cells in the top cell,
+transients that had run at a 1 us step stopped with "timestep too small" at
+the ns edges of bias_ref's FAST and of restore's PRE (1.2 to 1.6 ms after
+EN), in up to half of the 30 offset samples and at several corners of the
+linearity, settle and dcstep benches, at 2 us and at 1 us steps alike. On
+single failing samples we ran the deck without the DAC (it ran), with the
+DAC fed from a bias of its own (it stopped), with a single copy device, with
+ten times the wire loads in the DAC, with rshunt, cshunt, vntol, abstol and
+gmin options, with trapezoidal integration, and with 2 pF on the FAST and
+PRE nets. Only trtol=1 (from ngspice's default of 7), which takes the
+truncation error seven times more seriously and so shortens the steps up to
+an edge, ran every failing sample we tried. signoff's [spice] options now
+carry it for every bench. The photodiode junction lost its 20 ohm series
+resistance at the same time, because with it the nominal offset run stopped
+at the PRE edge at 1 us and 2 us, and it ran without. No junction in the
+benches ever conducts forward, so the resistance carried no current that
+matters.
 
-We set the VDDD sense threshold with the overdrive rather than with Vt
-alone. XMs is w 0.5u, l 120u, so the 16 nA from PB needs some 0.2 V of
-overdrive at tt. The beta multiplier's current falls at cold and rises when
-hot, which moves the overdrive against Vt's drift. The threshold spans
-0.79 to 0.96 V over the corners and crossings, while the shifters' input
-thresholds, set by Vt at a nearly fixed current, span 0.34 to 0.59 V. The second stage pulls T high with an eighth of the
-diode, half a shifter's pull-up, so that when the bias comes up on a VDD
-ramp T rises after the X nodes and OKB falls only once they have settled.
-OKB is NAND(T, EN), so with EN low it is high whatever T does.
-
-With EN low, PB is at VDD and every pull-up is off. A shifter with IN low
-then leaves X floating, but its NOR has XMpo (gate OKB, high) in series
-with the X-driven PMOS, so no path from VDD to VSS exists whatever X does.
-Likewise S and T in vddd_good may float with VDDD absent, and the NAND's
-EN-driven NMOS cuts its only path.
-
-### Results
-
-The level_up bench runs bias_ref with EN tied to VDD, one vddd_good and
-eleven level_up with the pattern 10110010110 on their inputs (bit 0 first),
-each input switched to VDDD or VSS through 2 kohm. Three transients check the
-outputs over a 50 us window at each of seven settled points: VDD ramped over
-1 ms and then VDDD over 100 us (VDDD absent, then up), VDDD first and then VDD
-(one point), and VDD up with VDDD at 0 V, then held at 0.65 V, then up, then
-with the pattern flipped to its complement. The 0.65 V hold lies above every
-shifter's input threshold and below every VDDD threshold, so it is the point
-that needs the OKB gate. Two DC sweeps give the thresholds. settle_us is the
-longest time from the end of a supply ramp or of the pattern flip until
-every output is right.
-
-These are `signoff sim signoff/detector.toml level_up --corner CORNER` and
-`signoff sim sweeps/crossings.toml level_up --corner CROSSING` at commit
-dcacb6e, schematic. The level shifters' hard case (ss, 3.6 V, -40 C, VDDD
-1.08 V) is the crossing ss_3v6_cold_wcs.
-
-| Corner | wrong_bits | threshold_v | vddd_threshold_v | shifter_na | settle_us |
-|---|---|---|---|---|---|
-| tt | 0 | 0.467 | 0.871 | 4.21 | 6.9 |
-| slow_cold | 0 | 0.585 | 0.915 | 3.38 | 7.9 |
-| fast_hot | 0 | 0.349 | 0.843 | 5.40 | 5.9 |
-| ss_3v6_cold_wcs | 0 | 0.585 | 0.917 | 3.46 | 12.2 |
-| ss_3v0_cold_bcs | 0 | 0.593 | 0.957 | 4.54 | 7.5 |
-| ff_3v0_hot_bcs | 0 | 0.349 | 0.839 | 5.28 | 5.1 |
-| ff_3v6_hot_wcs | 0 | 0.337 | 0.789 | 4.05 | 8.3 |
-
-All 77 checked outputs are right at every corner and crossing. A shifter
-with its bit set draws at most 5.4 nA from VDD (fast_hot), against 20 nA
-allowed. vddd_ua reads 12 to 15 pA (1.2e-5 to 1.5e-5 uA), which is the
-bench's own off switches (1 Tohm each); the cells draw less from VDDD once
-settled, and some 4 nA while VDDD ramps and charges the input gates.
-
-In a scratch copy of the bench (not part of the project) with EN driven
-low and a 0 V source in the VDD line of vddd_good and the eleven shifters,
-these cells drew 0.58 / 0.0007 / 0.10 nA at tt / slow_cold / fast_hot with
-VDDD absent, at 0.65 V and up, in both patterns. The tt figure is the
-pull-ups' leakage at zero gate drive, about 40 pA a shifter, and it stays
-far below the 1 uA standby row. In the same copy with EN tied to VDD, the
-largest 1 us mean of their VDD current was 0.24 / 0.60 / 0.09 uA through the
-VDD ramp with VDDD already up, so they add little to the supply ramp row. It
-was 6 to 13 uA just after VDDD ramps up with VDD present, and 10 to 17 uA
-just after the pattern flips, because X and OKB cross the middle slowly
-and each NOR conducts for a few microseconds. These scratch runs were made
-on the devices of af3f47b, which dcacb6e keeps unchanged.
-
-Not run: mismatch samples, VDDD falling while VDD is up, the trims' DACs
-as loads on OUT, and the VDD current with EN low in a project bench. The
-detector has no hysteresis, so a VDDD ramp with noise around its threshold
-can toggle OKB, which only moves the trims between their code and code 0
-until VDDD is up.
-
-### Design notes of level_up and vddd_good
-
-**Sense threshold at typical.** The first sense device, w 0.5u l 80u,
-flipped at 0.81 V at tt, 0.87 V at slow_cold and 0.90 V at ss_3v0_cold_bcs.
-We lengthened it to l 120u, which gave 0.87 V at tt and at most 0.96 V at
-the crossings, still 0.12 V under the lowest VDDD.
-
-**A bench that could not see the gate.** The first bench checked the
-outputs only with VDDD at 0 V or fully up. With VDDD at 0 V every input is
-at 0 V, so a shifter reads 0 with or without OKB, and a scratch copy of
-level_up with both OKB gates tied to VSS still passed. The VDDD-absent run
-now holds VDDD at 0.65 V for 200 us, and the same scratch copy gives
-wrong_bits = 6 at tt.
-
-**PWL time points.** A ramp that starts at t = 0 repeats the PWL's first
-time point, which ngspice only warns about. Every ramp now starts at 10 us
-or later.
-
-## offset_dac
-
-The offset DAC adds a signed current into IOUT, where mult_core's own offset current appears, so a code moves OUT through R_L like an offset of the opposite sign. The current is derived from IB_CORE, so the trim follows the tail current, and with it the offset, over process and temperature. With EN low, IB_CORE falls to VSS and the DAC carries no current.
-
-| Port | Description |
-|---|---|
-| IB | IB_CORE, gate load only |
-| IOUT | mult_core output, near VZ |
-| B5 to B0 | two's complement code at VDD levels, B5 the sign |
-
-### Circuit
-
-A stack of eight NMOS (w=0.55u, l=8u) on IB copies the core bias at about a thirtieth, 40.5 nA at tt. Its devices have the length of mult_core's tail-bias diode, so the copy tracks it. A single w=0.5u l=50u copy did not (below). The copy feeds a PMOS reference of two units in series, and the units of an M-2M ladder (after K. Bult and G. Geelen, "An inherently linear and compact MOST-only current division technique", IEEE JSSC, 1992) share its gate. The ladder has one unit per leg and two in parallel per rung, with every bulk on VDD, so series and parallel units compose exactly. The whole ladder is two units against the reference's half unit, so it carries four times the copy (162 nA) and splits it into legs of 32, 16, 8, 4, 2 and 1 LSB plus a 1 LSB terminator. Every unit is w=1u l=16u.
-
-Each leg is steered by a pair of PMOS switches, to IOUT when its bit is set and to VSS otherwise. A dumping leg's drain sits about 1.27 V above VSS (a PMOS Vgs with its body effect at VDD), close to IOUT, so the legs see similar drain voltages either way. The terminator runs through an always-on switch of the same kind. The 32 LSB leg goes instead to a 1:1 NMOS mirror (w=1u l=16u) whose output sinks from IOUT, so code -1 is -32 + 31. Its gate is clamped to VSS while B5 is low, so at code 0 nothing reaches IOUT but the off switches' leakage. mult_core's output mirror diode A could take this current directly, but A is inside the drawn cell, so the DAC uses a mirror of its own rather than adding a port to mult_core.
-
-The supply current is five copies, about 203 nA at tt, independent of the code. We chose the half-unit reference for this reason. With a one-unit reference the ladder carries twice the copy, and the same LSB costs 96 LSB of supply current (about 244 nA at tt) against 80.
-
-### LSB and range
-
-IB_CORE comes out within 3% of 1.25 uA at all three corners of the lock, because the constant-overdrive bias absorbs the process and supply shifts together with the temperature. The DAC's LSB is therefore nearly the same at every corner, while the tone equivalent of one nA at IOUT is not (0.0338, 0.0285 and 0.0394 uA/nA at tt, slow_cold and fast_hot). The binding corner for the range is therefore slow_cold. At least 2.0 uA of tone at 31 LSB needs 2.26 nA there. The LSB is sized at 2.54 nA at tt (0.086 uA of tone) to leave about 12% of margin at slow_cold. The 1.6 nA that the architecture's Offset trim section names would reach only about 1.4 uA of tone at slow_cold.
-
-At tt alone the LSB follows IB_CORE over temperature. At -40 C IB_CORE is 1.684 uA and the LSB 3.373 nA, and at 85 C they are 0.966 uA and 1.980 nA. The ratio (2.00, 2.02 and 2.05 nA per uA) moves by about 2%.
-
-### Results
-
-DC bench of the DAC alone (benches/offset_dac.sp), schematic, IOUT held at 1.2 V, run as `signoff sim signoff/detector.toml offset_dac --corner CORNER` at e0426db.
-
-| Figure | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| lsb_na (end-point fit) | 2.538 | 2.556 | 2.571 |
-| dnl_lsb (limit 0.5) | 0.181 | 0.202 | 0.165 |
-| nonmonotonic | 0 | 0 | 0 |
-| range_pos_na | 78.91 | 79.48 | 79.91 |
-| range_neg_na | -80.99 | -81.52 | -82.05 |
-| zero_pa | 0.008 | -0.0005 | 6.46 |
-| supply_na | 202.7 | 204.2 | 205.4 |
-| ib_core_na | 1256.9 | 1284.6 | 1252.1 |
-| range as tone, +31 codes (uA) | 2.66 | 2.26 | 3.14 |
-
-The leakage at code 0 is 0.0025 LSB at fast_hot, against the limit of 0.1 LSB. The largest step error is always at the step from -1 to 0, where the 32 LSB sink meets the sum of the other legs. Each leg takes about 0.6% less than half of its node's current, so the lower bits weigh slightly more than their binary share. This is systematic and the same at every corner.
-
-The same bench with `--at viout=1.0,1.5,1.8` at tt gives dnl_lsb of 0.237, 0.153 and 0.156, and at slow_cold 0.266, 0.152 and 0.155. With `--at temp=-40,85` at tt it gives 0.193 and 0.176. With EN low (`--at enable=0` at tt) the DC sweep gives false operating points at five codes, because every node of the DAC floats. A 2 ms transient from a scratch copy of that deck, at codes -25 and 3, ends with under 4 pA at IOUT and 0.6 nA from the DAC's supply.
-
-The planted fault (the bit-weight patch under tests/faults, B3 and B4 swapped at the switches) was applied to a scratch copy of the tree and run at tt. It gives dnl_lsb = 16.03 and two non-monotonic steps.
-
-Not run: mismatch samples of the DAC, the DAC in the channel (the trimmed offset bench), and the crossings.
-
-### Design failures met
-
-- A single long copy (w=0.5u, l=64u, then 50u) gave an LSB per uA of IB_CORE of 1.92, 2.09 and 2.21 at slow_cold, tt and fast_hot. The stack of l=8u devices holds it within 2%.
-- First sized for 2.04 nA at tt, assuming that the LSB would rise by some 46% at slow_cold as the core bias does at -40 C. At slow_cold it was 1.92 nA, 1.69 uA of tone, because the bias moves little across the corners of the lock. The LSB was raised to 2.54 nA.
-- Bits that ramp between codes in the DC sweep, meant to help convergence, made it worse. Part way through a ramp both switches of a leg are off, and gmin and source stepping failed. The bench steps the bits at once.
-- With l=32u ladder units, the DC sweep at IOUT 1.0 V and 1.8 V accepted false operating points with the ladder off (G near VDD, only the copy's 40 nA from VDD), even from a fresh `op`. The result was dnl_lsb of 23 to 25. The units stay at l=16u, where none was seen. The post now fails a run whose supply at any code is more than 2% off the median.
