@@ -273,7 +273,8 @@ def header_line(words):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                             text=True, check=True).stdout.strip()
     date = datetime.datetime.now(datetime.timezone.utc).date().isoformat()
-    return (f"# make results (lunartone/results.py): {' '.join(words)} at commit {commit} on {date}, "
+    target = "make trim-drift" if "offset_drift" in words else "make results"
+    return (f"# {target} (lunartone/results.py): {' '.join(words)} at commit {commit} on {date}, "
             "schematic blocks with the extracted mult_core")
 
 
