@@ -1178,6 +1178,23 @@ at 1.5 V reached 0.997% at slow_cold, too close to the 1% bound. At w 40u it
 is 0.980%, and the fixed part was lengthened by 0.28 um to take the lower
 code-0 resistance.
 
+### Trims at the crossings
+
+`signoff sim sweeps/crossings.toml level_up offset_dac gain_dac --corner
+CROSSING` on the tree of the trim landing (schematic):
+
+| Figure | ss_3v0_cold_bcs | ff_3v0_hot_bcs | ff_3v6_hot_wcs | ss_3v6_cold_wcs |
+|---|---|---|---|---|
+| level_up wrong_bits | 0 | 0 | 0 | 0 |
+| shifter input threshold (V) | 0.593 | 0.349 | 0.337 | 0.585 |
+| VDDD-good threshold (V) | 0.957 | 0.839 | 0.789 | 0.917 |
+| shifter current, bit set (nA) | 4.54 | 5.28 | 4.05 | 3.46 |
+| offset_dac lsb_na | 2.613 | 2.670 | 2.677 | 2.618 |
+| offset_dac dnl_lsb | 0.169 | 0.175 | 0.174 | 0.165 |
+| gain_dac step_pct | 0.960 | 0.959 | 0.959 | 0.960 |
+| gain_dac dnl_lsb | 0.005 | 0.013 | 0.015 | 0.009 |
+| gain_dac largest step (%) | 0.965 | 0.972 | 0.974 | 0.968 |
+
 ### Trims in the channel
 
 In the top cell the eleven shifters and vddd_good sit on their own 0 V
@@ -1223,10 +1240,14 @@ single failing samples we ran the deck without the DAC (it ran), with the
 DAC fed from a bias of its own (it stopped), with a single copy device, with
 ten times the wire loads in the DAC, with rshunt, cshunt, vntol, abstol and
 gmin options, with trapezoidal integration, and with 2 pF on the FAST and
-PRE nets. Only trtol=1 (from ngspice's default of 7), which takes the
-truncation error seven times more seriously and so shortens the steps up to
-an edge, ran every failing sample we tried. signoff's [spice] options now
-carry it for every bench. The photodiode junction lost its 20 ohm series
+PRE nets. Only a smaller trtol (ngspice's default is 7), which takes the
+truncation error more seriously and so shortens the steps up to an edge, ran
+every failing sample we tried. trtol=1 cost 40% more time on the first 2 ms
+of a run and trtol=3 8%, and both ran the four samples we tried, so
+signoff's [spice] options carry trtol=3 for every bench. In a 30-sample
+offset run at trtol=1, stopped after 17 samples had started, none stopped at
+those edges (four stopped at the code step that the deck then still made
+inside the run). The photodiode junction lost its 20 ohm series
 resistance at the same time, because with it the nominal offset run stopped
 at the PRE edge at 1 us and 2 us, and it ran without. No junction in the
 benches ever conducts forward, so the resistance carried no current that
