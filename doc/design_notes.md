@@ -1243,11 +1243,12 @@ gmin options, with trapezoidal integration, and with 2 pF on the FAST and
 PRE nets. Only a smaller trtol (ngspice's default is 7), which takes the
 truncation error more seriously and so shortens the steps up to an edge, ran
 every failing sample we tried. trtol=1 cost 40% more time on the first 2 ms
-of a run and trtol=3 8%, and both ran the four samples we tried, so
-signoff's [spice] options carry trtol=3 for every bench. In a 30-sample
-offset run at trtol=1, stopped after 17 samples had started, none stopped at
-those edges (four stopped at the code step that the deck then still made
-inside the run). The photodiode junction lost its 20 ohm series
+of a run and trtol=3 8%, and both ran the four samples we tried. In the CI
+run that followed, trtol=3 stopped 17 of the 30 offset samples and two of the
+linearity runs at the same edges, so signoff's [spice] options carry trtol=1
+for every bench. In a 30-sample offset run at trtol=1, stopped after 17
+samples had started, none had stopped at those edges (four stopped at the
+code step that the deck then still made inside the run). The photodiode junction lost its 20 ohm series
 resistance at the same time, because with it the nominal offset run stopped
 at the PRE edge at 1 us and 2 us, and it ran without. No junction in the
 benches ever conducts forward, so the resistance carried no current that
