@@ -84,12 +84,15 @@ tt (3.3 V, 27 C), slow_cold (ss devices, 3.0 V, -40 C, passives wcs) and
 fast_hot (ff devices, 3.6 V, 85 C, passives bcs). Typical is tt. The source
 column says which run made the figure and whether it comes from the
 schematic, the extracted mult_core or the model. "CI" is `.ci/run` on a fresh
-clone of 26a6b9b (2026-12-25), whose channel benches simulate the extracted
+clone of 26a6b9b (2026-12-25), before the trim cells were added, whose channel benches simulate the extracted
 mult_core with the other blocks as schematics with estimated wire loads, and
 whose model bench runs the Verilog-A model beside them. "Crossings" is `make
 crossings JOBS=8` at 4ee10ce, the same circuit at four pairings of process,
 supply, temperature and passives outside the three corners; a figure marked
-as the worst over the operating range takes them in.
+as the worst over the operating range takes them in. The channel rows were
+not redrawn from the CI run of the trim landing; the README's results table
+holds that run, with the trims at code 0, and the trim rows below name their
+own runs.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -116,6 +119,14 @@ as the worst over the operating range takes them in.
 | Gain over temperature, model | same | -7.64 | | +6.04 | % | model, CI (model bench) |
 | Model against transistors | 1, 2, 5 and 10 uA at tt | | 0.23 | | % of reading | model and schematic, CI (model bench) |
 | Model phase against transistors | 5 uA at tt | | 0.58 | | deg | model and schematic, CI (model bench) |
+| Offset after trim | no tone, the offset search in each of 30 samples, mean -/+ 3 sigma | -0.093 | | 0.094 | uA peak equivalent | tt, CI run of 7f29a14 (offset bench) |
+| Offset trim step | into IOUT, DAC bench with 1.25 uA core bias | 2.613 | 2.645 | 2.677 | nA | `signoff sim` offset_dac on the tree of 68127c8 (corners) and at 28d80df (crossings) |
+| Offset trim step error | largest, 64 codes, three corners and four crossings | | | 0.175 | LSB | same, and `signoff sim sweeps/crossings.toml` |
+| Gain trim step | of R_L, three corners and four crossings | 0.959 | 0.960 | 0.974 | % | `signoff sim` gain_dac at e3e6a4c (corners) and 28d80df (crossings); mean step, largest step |
+| Gain trim range | of R_L | -15.4 | | +14.4 | % | same |
+| Level-shifter input threshold | corners and crossings | 0.337 | 0.467 | 0.593 | V | `signoff sim` level_up at e3e6a4c (corners) and 28d80df (crossings) |
+| VDDD-good threshold | corners and crossings | 0.789 | 0.871 | 0.957 | V | same |
+| Level-shifter current | bit set, from VDD, corners and crossings | 3.38 | 4.21 | 5.40 | nA | same |
 | Reading against tone frequency | 10 to 50 kHz, REF at the tone frequency, from 20 kHz, worst over the three corners | -1.09 | | +2.81 | % | model, `make sweeps JOBS=3` at 21d4131 |
 
 ## Typical performance curves

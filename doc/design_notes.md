@@ -1254,3 +1254,17 @@ at the PRE edge at 1 us and 2 us, and it ran without. No junction in the
 benches ever conducts forward, so the resistance carried no current that
 matters.
 
+
+**Trimmed offset.** In the 30 mismatch samples of the offset bench at tt
+(CI run of 7f29a14, whose circuit and benches are those of the landing) the
+untrimmed offset is -0.875 to +1.065 uA of tone (mean -/+ 3 sigma), the
+search picks codes from -9 to +5, and the trimmed offset is -0.093 to
++0.094 uA (mean 0.0008, sigma 0.031 uA), inside the aim of 0.1 uA with
+little to spare. Half an LSB of quantization alone is 0.026 uA at 1 sigma.
+The rest is the DAC's real step against the nominal one that the search
+divides by: the positive codes land within 0.006 uA of what the nominal step
+predicts, while the negative ones (the V side and its mirror) read 3 to 9%
+more current than the DAC bench says and miss by up to 0.054 uA (code -6).
+We have not found why the channel's negative steps differ from the bench's;
+the mirror's and the units' area (two attempts, above) did not move the
+worst sample.
