@@ -31,6 +31,22 @@ part be calibrated once in production.
 
 ## Results
 
+With the trims at code 0, the runs of the trim landing (a `.ci/run` of
+9dd5de0 on a fresh clone with an empty HOME, still running when these
+figures were taken, and the CI run of 7f29a14 for the offset rows, whose
+circuit is the same) read: supply current 29.99 uA; linearity 0.407 and
+0.257 %FS at tt and fast_hot; gain 44.28 mV/uA at tt and 34.21 at fast_hot;
+dc_step 0.135 / 0.027 / 0.709%; tia_phase_margin 64.5 degrees at worst
+(fast_hot, 20 uA); restore_phase_margin 64.9 at worst (fast_hot, 400 uA);
+follower_phase_margin 74.3 at worst; settle_10ms 0.21% at worst; standby
+current 8.4 nA at tt and 2.4 nA at fast_hot with every trim bit set;
+supply_ramp_peak 44.0 and 58.1 uA at tt and fast_hot; noise 2.32 to
+3.58 nA rms; offset -0.875 to +1.065 uA and trimmed offset -0.093 to
++0.094 uA (mean -/+ 3 sigma, 30 samples at tt); trim_dnl_gain 0.011 LSB at
+worst. The gain search, the DAC benches at the corners and the crossings
+are in the design notes (Trims). The table below is the CI run of 26a6b9b,
+before the trim cells were added.
+
 The figures below come from `.ci/run` on a fresh clone of commit 26a6b9b
 with an empty HOME (2026-12-25), read from `spec/values.csv` of its `signoff
 run signoff/detector.toml` and from the report of `signoff run
