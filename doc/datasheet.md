@@ -247,6 +247,8 @@ moves at most 0.57% between 20 and 400 uA.
   estimated wire loads, and there is no top-level layout, pad ring or ESD.
 - The serial register that drives the trim inputs, and a second tone
   channel, are later work.
+- The trimmed offset's drift over temperature (`make trim-drift`) has not
+  been recorded yet, so the trim is specified at 27 C only.
 - Supply rejection is simulated only for 20 kHz ripple in phase with the
   reference, the case that reads as tone. Substrate coupling, ageing and
   the photodiode's own noise are not simulated. The noise figure is an
