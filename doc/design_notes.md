@@ -1272,4 +1272,4 @@ worst sample.
 **Not run.** `make trim-drift` (30 samples, the code found at 27 C, then
 -40 and 85 C) was started twice and stopped each time to free the machine
 for CI, so no drift figure is recorded. One of its samples at trtol=1
-(sample 1, code +2) read -0.054 uA at -40 C and -0.025 uA at 85 C.
+(code +2) read -0.054 uA at -40 C and -0.025 uA at 85 C.
