@@ -43,7 +43,12 @@ current 8.4 nA at tt and 2.4 nA at fast_hot with every trim bit set;
 supply_ramp_peak 44.0 and 58.1 uA at tt and fast_hot; noise 2.32 to
 3.58 nA rms; offset -0.875 to +1.065 uA and trimmed offset -0.093 to
 +0.094 uA (mean -/+ 3 sigma, 30 samples at tt); trim_dnl_gain 0.011 LSB at
-worst. The gain search, the DAC benches at the corners and the crossings
+worst; trim_dnl_offset 0.174 LSB at worst; level_up 0 wrong bits; the gain
+search at 27 C and 3.3 V reads 43.66 / 48.43 / 38.63 mV/uA at code 0 with
+the tt, slow and fast process, picks codes -2 / -12 / +12 and lands within
+0.42 / 0.26 / 0.10% of 43.0 mV/uA, and the offset DAC then reaches 2.80 /
+2.65 / 2.97 uA of tone up and 2.89 / 2.73 / 3.07 down; channel phase 2.63
+and 3.61 degrees and supply ripple 0.0066 and 0.0158 uA at tt and fast_hot. The gain search, the DAC benches at the corners and the crossings
 are in the design notes (Trims). The table below is the CI run of 26a6b9b,
 before the trim cells were added.
 
