@@ -1273,3 +1273,18 @@ worst sample.
 -40 and 85 C) was started twice and stopped each time to free the machine
 for CI, so no drift figure is recorded. One of its samples at trtol=1
 (code +2) read -0.054 uA at -40 C and -0.025 uA at 85 C.
+
+### Trim cells with EN low and before their bias is up
+
+| Block | With EN low | Before its bias is up, EN high |
+|---|---|---|
+| bias_ref, IB_TRIM sink | XMoff_trim holds IB_TRIM at VDD, so PB is at VDD and every pull-up is off | the sink follows the beta multiplier's VN from zero |
+| vddd_good | OKB = NAND(T, EN) is high whatever S and T do; S and T may float but drive only gates whose paths EN cuts | T has no pull-up until PB is up, so OKB stays high and every shifter output low |
+| level_up (x11) | OUT is held low by OKB; X may float, and the NOR's OKB-gated PMOS cuts its only path from VDD | the same, until vddd_good lets go once T is up, after the X nodes |
+| offset_dac | IB_CORE is at VSS, so the copy, ladder and mirror carry nothing; its inputs are low (code 0), every leg is steered to VSS and SD is clamped | the ladder follows IB_CORE up at code 0 until the shifters release the code |
+| lpf R_L trim | the shifter outputs are low, so the switches sit at code 0 (G3..G0 shorts on, G4's off); the inverters draw leakage only | code 0 |
+
+The start bench's standby row runs with every trim bit set and VDDD present
+(8.4 nA at tt and 2.4 nA at fast_hot, `.ci/run` of 9dd5de0, schematic); the
+level_up bench's scratch copy with EN low (design notes of level_up) covers
+VDDD absent and at 0.65 V.
