@@ -40,21 +40,14 @@ set wr_vecnames
 save vdd sense tiao cint ampo xdut.vcm xdut.xrestore.gate xdut.xrestore.pre vpo#branch vpi#branch
 
 * Plain Newton and stepping fail on this loop (integrator gain times the
-* TIA and the sink), so the operating point comes from an 8 ms transient,
-* which ngspice repeats for the tail and each AC run. 20 ms gave the same
-* corner and margins at the three corners and both DC levels.
+* TIA and the sink), so each AC run takes its operating point from an 8 ms
+* transient of its own (optran; a reset turns Newton and both steppings back
+* on, so optran follows every reset). 20 ms gave the same corner and margins
+* at the three corners and both DC levels. keepopinfo keeps each run's
+* operating point; the last run's transient is 1 ms longer, and the post fails
+* if the first point is off or the two differ (the drift along 1 ms).
+option keepopinfo
 optran 0 0 0 1u 8m 0
-
-* This tail starts from the operating point that the AC runs use. The post
-* fails if that point is off or still drifts along the tail.
-tran 0.5u 1m
-let vdd_v = v(vdd)
-let tiao_v = v(tiao)
-let vcm_v = v(xdut.vcm)
-let ampo_v = v(ampo)
-let gate_v = v(xdut.xrestore.gate)
-let pre_v = v(xdut.xrestore.pre)
-wrdata op_tail.txt vdd_v tiao_v vcm_v ampo_v gate_v pre_v
 
 * mode 0 drives the probe voltage, mode 1 injects the current
 ac dec 20 0.1 10meg
@@ -65,6 +58,8 @@ wrdata lg_v.txt vf vr ip
 
 alterparam mode=1
 reset
+option keepopinfo
+optran 0 0 0 1u 8m 0
 ac dec 20 0.1 10meg
 let vf = v(sense)
 let vr = v(tiao)
@@ -74,6 +69,8 @@ wrdata lg_i.txt vf vr ip
 alterparam outer=0
 alterparam mode=0
 reset
+option keepopinfo
+optran 0 0 0 1u 8m 0
 ac dec 20 0.1 10meg
 let vf = v(cint)
 let vr = v(ampo)
@@ -82,31 +79,48 @@ wrdata lgint_v.txt vf vr ip
 
 alterparam mode=1
 reset
+option keepopinfo
+optran 0 0 0 1u 9m 0
 ac dec 20 0.1 10meg
 let vf = v(cint)
 let vr = v(ampo)
 let ip = i(vpi)
 wrdata lgint_i.txt vf vr ip
 
+* the steady state's operating points, by the length of their transient
+setplot new
+let optran_ms = vector(2)
+let optran_ms[0] = 8
+let optran_ms[1] = 9
+let vdd_v = vector(2)
+let tiao_v = vector(2)
+let vcm_v = vector(2)
+let ampo_v = vector(2)
+let gate_v = vector(2)
+let pre_v = vector(2)
+let vdd_v[0] = op1.v(vdd)
+let vdd_v[1] = op4.v(vdd)
+let tiao_v[0] = op1.v(tiao)
+let tiao_v[1] = op4.v(tiao)
+let vcm_v[0] = op1.v(xdut.vcm)
+let vcm_v[1] = op4.v(xdut.vcm)
+let ampo_v[0] = op1.v(ampo)
+let ampo_v[1] = op4.v(ampo)
+let gate_v[0] = op1.v(xdut.xrestore.gate)
+let gate_v[1] = op4.v(xdut.xrestore.gate)
+let pre_v[0] = op1.v(xdut.xrestore.pre)
+let pre_v[1] = op4.v(xdut.xrestore.pre)
+wrdata op_tail.txt vdd_v tiao_v vcm_v ampo_v gate_v pre_v
+
 * Acquisition state, PRE held high. Its loop is about 22 times faster, so
 * 3 ms of transient reaches the operating point once VCM's fast path has
-* let go (1.7 ms at most). reset turns Newton, gmin and source stepping back
-* on, and a transient started from where they failed stopped with "timestep
-* too small" in the photodiode junction, so optran follows every reset here.
+* let go (1.7 ms at most); the last run's is again 1 ms longer.
 alterparam acq=1
 alterparam outer=1
 alterparam mode=0
 reset
+option keepopinfo
 optran 0 0 0 1u 3m 0
-tran 0.5u 1m
-let vdd_v = v(vdd)
-let tiao_v = v(tiao)
-let vcm_v = v(xdut.vcm)
-let ampo_v = v(ampo)
-let gate_v = v(xdut.xrestore.gate)
-let pre_v = v(xdut.xrestore.pre)
-wrdata op_tail_acq.txt vdd_v tiao_v vcm_v ampo_v gate_v pre_v
-
 ac dec 20 0.1 10meg
 let vf = v(sense)
 let vr = v(tiao)
@@ -115,6 +129,7 @@ wrdata lgacq_v.txt vf vr ip
 
 alterparam mode=1
 reset
+option keepopinfo
 optran 0 0 0 1u 3m 0
 ac dec 20 0.1 10meg
 let vf = v(sense)
@@ -125,6 +140,7 @@ wrdata lgacq_i.txt vf vr ip
 alterparam outer=0
 alterparam mode=0
 reset
+option keepopinfo
 optran 0 0 0 1u 3m 0
 ac dec 20 0.1 10meg
 let vf = v(cint)
@@ -134,11 +150,37 @@ wrdata lgacqint_v.txt vf vr ip
 
 alterparam mode=1
 reset
-optran 0 0 0 1u 3m 0
+option keepopinfo
+optran 0 0 0 1u 4m 0
 ac dec 20 0.1 10meg
 let vf = v(cint)
 let vr = v(ampo)
 let ip = i(vpi)
 wrdata lgacqint_i.txt vf vr ip
+
+* the acquisition state's operating points
+setplot new
+let optran_ms = vector(2)
+let optran_ms[0] = 3
+let optran_ms[1] = 4
+let vdd_v = vector(2)
+let tiao_v = vector(2)
+let vcm_v = vector(2)
+let ampo_v = vector(2)
+let gate_v = vector(2)
+let pre_v = vector(2)
+let vdd_v[0] = op5.v(vdd)
+let vdd_v[1] = op8.v(vdd)
+let tiao_v[0] = op5.v(tiao)
+let tiao_v[1] = op8.v(tiao)
+let vcm_v[0] = op5.v(xdut.vcm)
+let vcm_v[1] = op8.v(xdut.vcm)
+let ampo_v[0] = op5.v(ampo)
+let ampo_v[1] = op8.v(ampo)
+let gate_v[0] = op5.v(xdut.xrestore.gate)
+let gate_v[1] = op8.v(xdut.xrestore.gate)
+let pre_v[0] = op5.v(xdut.xrestore.pre)
+let pre_v[1] = op8.v(xdut.xrestore.pre)
+wrdata op_tail_acq.txt vdd_v tiao_v vcm_v ampo_v gate_v pre_v
 .endc
 .end

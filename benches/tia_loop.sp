@@ -26,24 +26,18 @@ set wr_singlescale
 set wr_vecnames
 save vdd tiao amp ramp xdut.vcm xdut.xrestore.gate vprobe#branch
 
-* the closed restore loop defeats Newton and stepping, so the operating
-* point comes from an 8 ms transient, which ngspice repeats for the tail and
-* each AC run. Its 0.5 us step: with the IPD clamp, 1 us stops at fast_hot in
-* its first step at the photodiode junction, while 0.5 us runs at the three
-* corners and the four crossings with the same margin as 1 us wherever both
-* ran. 6 ms gave the margins of 20 ms within 0.02 degrees at the three
-* corners and both DC levels, with 15 uV of drift along the tail at slow_cold.
+* the closed restore loop defeats Newton and stepping, so each AC run takes
+* its operating point from a transient of its own (optran; a reset turns
+* Newton and both steppings back on, so optran follows it). Its 0.5 us step:
+* with the IPD clamp, 1 us stops at fast_hot in its first step at the
+* photodiode junction, while 0.5 us runs at the three corners and the four
+* crossings with the same margin as 1 us wherever both ran. 6 ms gave the
+* margins of 20 ms within 0.02 degrees at the three corners and both DC
+* levels. keepopinfo keeps each run's operating point; the second run's
+* transient is 1 ms longer, and the post fails if the first point is off or
+* the two differ (the drift along 1 ms).
+option keepopinfo
 optran 0 0 0 0.5u 8m 0
-
-* This tail starts from the operating point that the AC runs use. The post
-* fails if that point is off or still drifts along the tail.
-tran 1u 1m
-let vdd_v = v(vdd)
-let tiao_v = v(tiao)
-let vcm_v = v(xdut.vcm)
-let ampo_v = v(ramp)
-let gate_v = v(xdut.xrestore.gate)
-wrdata op_tail.txt vdd_v tiao_v vcm_v ampo_v gate_v
 
 * mode 0 drives the probe voltage, mode 1 injects the current
 ac dec 20 100 100meg
@@ -54,10 +48,34 @@ wrdata lg_v.txt vf vr ip
 
 alterparam mode=1
 reset
+option keepopinfo
+optran 0 0 0 0.5u 9m 0
 ac dec 20 100 100meg
 let vf = v(tiao)
 let vr = v(amp)
 let ip = i(vprobe)
 wrdata lg_i.txt vf vr ip
+
+* the two operating points, by the length of their transient
+setplot new
+let optran_ms = vector(2)
+let optran_ms[0] = 8
+let optran_ms[1] = 9
+let vdd_v = vector(2)
+let tiao_v = vector(2)
+let vcm_v = vector(2)
+let ampo_v = vector(2)
+let gate_v = vector(2)
+let vdd_v[0] = op1.v(vdd)
+let vdd_v[1] = op2.v(vdd)
+let tiao_v[0] = op1.v(tiao)
+let tiao_v[1] = op2.v(tiao)
+let vcm_v[0] = op1.v(xdut.vcm)
+let vcm_v[1] = op2.v(xdut.vcm)
+let ampo_v[0] = op1.v(ramp)
+let ampo_v[1] = op2.v(ramp)
+let gate_v[0] = op1.v(xdut.xrestore.gate)
+let gate_v[1] = op2.v(xdut.xrestore.gate)
+wrdata op_tail.txt vdd_v tiao_v vcm_v ampo_v gate_v
 .endc
 .end

@@ -58,10 +58,14 @@ RAIL_MARGIN_V = 0.25
 # OUT and VZ sit 0.06 to 0.41 mV above their inputs, so 5 mV leaves a factor of 12.
 FOLLOWER_ERROR_V = 5e-3
 
-# No node moves more than 1.2 uV along the tail. An unsettled restore loop
-# moves by millivolts within its 0.12 to 0.54 ms time constant, and 0.1 mV is
-# still far below what would change the AC figures.
+# No node moves more than 1.2 uV after the operating point (along a transient
+# tail, or between the points of the channel's transients 1 ms apart). An
+# unsettled restore loop moves by millivolts within its 0.12 to 0.54 ms time
+# constant, and 0.1 mV is still far below what would change the AC figures.
 DRIFT_LIMIT_V = 1e-4
+# Below this an operating-point row holds no supply: ngspice gives 1 for a
+# vector of an analysis that kept no operating point.
+MIN_VDD_V = 2.5
 
 
 # offset bench: no tone up to 10.1 ms, then 5 uA read at 16.1 ms
@@ -303,7 +307,7 @@ def near_rail(value, vdd):
 
 
 def drift(data, nodes):
-    """Largest peak-to-peak swing among the named nodes along the tail, and its node."""
+    """Largest peak-to-peak swing among the named nodes over the rows, and its node."""
     swings = {label: np.ptp(data[name]) for name, label in nodes.items()}
     label = max(swings, key=swings.get)
     return swings[label], label
@@ -320,7 +324,7 @@ def check_operating_point(vdd, offsets, rails, swing):
             problems.append(f"{label} at {value:.3f} V is within {RAIL_MARGIN_V:g} V of a rail")
     size, label = swing
     if size > DRIFT_LIMIT_V:
-        problems.append(f"{label} moves {1e3 * size:.3g} mV along the tail after the operating point, "
+        problems.append(f"{label} moves {1e3 * size:.3g} mV after the operating point, "
                         f"so the transient had not settled (limit {1e3 * DRIFT_LIMIT_V:g} mV)")
     if problems:
         raise measure.MeasureError("wrong operating point: " + "; ".join(problems))
@@ -329,10 +333,15 @@ def check_operating_point(vdd, offsets, rails, swing):
 def channel_operating_point(folder, name="op_tail.txt"):
     """TIAO against VCM, restore integrator output and sink gate, from op_tail.txt.
 
-    The first row is the operating point that the AC runs use.
+    Each row is the operating point of one AC run, the first from the
+    shortest transient, the last from one 1 ms longer; their difference is
+    the drift.
     """
     names = ["vdd_v", "tiao_v", "vcm_v", "ampo_v", "gate_v"]
     data = read(folder / name, names)
+    if np.any(data["vdd_v"] < MIN_VDD_V):
+        raise measure.MeasureError(f"{name}: VDD at {np.min(data['vdd_v']):.3g} V, "
+                                   "so an operating point was not read")
     start = {name: data[name][0] for name in names}
     error = start["tiao_v"] - start["vcm_v"]
     swing = drift(data, {"tiao_v": "TIAO", "vcm_v": "VCM", "ampo_v": "integrator output",

@@ -30,11 +30,12 @@ def test_settled_followers_pass(tmp_path):
     (post.channel_operating_point, "op_channel_tiao_high.txt", r"TIAO against VCM is \+923\.1 mV off"),
     (post.channel_operating_point, "op_channel_integrator_railed.txt", r"integrator output at 3\.210 V is within"),
     (post.channel_operating_point, "op_channel_gate_railed.txt", r"sink gate at 0\.080 V is within"),
-    (post.channel_operating_point, "op_channel_unsettled.txt", r"TIAO moves 6 mV along the tail"),
+    (post.channel_operating_point, "op_channel_not_kept.txt", r"VDD at 1 V, so an operating point was not read"),
+    (post.channel_operating_point, "op_channel_unsettled.txt", r"TIAO moves 6 mV after the operating point"),
     (post.follower_operating_point, "op_follower_out_low.txt", r"OUT against its input is -20\.0 mV off"),
     (post.follower_operating_point, "op_follower_vz_high.txt", r"VZ against its input is \+15\.0 mV off"),
     (post.follower_operating_point, "op_follower_gate_railed.txt", r"VZ follower gate XP at 3\.240 V is within"),
-    (post.follower_operating_point, "op_follower_unsettled.txt", r"OUT moves 2\.5 mV along the tail"),
+    (post.follower_operating_point, "op_follower_unsettled.txt", r"OUT moves 2\.5 mV after the operating point"),
 ])
 def test_wrong_operating_point_fails(tmp_path, check, case, message):
     use_case(tmp_path, case)

@@ -268,7 +268,7 @@ def test_restore_loop_without_an_acquisition_file_fails(tmp_path, monkeypatch, m
      r"PRE at 0\.000 V in op_tail_acq\.txt, so the acquisition"),
     ("op_restore_acquiring.txt", "op_restore_acquiring.txt",
      r"PRE at 3\.300 V in op_tail\.txt, so the steady state"),
-    ("op_restore_steady.txt", "op_restore_acquiring_unsettled.txt", r"TIAO moves 4 mV along the tail"),
+    ("op_restore_steady.txt", "op_restore_acquiring_unsettled.txt", r"TIAO moves 4 mV after the operating point"),
     ("op_restore_steady.txt", "op_restore_acquiring_gate_railed.txt", r"sink gate at 0\.050 V is within"),
 ])
 def test_restore_loop_wrong_operating_point_fails(tmp_path, monkeypatch, capsys, steady, acquisition, message):
