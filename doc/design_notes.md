@@ -634,6 +634,23 @@ the four crossings ran at 0.5 us everywhere, and gave the same phase margin
 and crossover as 1 us to the printed digit at the six where 1 us ran. The
 bench now takes 0.5 us, and as above the choice rests on these runs.
 
+**One transient operating point an AC run.** ngspice finds the operating
+point of each AC run anew, so the loop benches ran their 8 ms optran once
+for a 1 ms transient tail, whose drift the post judged, and once more for
+each AC run, after a reset that also turned Newton and both steppings back
+on (some 10,000 failed iterations before each optran). Each AC run now keeps
+its own point (option keepopinfo), the optran settings follow every reset,
+and the last AC run of a state has a transient 1 ms longer than the first:
+the post takes the first run's point as the operating point and the
+difference between the two as the drift, over the same 1 ms that the tail
+gave. A vector of an AC run that kept no point reads 1 in ngspice, so the
+post fails a row whose VDD is under 2.5 V. At tt, tia_loop gave 68.572 and
+79.086 degrees (20 and 400 uA) against 68.558 and 79.076 in the CI run of
+9dd5de0, and restore_loop at 20 uA the same corner and margins to the
+printed digit (472.43 Hz, 77.568 degrees), in 200 to 211 s against 315 to
+323 s for tia_loop and 394 s against 443 s for restore_loop (scratch runs of
+7fd711e's decks on a busy machine).
+
 ## Model
 
 `models/detector.va` holds the channel as the equations of its blocks, and
@@ -1253,6 +1270,44 @@ resistance at the same time, because with it the nominal offset run stopped
 at the PRE edge at 1 us and 2 us, and it ran without. No junction in the
 benches ever conducts forward, so the resistance carried no current that
 matters.
+
+**Where the stops come from.** One offset sample that stopped at trtol=3
+(seed 21, at 1.222 ms) stops the same way in a 2 ms scratch run. The step
+that fails follows steps of 1.5 us, with no edge of a source near, and the
+nodes that move fastest in it are those of bias_ref's timer trigger (RUN,
+TX, TY) as FAST ends. With itl4=100 (ten times ngspice's iteration limit a
+step) it stops at the same time to the nanosecond, so Newton does not merely
+run out of iterations. 100 fF on RUN, TX and TY moved the stop to 1.42 ms,
+and trtol=7 stopped at 1.224 ms. 1 Gohm from each of the DAC's V nodes to
+VSS ran through, but 1 Gohm on the U nodes and DT as well stopped again at
+1.222 ms, and rshunt=1e9 ran through. So the stops come with the regenerative
+switching of the slow, low-current cells (the timer's trigger, restore's
+one-shot, the shifters), and which sample stops moves with any small change
+in the netlist; we found no change in a block that removes them, and trtol=1
+stays.
+
+**Sparse pivots at -40 C.** In a fresh-clone `.ci/run` of 9dd5de0 every
+slow_cold run took three to four times as long as at tt, and the phase bench
+there (four transients in one deck) was still in its fourth after 24
+minutes, against signoff's 30 minutes a run; the CI of 59f6b94 (the same
+circuit and benches) failed channel_phase and supply_ripple and the two
+faults aimed at them. ngspice's
+statistics for 4 ms of the linearity deck put 319 of 406 s into the matrix
+factorisation at slow_cold, against 9 of 53 s at tt, for much the same count
+of iterations (23,984 and 21,380): at -40 C, pivots under Sparse's pivtol
+(1e-13) make it reorder. With pivtol=1e-18 the same 4 ms took 62 s in
+23,923 iterations, and at tt the reading moved by 3 uV of 206 mV. KLU
+(option klu) was 20% faster at tt but stopped the slow_cold transient
+operating point in its first step, even with the same pivtol, and pivrel at
+1e-2 or 1e-5 left 130 to 147 s of factorisation in 1.5 ms. signoff's [spice]
+options carry pivtol=1e-18.
+
+**The model bench without the trim cells.** The command bench `model` lists
+the cells that its transistor runs simulate, and the list had not gained
+vddd_good, level_up and offset_dac with the top cell, so those runs stopped
+at "unknown subckt" in the fresh-clone run of 9dd5de0, and the model rows
+could not pass. The
+list now holds them.
 
 
 **Trimmed offset.** In the 30 mismatch samples of the offset bench at tt
