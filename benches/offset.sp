@@ -9,9 +9,13 @@ Vddd VDDD 0 {vddd}
 Xtrim OFFSET[5] OFFSET[4] OFFSET[3] OFFSET[2] OFFSET[1] OFFSET[0] GAIN[4] GAIN[3] GAIN[2] GAIN[1] GAIN[0] 0 trim_inputs
 Vpin VDD VDDC 0
 Vcath VDD VDDPD 0
-* the tone starts at 10.1 ms, in phase with REF; the reading 6 ms later is
-* within 0.12% of its final value, far closer than the gain needs
-Xpd IPD VDDPD photodiode idc={idc} itone=5u tonedelay=10.1m
+* The no-tone reading ends at 8.1 ms, 8 ms after EN, when it is within
+* 0.05 mV (0.0012 uA) of the reading at 10.1 ms in every sample. The tone
+* starts then, in phase with REF; its reading 5 ms later is 0.23% under the
+* one 6 ms later, and with it the 30 samples' offset moved by at most 0.003 uA
+* (mean -/+ 3 sigma, read from the 30 samples of a scratch .ci/run of 59f6b94
+* with pivtol=1e-18), for a fifth of the bench's time.
+Xpd IPD VDDPD photodiode idc={idc} itone=5u tonedelay=8.1m
 * EN rises after the operating point: with EN high the closed restore loop has
 * no DC solution that ngspice finds reliably
 Ven ENS 0 pwl(0 0 100u 0 100.1u {vdd})
@@ -30,13 +34,13 @@ set wr_vecnames
 save out vz vddd step
 * At most 2 us a step: the nominal run at tt reads within 0.0001 uA of the
 * offset and 0.05% of the gain of a 1 us run.
-tran 2u 16.1m 0 2u
+tran 2u 13.1m 0 2u
 let vo = v(out) - v(vz)
 wrdata offset.txt vo
 
 * the production search: the code that cancels the no-tone reading
 let vo = v(out) - v(vz)
-meas tran zero avg vo from=10.05m to=10.1m
+meas tran zero avg vo from=8.05m to=8.1m
 let lsb = v(step)[0]
 let code = floor(-zero / lsb + 0.5)
 if code > 31
@@ -67,7 +71,7 @@ alter @v.xtrim.vo3[pwl] = [ 0 $&o3 1 $&o3 ]
 alter @v.xtrim.vo2[pwl] = [ 0 $&o2 1 $&o2 ]
 alter @v.xtrim.vo1[pwl] = [ 0 $&o1 1 $&o1 ]
 alter @v.xtrim.vo0[pwl] = [ 0 $&o0 1 $&o0 ]
-tran 2u 10.1m 0 2u
+tran 2u 8.1m 0 2u
 let vo = v(out) - v(vz)
 wrdata offset_trimmed.txt vo
 .endc

@@ -28,16 +28,17 @@ save vdd tiao amp ramp xdut.vcm xdut.xrestore.gate vprobe#branch
 
 * the closed restore loop defeats Newton and stepping, so each AC run takes
 * its operating point from a transient of its own (optran; a reset turns
-* Newton and both steppings back on, so optran follows it). Its 0.5 us step:
-* with the IPD clamp, 1 us stops at fast_hot in its first step at the
-* photodiode junction, while 0.5 us runs at the three corners and the four
-* crossings with the same margin as 1 us wherever both ran. 6 ms gave the
-* margins of 20 ms within 0.02 degrees at the three corners and both DC
-* levels. keepopinfo keeps each run's operating point; the second run's
+* Newton and both steppings back on, so optran follows it). Its 1 us step:
+* with the IPD clamp, 1 us once stopped at fast_hot in its first step at the
+* photodiode junction and 0.5 us was taken; with pivtol=1e-18 and these
+* optran settings 1 us runs at the three corners and both DC levels, with
+* the margins of 0.5 us to 0.02 degrees (not rerun at the crossings). 6 ms
+* gave the margins of 20 ms within 0.02 degrees at the three corners and
+* both DC levels. keepopinfo keeps each run's operating point; the second run's
 * transient is 1 ms longer, and the post fails if the first point is off or
 * the two differ (the drift along 1 ms).
 option keepopinfo
-optran 0 0 0 0.5u 8m 0
+optran 0 0 0 1u 8m 0
 
 * mode 0 drives the probe voltage, mode 1 injects the current
 ac dec 20 100 100meg
@@ -49,7 +50,7 @@ wrdata lg_v.txt vf vr ip
 alterparam mode=1
 reset
 option keepopinfo
-optran 0 0 0 0.5u 9m 0
+optran 0 0 0 1u 9m 0
 ac dec 20 100 100meg
 let vf = v(tiao)
 let vr = v(amp)

@@ -68,13 +68,15 @@ DRIFT_LIMIT_V = 1e-4
 MIN_VDD_V = 2.5
 
 
-# offset bench: no tone up to 10.1 ms, then 5 uA read at 16.1 ms
-OFFSET_TONE_START = 10.1e-3
-OFFSET_STOP = 16.1e-3
+# offset bench: no tone up to 8.1 ms, then 5 uA read at 13.1 ms
+OFFSET_TONE_START = 8.1e-3
+OFFSET_STOP = 13.1e-3
 # the trimmed run, no tone
-OFFSET_TRIMMED_STOP = 10.1e-3
+OFFSET_TRIMMED_STOP = 8.1e-3
 OFFSET_CODES = (-32, 31)
-# offset_drift bench: each temperature's run, tone from OFFSET_TONE_START
+# offset_drift bench: the search run to 10.1 ms, then each temperature's run
+# with no tone up to 10.1 ms and 5 uA read at 16.1 ms
+DRIFT_TONE_START = 10.1e-3
 DRIFT_STOP = 16.1e-3
 # every corner reads 25 to 100 mV/uA; below 1 mV/uA the channel is not detecting
 OFFSET_MIN_GAIN = 1e-3
@@ -154,9 +156,9 @@ def offset(folder):
 def offset_drift(folder):
     """Offset at -40 and 85 C with the code that the search found at 27 C, in uA of tone."""
     start = read(folder / "offset_27.txt", ["vo"])
-    if start["scale"][-1] < OFFSET_TONE_START * (1 - 1e-6):
+    if start["scale"][-1] < DRIFT_TONE_START * (1 - 1e-6):
         raise measure.MeasureError(f"search run ends at {1e3 * start['scale'][-1]:.4g} ms")
-    zero = measure.period_mean(start["scale"], start["vo"], OFFSET_TONE_START)
+    zero = measure.period_mean(start["scale"], start["vo"], DRIFT_TONE_START)
     step = search_step(folder / "offset_code.txt")
     code, _ = trim_code(folder / "offset_code.txt", -zero / step, OFFSET_CODES)
     figures = {"offset_code": code}
@@ -165,7 +167,7 @@ def offset_drift(folder):
         t = data["scale"]
         if t[-1] < DRIFT_STOP * (1 - 1e-6):
             raise measure.MeasureError(f"{name} run ends at {1e3 * t[-1]:.4g} ms of {1e3 * DRIFT_STOP:g} ms")
-        trimmed = measure.period_mean(t, data["vo"], OFFSET_TONE_START)
+        trimmed = measure.period_mean(t, data["vo"], DRIFT_TONE_START)
         gain = (measure.period_mean(t, data["vo"], DRIFT_STOP) - trimmed) / 5.0
         if gain < OFFSET_MIN_GAIN:
             raise measure.MeasureError(f"{name}: no gain: {1e3 * gain:g} mV/uA")

@@ -405,12 +405,12 @@ def test_print_figures_refuses_a_non_finite_figure_and_prints_none(capsys):
 
 
 def test_offset_drift_uses_each_temperature_gain(tmp_path):
-    t = np.linspace(0, post.OFFSET_TONE_START, int(post.OFFSET_TONE_START / 0.5e-6) + 1)
+    t = np.linspace(0, post.DRIFT_TONE_START, int(post.DRIFT_TONE_START / 0.5e-6) + 1)
     write(tmp_path / "offset_27.txt", "time", {"scale": t, "vo": tone_reading(t, 0.010)})
     (tmp_path / "offset_code.txt").write_text("code = -3\nlsb = 3.3e-3\nzero = 0.01\n")
     for name, trimmed, gain in (("cold", 0.002, 0.05), ("hot", -0.001, 0.04)):
         t = np.linspace(0, post.DRIFT_STOP, int(post.DRIFT_STOP / 0.5e-6) + 1)
-        level = np.where(t < post.OFFSET_TONE_START + 1e-6, trimmed, trimmed + 5 * gain)
+        level = np.where(t < post.DRIFT_TONE_START + 1e-6, trimmed, trimmed + 5 * gain)
         write(tmp_path / f"offset_{name}.txt", "time", {"scale": t, "vo": tone_reading(t, level)})
     figures = post.offset_drift(tmp_path)
     assert figures["offset_code"] == -3

@@ -633,6 +633,11 @@ operating point with "timestep too small" in the photodiode junction
 the four crossings ran at 0.5 us everywhere, and gave the same phase margin
 and crossover as 1 us to the printed digit at the six where 1 us ran. The
 bench now takes 0.5 us, and as above the choice rests on these runs.
+With pivtol=1e-18 and one transient operating point an AC run (below), 1 us
+runs again at the three corners and both DC levels, with margins within
+0.02 degrees of the 0.5 us runs (64.462 against 64.454 degrees at fast_hot
+and 20 uA, the worst), in half the time; the bench takes 1 us again. It was
+not rerun at the crossings.
 
 **One transient operating point an AC run.** ngspice finds the operating
 point of each AC run anew, so the loop benches ran their 8 ms optran once
@@ -1225,11 +1230,16 @@ sets every input high instead, so that the standby row sees the largest
 count of set bits.
 
 The offset search runs inside each mismatch sample of the offset bench. A
-first 16.1 ms run gives the no-tone reading at 10.1 ms and the 5 uA reading
-6 ms later. The deck then takes the code that cancels the no-tone reading
+first 13.1 ms run gives the no-tone reading at 8.1 ms and the 5 uA reading
+5 ms later. The deck then takes the code that cancels the no-tone reading
 with the DAC's nominal step at OUT (3.95 mV, 2.645 nA through R_L at tt),
-sets it on the trim inputs and runs a second 10.1 ms transient from power-up,
+sets it on the trim inputs and runs a second 8.1 ms transient from power-up,
 whose no-tone reading divided by the first run's gain is offset_trimmed.
+(Until 2e70ae8 the runs were 16.1 and 10.1 ms, with the readings at 10.1 and
+16.1 ms; in the 30 samples of a scratch `.ci/run` of 59f6b94 the earlier
+windows read the no-tone output within 0.05 mV and the gain 0.23% lower, and
+moved the offset row's mean -/+ 3 sigma by at most 0.003 uA, so the bench
+takes a fifth less time.)
 ngspice keeps the sample's mismatch across the two runs, since no reset
 comes between them. The post recomputes the code from the written reading
 and fails the run if the deck applied another one. The gain search is the
