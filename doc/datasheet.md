@@ -120,6 +120,7 @@ own runs.
 | Model against transistors | 1, 2, 5 and 10 uA at tt | | 0.23 | | % of reading | model and schematic, CI (model bench) |
 | Model phase against transistors | 5 uA at tt | | 0.58 | | deg | model and schematic, CI (model bench) |
 | Offset after trim | no tone, the offset search in each of 30 samples, mean -/+ 3 sigma | -0.093 | | 0.094 | uA peak equivalent | tt, CI run of 7f29a14 (offset bench) |
+| Offset after trim, over temperature | code found at 27 C, then -40 and 85 C, 30 samples at tt, mean -/+ 3 sigma | -0.128 | | 0.150 | uA peak equivalent | `make trim-drift JOBS=4` at 7fd711e (-0.128 to +0.150 at -40 C, -0.120 to +0.108 at 85 C), schematic with the extracted mult_core |
 | Offset trim step | into IOUT, DAC bench with 1.25 uA core bias | 2.613 | 2.645 | 2.677 | nA | `signoff sim` offset_dac on the tree of 68127c8 (corners) and at 28d80df (crossings) |
 | Offset trim step error | largest, 64 codes, three corners and four crossings | | | 0.175 | LSB | same, and `signoff sim sweeps/crossings.toml` |
 | Gain trim step | of R_L, three corners and four crossings | 0.959 | 0.960 | 0.974 | % | `signoff sim` gain_dac at e3e6a4c (corners) and 28d80df (crossings); mean step, largest step |
@@ -247,8 +248,8 @@ moves at most 0.57% between 20 and 400 uA.
   estimated wire loads, and there is no top-level layout, pad ring or ESD.
 - The serial register that drives the trim inputs, and a second tone
   channel, are later work.
-- The trimmed offset's drift over temperature (`make trim-drift`) has not
-  been recorded yet, so the trim is specified at 27 C only.
+- The trimmed offset over temperature is simulated at tt only, at -40 and
+  85 C with the code found at 27 C (`make trim-drift`).
 - Supply rejection is simulated only for 20 kHz ripple in phase with the
   reference, the case that reads as tone. Substrate coupling, ageing and
   the photodiode's own noise are not simulated. The noise figure is an

@@ -1334,10 +1334,16 @@ We have not found why the channel's negative steps differ from the bench's;
 the mirror's and the units' area (two attempts, above) did not move the
 worst sample.
 
-**Not run.** `make trim-drift` (30 samples, the code found at 27 C, then
--40 and 85 C) was started twice and stopped each time to free the machine
-for CI, so no drift figure is recorded. One of its samples at trtol=1
-(code +2) read -0.054 uA at -40 C and -0.025 uA at 85 C.
+**Drift over temperature.** `make trim-drift JOBS=4` at 7fd711e (header of
+`doc/results/trim_drift.csv`; schematic blocks with the extracted mult_core)
+runs the search at 27 C in each of the 30 mismatch samples at tt (codes -9
+to +5), then the sample at -40 and at 85 C with that code: the trimmed
+offset is -0.128 to +0.150 uA at -40 C (mean 0.011, sigma 0.046 uA) and
+-0.120 to +0.108 uA at 85 C (mean -0.006, sigma 0.038 uA), mean -/+ 3 sigma,
+inside the aim of 0.3 uA. The largest single samples read -0.087 uA cold and
+-0.080 uA hot. The gain of the same runs is 45.1 to 47.2 mV/uA cold and
+39.8 to 40.9 hot. Those runs searched at 10.1 ms
+and read at 16.1 ms, the offset bench's windows until c25a0af.
 
 ### Trim cells with EN low and before their bias is up
 
