@@ -14,7 +14,8 @@ Vcath VDD VDDPD 0
 * starts then, in phase with REF; its reading 5 ms later is 0.23% under the
 * one 6 ms later, and with it the 30 samples' offset moved by at most 0.003 uA
 * (mean -/+ 3 sigma, read from the 30 samples of a scratch .ci/run of 59f6b94
-* with pivtol=1e-18), for a fifth of the bench's time.
+* with pivtol=1e-18), for a fifth of the bench's time; in the CI run of
+* c25a0af the offset was -0.878 to +1.066 uA with these windows.
 Xpd IPD VDDPD photodiode idc={idc} itone=5u tonedelay=8.1m
 * EN rises after the operating point: with EN high the closed restore loop has
 * no DC solution that ngspice finds reliably

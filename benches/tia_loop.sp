@@ -31,8 +31,9 @@ save vdd tiao amp ramp xdut.vcm xdut.xrestore.gate vprobe#branch
 * Newton and both steppings back on, so optran follows it). Its 1 us step:
 * with the IPD clamp, 1 us once stopped at fast_hot in its first step at the
 * photodiode junction and 0.5 us was taken; with pivtol=1e-18 and these
-* optran settings 1 us runs at the three corners and both DC levels, with
-* the margins of 0.5 us to 0.02 degrees (not rerun at the crossings). 6 ms
+* optran settings 1 us ran at the three corners and both DC levels, with
+* the margins of 0.5 us to 0.02 degrees (not rerun at the crossings), and in
+* the CI run of c25a0af; signoff's options now carry pivtol=1e-15. 6 ms
 * gave the margins of 20 ms within 0.02 degrees at the three corners and
 * both DC levels. keepopinfo keeps each run's operating point; the second run's
 * transient is 1 ms longer, and the post fails if the first point is off or

@@ -634,7 +634,8 @@ the four crossings ran at 0.5 us everywhere, and gave the same phase margin
 and crossover as 1 us to the printed digit at the six where 1 us ran. The
 bench now takes 0.5 us, and as above the choice rests on these runs.
 With pivtol=1e-18 and one transient operating point an AC run (below), 1 us
-runs again at the three corners and both DC levels, with margins within
+ran again at the three corners and both DC levels (and in the CI run of
+c25a0af), with margins within
 0.02 degrees of the 0.5 us runs (64.462 against 64.454 degrees at fast_hot
 and 20 uA, the worst), in half the time; the bench takes 1 us again. It was
 not rerun at the crossings.
@@ -1309,8 +1310,15 @@ of iterations (23,984 and 21,380): at -40 C, pivots under Sparse's pivtol
 23,923 iterations, and at tt the reading moved by 3 uV of 206 mV. KLU
 (option klu) was 20% faster at tt but stopped the slow_cold transient
 operating point in its first step, even with the same pivtol, and pivrel at
-1e-2 or 1e-5 left 130 to 147 s of factorisation in 1.5 ms. signoff's [spice]
-options carry pivtol=1e-18.
+1e-2 or 1e-5 left 130 to 147 s of factorisation in 1.5 ms. In the CI run
+of c25a0af at pivtol=1e-18 (`.ci/run` on a fresh clone, 70 minutes with
+`make trim-drift` beside it for the first 45), every slow_cold run took
+about as long as at tt, but the phase bench's in-phase run at slow_cold
+stopped with "timestep too small" at 1.59 ms, after the deck's no-tone run.
+The same in-phase run alone ran through, and the pair ran through at
+pivtol 1e-15, 1e-16 and 1e-17 and at trtol=0.7, each in about 300 s on a
+busy machine. signoff's [spice] options carry pivtol=1e-15, the value
+nearest ngspice's default that ran the pair.
 
 **The model bench without the trim cells.** The command bench `model` lists
 the cells that its transistor runs simulate, and the list had not gained
