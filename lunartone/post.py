@@ -684,6 +684,22 @@ def phase(folder):
     return channel_phase(*(reading(folder / f"phase_{name}.txt") for name in ("off", "in", "quad")))
 
 
+def phase_bench(folder):
+    """The phase bench's phase figures and, where its gain allows, its ripple figures.
+
+    A channel whose in-phase reading is not positive has a phase (near 180
+    degrees) but no ripple in uA of tone; its ripple figures are then left
+    out, with the reason on stderr, so that the supply_ripple row has no value
+    while channel_phase still judges the phase.
+    """
+    figures = phase(folder)
+    try:
+        figures.update(ripple(folder))
+    except measure.MeasureError as error:
+        print(f"phase: no ripple figures: {error}", file=sys.stderr)
+    return figures
+
+
 # level_up bench: eleven shifters, checked at settled points of three runs.
 # Each checkpoint is (run, the end of the last supply or input event before
 # it, checkpoint time); the outputs must hold their value over the window
@@ -850,7 +866,7 @@ BENCHES = {
     "mult_gain": mult_gain,
     "gain_dac": gain_dac,
     "start": start,
-    "phase": lambda folder: {**phase(folder), **ripple(folder)},
+    "phase": phase_bench,
     "offset_drift": offset_drift,
     "level_up": level_up,
     "offset_dac": offset_dac,

@@ -49,6 +49,26 @@ def test_phase_bench_exits_non_zero_without_data(tmp_path, monkeypatch, capsys):
     assert "phase_deg" not in capsys.readouterr().out
 
 
+def test_phase_bench_of_swapped_inputs_prints_the_phase_without_ripple(tmp_path, monkeypatch, capsys):
+    folder = bench_folder(tmp_path, "phase_swapped")
+    shutil.copy(folder / "phase_off.txt", folder / "ripple_on.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert post.main(["phase"]) == 0
+    captured = capsys.readouterr()
+    assert "phase_deg = 176" in captured.out
+    assert "change_ua" not in captured.out
+    assert "no ripple figures: no positive gain" in captured.err
+
+
+def test_phase_bench_prints_both_groups(tmp_path, monkeypatch, capsys):
+    folder = bench_folder(tmp_path, "ripple_up")
+    shutil.copy(folder / "phase_in.txt", folder / "phase_quad.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert post.main(["phase"]) == 0
+    out = capsys.readouterr().out
+    assert "phase_deg = " in out and "change_ua = 0.01" in out
+
+
 def test_phase_lead_and_lag_from_readings():
     lead = post.channel_phase(0.0, 0.1, 0.01)["phase_signed_deg"]
     assert lead == pytest.approx(np.degrees(np.arctan(0.1)))

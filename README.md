@@ -31,70 +31,56 @@ part be calibrated once in production.
 
 ## Results
 
-With the trims at code 0, the runs of the trim landing (a `.ci/run` of
-9dd5de0 on a fresh clone with an empty HOME, still running when these
-figures were taken, and the CI run of 7f29a14 for the offset rows, whose
-circuit is the same) read: supply current 29.99 uA; linearity 0.407 and
-0.257 %FS at tt and fast_hot; gain 44.28 mV/uA at tt and 34.21 at fast_hot;
-dc_step 0.135 / 0.027 / 0.709%; tia_phase_margin 64.5 degrees at worst
-(fast_hot, 20 uA); restore_phase_margin 64.9 at worst (fast_hot, 400 uA);
-follower_phase_margin 74.3 at worst; settle_10ms 0.21% at worst; standby
-current 8.4 nA at tt and 2.4 nA at fast_hot with every trim bit set;
-supply_ramp_peak 44.0 and 58.1 uA at tt and fast_hot; noise 2.32 to
-3.58 nA rms; offset -0.875 to +1.065 uA and trimmed offset -0.093 to
-+0.094 uA (mean -/+ 3 sigma, 30 samples at tt); trim_dnl_gain 0.011 LSB at
-worst; trim_dnl_offset 0.174 LSB at worst; level_up 0 wrong bits; the gain
-search at 27 C and 3.3 V reads 43.66 / 48.43 / 38.63 mV/uA at code 0 with
-the tt, slow and fast process, picks codes -2 / -12 / +12 and lands within
-0.42 / 0.26 / 0.10% of 43.0 mV/uA, and the offset DAC then reaches 2.80 /
-2.65 / 2.97 uA of tone up and 2.89 / 2.73 / 3.07 down; channel phase 2.63
-and 3.61 degrees and supply ripple 0.0066 and 0.0158 uA at tt and fast_hot. The gain search, the DAC benches at the corners and the crossings
-are in the design notes (Trims). The table below is the CI run of 26a6b9b,
-before the trim cells were added.
-
-The figures below come from `.ci/run` on a fresh clone of commit 26a6b9b
-with an empty HOME (2026-12-25), read from `spec/values.csv` of its `signoff
+The figures below come from `.ci/run` on a fresh clone of commit 3f9b18c
+with an empty HOME (2026-12-26), read from `spec/values.csv` of its `signoff
 run signoff/detector.toml` and from the report of `signoff run
-signoff/mult_core.toml`. In that run one of the 30 offset samples stopped
-with "timestep too small" in its 2 us transient, so the offset row failed
-there. The bench now takes at most 1 us a step, and the offset figures are
-from `signoff sim signoff/detector.toml offset --corner tt --samples 30` with
-that deck (9b56efe), where all 30 samples ran. The model rows compare the
-Verilog-A model with the transistors in the same run. They are simulated in
-ngspice 45 with the kit's models at the three corners of the specification:
-tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, passives wcs) and fast_hot
-(ff, 3.6 V, 85 C, passives bcs). mult_core is its extracted layout in every
-bench, and the other blocks are schematics with estimated wire loads.
-signoff's status column says "met on the schematic" for the channel rows
-although mult_core is extracted there, so we state it here. The rows after
-the stretch rows are the project's own, with aims from the design review.
+signoff/mult_core.toml`. Every bench runs the trims at code 0 except the
+trim benches, and the start bench sets every trim bit for its standby row.
+The model rows compare the Verilog-A model with the transistors in the same
+run. They are simulated in ngspice 45 with the kit's models at the three
+corners of the specification: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V,
+-40 C, passives wcs) and fast_hot (ff, 3.6 V, 85 C, passives bcs).
+mult_core is its extracted layout in every bench, and the other blocks are
+schematics with estimated wire loads. signoff's status column says "met on
+the schematic" for the channel rows although mult_core is extracted there,
+so we state it here. The rows after the stretch rows are the project's own,
+with aims from the design review. The gain search (gain_trimmed and the
+offset DAC's reach) runs at 27 C and 3.3 V with each corner's process and
+passives.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| supply_current | max 40 | uA | 29.8 | row at tt only | row at tt only |
-| linearity | max 2 | % of full scale | 0.369 | 0.521 | 0.262 |
-| function_typ | min 40 max 60 | mV/uA | 44.4 | row at tt only | row at tt only |
-| function_corners | min 25 max 100 | mV/uA | 44.4 | 57.9 | 34.3 |
-| mult_hd3 (mult_core alone, extracted) | max -40 | dBc | -49.3 | -45.8 | -50.0 |
-| offset | min -1.5 max 1.5 | uA peak equivalent | -1.31 to 1.00 (mean -/+ 3 sigma, 30 samples) | not rerun | not rerun |
-| dc_step | max 2 | % of reading | 0.130 | 0.029 | 0.712 |
+| supply_current | max 40 | uA | 30.0 | row at tt only | row at tt only |
+| linearity | max 2 | % of full scale | 0.407 | 0.570 | 0.256 |
+| function_typ | min 40 max 60 | mV/uA | 44.3 | row at tt only | row at tt only |
+| function_corners | min 25 max 100 | mV/uA | 44.3 | 57.7 | 34.2 |
+| mult_hd3 (mult_core alone, extracted) | max -40 | dBc | -49.3 | -47.1 | -50.0 |
+| offset | min -1.5 max 1.5 | uA peak equivalent | -0.878 to 1.066 (mean -/+ 3 sigma, 30 samples) | row at tt only | row at tt only |
+| dc_step | max 2 | % of reading | 0.131 | 0.0274 | 0.711 |
 | tia_phase_margin | min 55 | deg | 68.6 (20 uA), 79.1 (400 uA) | 72.0 (20 uA), 82.0 (400 uA) | 64.5 (20 uA), 75.8 (400 uA) |
-| settle_10ms | max 2 | % of final reading | 0.0046 (20 uA), 0.0053 (400 uA) | 0.184 (20 uA), 0.211 (400 uA) | 9.5e-06 (20 uA), 1.1e-05 (400 uA) |
+| settle_10ms | max 2 | % of final reading | 0.0018 (20 uA), 0.0086 (400 uA) | 0.184 (20 uA), 0.211 (400 uA) | 0.0005 (20 uA), 0.0011 (400 uA) |
 | restore_corner | min 200 max 2000 | Hz | 472 (20 uA), 937 (400 uA) | 346 (20 uA), 599 (400 uA) | 680 (20 uA), 1542 (400 uA) |
 | restore_phase_margin (worse of steady and acquiring) | min 60 | deg | 77.6 (20 uA), 65.5 (400 uA) | 76.0 (20 uA), 66.0 (400 uA) | 78.9 (20 uA), 64.9 (400 uA) |
 | follower_phase_margin | min 60 | deg | 76.3 | 77.6 | 74.3 |
-| bias_startup (whole channel, all bias currents) | max 100 | us | 32.1 | 37.1 | 26.3 |
-| model_agree (model against transistors) | max 3 | % of reading | 0.231 | row at tt only | row at tt only |
+| bias_startup (whole channel, all bias currents) | max 100 | us | 32.4 | 37.6 | 26.2 |
+| model_agree (model against transistors) | max 3 | % of reading | 0.530 | row at tt only | row at tt only |
 | noise (stretch) | max 20 | nA rms | 2.91 | 2.32 | 3.58 |
 | gain_spread (stretch, model) | max 20 | % | 7.64 | row at tt only | row at tt only |
-| standby_current (own): VDD current with EN low | max 1 | uA | 0.0065 (20 uA), 0.0064 (400 uA) | 0.0064 (20 uA), 0.0064 (400 uA) | 0.0021 (20 uA), 0.0021 (400 uA) |
-| supply_ramp_peak (own): 1 us mean through a 1 ms ramp and the fast path | max 60 | uA | 43.9 | 47.0 | 58.0 |
-| ipd_standby (own): IPD minus VDD, EN low and rising | max 0 | V | -1.35 (20 uA), -0.90 (400 uA) | -1.00 (20 uA), -0.65 (400 uA) | -1.65 (20 uA), -1.17 (400 uA) |
-| ipd_overload (own): IPD minus VDD after the 20 to 400 uA step | max 0 | V | -0.90 | -0.66 | -1.14 |
-| supply_ripple (own): 10 mV of 20 kHz on VDD | max 0.02 | uA peak equivalent | 0.0067 | 0.0012 | 0.0159 |
-| channel_phase (own) | max 5 | deg | 2.68 | 2.28 | 3.59 |
-| model_phase (own): model against transistors | max 1 | deg | 0.58 | row at tt only | row at tt only |
+| supply_ripple (own): 10 mV of 20 kHz on VDD | max 0.02 | uA peak equivalent | 0.0066 | 0.0012 | 0.0158 |
+| channel_phase (own) | max 5 | deg | 2.63 | 2.23 | 3.61 |
+| gain_trimmed (own): after the gain search, 27 C, 3.3 V | max 1 | % from 43.0 mV/uA | 0.417 | 0.263 | 0.104 |
+| offset_trim_reach_up (own): offset code 0 to +31 | min 2.0 | uA peak equivalent | 2.80 | 2.65 | 2.97 |
+| offset_trim_reach_down (own): offset code 0 to -32 | min 2.0 | uA peak equivalent | 2.89 | 2.73 | 3.07 |
+| model_phase (own): model against transistors | max 1 | deg | 0.53 | row at tt only | row at tt only |
 | model_channel_phase (own): the model's channel phase | max 5 | deg | 2.10 | row at tt only | row at tt only |
+| standby_current (own): VDD current with EN low, every trim bit set | max 1 | uA | 0.0084 (20 uA), 0.0084 (400 uA) | 0.0081 (20 uA), 0.0081 (400 uA) | 0.0024 (20 uA), 0.0024 (400 uA) |
+| supply_ramp_peak (own): 1 us mean through a 1 ms ramp and the fast path | max 60 | uA | 44.0 | 46.6 | 58.1 |
+| ipd_standby (own): IPD minus VDD, EN low and rising | max 0 | V | -1.34 (20 uA), -0.90 (400 uA) | -1.00 (20 uA), -0.65 (400 uA) | -1.65 (20 uA), -1.17 (400 uA) |
+| ipd_overload (own): IPD minus VDD after the 20 to 400 uA step | max 0 | V | -0.90 | -0.66 | -1.14 |
+| trim_dnl_gain (own): largest step error of the R_L trim, lpf alone | max 0.5 | LSB | 0.011 | 0.010 | 0.011 |
+| level_up (own): wrong shifter outputs over the supply sequences | max 0 | bits | 0 | 0 | 0 |
+| offset_trimmed (own): after the offset search in each sample | min -0.1 max 0.1 | uA peak equivalent | -0.092 to 0.097 (mean -/+ 3 sigma, 30 samples) | row at tt only | row at tt only |
+| trim_dnl_offset (own): largest step error of the offset DAC alone | max 0.5 | LSB | 0.169 | 0.169 | 0.174 |
 
 | Drawn mult_core | Figure | Run |
 |---|---|---|
@@ -104,10 +90,11 @@ the stretch rows are the project's own, with aims from the design review.
 | largest N+ to substrate-tie distance | 11.23 um (LU.b at most 20 um) | `make layout` in the same `.ci/run` |
 | smallest Metal1 or Metal2 space drawn | 0.60 um (wide-line rule 0.6 um) | same |
 
-The three planted circuit faults are caught in the same run: swapped signal
+The four planted circuit faults are caught in the same run: swapped signal
 inputs fail channel_phase, an undersized VCM filter capacitor fails
-supply_ripple, and refin's coupling capacitor a decimal off fails
-model_channel_phase, since the model's refin fit follows it.
+supply_ripple, refin's coupling capacitor a decimal off fails
+model_channel_phase, since the model's refin fit follows it, and two bits of
+the offset DAC swapped at its switches fail trim_dnl_offset.
 
 The offset row is judged as mean plus and minus 3 sigma over 30 mismatch
 samples at tt. ngspice hands out the mismatch draws in netlist order, so any
@@ -117,14 +104,14 @@ outside CI by `make crossings JOBS=8` at commit 4ee10ce, with Rf at 15 kohm
 18 kohm. The noise row is an estimate from .noise. It adds the TIA's input
 noise near 20 kHz, folded into the 200 Hz band, to the output noise below
 200 Hz referred to the input with the gain that the same bench measures with
-a 5 uA tone (43.9, 56.3 and 34.0 mV/uA at tt, slow_cold and fast_hot). The
+a 5 uA tone (43.8, 56.3 and 34.0 mV/uA at tt, slow_cold and fast_hot). The
 four crossings of process, supply and passives, the no-tone start and the
 DC-step recovery are in the design notes.
 
 The model bench compares the model with the transistors at 1, 2, 5 and
 10 uA on 200 uA DC (44.67 against 44.57 mV at 1 uA, 444.90 against
-445.02 mV at 10 uA), the phase of both from the phase bench's readings
-(-2.68 degrees on the transistors, -2.10 in the model), and the model's gain
+443.96 mV at 10 uA), the phase of both from the phase bench's readings
+(-2.63 degrees on the transistors, -2.10 in the model), and the model's gain
 over -40 to 85 C at tt with parameters from the block benches at each
 temperature gives the gain-spread row (46.57, 43.92 and 40.57 mV/uA at -40,
 27 and 85 C). The long sweeps on the model are in `doc/results` (`make
@@ -221,7 +208,16 @@ operating DC photocurrent and REF present:
    divided by 0.0096, rounded and clipped to -16..15. Write GAIN.
 
 The offset bench runs step 2 inside each mismatch sample, and the gain_trim
-bench runs step 3 at every process corner, on the transistors.
+bench runs step 3 at every process corner, on the transistors. In the CI run
+of 3f9b18c (Results) the gain search reads 43.66, 48.42 and 38.63 mV/uA at
+code 0 with the tt, slow and fast process, picks codes -2, -12 and +12, and
+lands at 42.82, 42.89 and 43.04 mV/uA. The offset search picks codes from
+-9 to +5 in the 30 samples at tt. `make trim-drift JOBS=4` at 7fd711e
+(schematic blocks, extracted mult_core) takes each sample's code found at
+27 C to -40 and 85 C: -0.128 to +0.150 uA and -0.120 to +0.108 uA (mean
+-/+ 3 sigma), against an aim of 0.3 uA. The steps, the DAC benches at the
+corners and crossings, and the numerical settings that the channel
+transients need are in the design notes (Trims).
 
 mult_core is the one drawn block. `make layout` runs its KLayout script on the
 kit's SG13_dev PCells and writes `build/gds/mult_core.gds`, and both

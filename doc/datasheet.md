@@ -84,43 +84,44 @@ tt (3.3 V, 27 C), slow_cold (ss devices, 3.0 V, -40 C, passives wcs) and
 fast_hot (ff devices, 3.6 V, 85 C, passives bcs). Typical is tt. The source
 column says which run made the figure and whether it comes from the
 schematic, the extracted mult_core or the model. "CI" is `.ci/run` on a fresh
-clone of 26a6b9b (2026-12-25), before the trim cells were added, whose channel benches simulate the extracted
-mult_core with the other blocks as schematics with estimated wire loads, and
-whose model bench runs the Verilog-A model beside them. "Crossings" is `make
-crossings JOBS=8` at 4ee10ce, the same circuit at four pairings of process,
-supply, temperature and passives outside the three corners; a figure marked
-as the worst over the operating range takes them in. The channel rows were
-not redrawn from the CI run of the trim landing; the README's results table
-holds that run, with the trims at code 0, and the trim rows below name their
-own runs.
+clone of 3f9b18c (2026-12-26), with the trims at code 0 except in the trim
+benches, whose channel benches simulate the extracted mult_core with the
+other blocks as schematics with estimated wire loads, and whose model bench
+runs the Verilog-A model beside them. "Crossings" is `make crossings JOBS=8`
+at 4ee10ce, the same channel without the trim cells at four pairings of
+process, supply, temperature and passives outside the three corners; a
+figure marked as the worst over the operating range takes them in. The trim
+rows below name their own runs.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Supply current | EN high, photocurrent excluded | | 29.8 | | uA | CI, tt only |
-| Supply current, standby | EN low, photocurrent excluded, 20 and 400 uA | 2.1 | 6.5 | 6.4 | nA | CI (start bench); crossings 1.0 to 7.6 |
-| Supply current through power-up | largest 1 us mean, 1 ms ramp with EN tied to VDD, fast path included | 43.9 | 43.9 | 58.0 | uA | CI (startup bench) |
-| Gain, OUT minus VZ | 0.5 to 10 uA, 200 uA DC | 34.3 | 44.4 | 57.9 | mV/uA | CI (linearity bench) |
-| Nonlinearity | 0.5 to 10 uA, of full scale | | 0.369 | 0.521 | % | CI |
-| Offset before trim | no tone, mean -/+ 3 sigma of 30 samples | | -1.31 to 1.00 | | uA peak equivalent | tt, `signoff sim` at 9b56efe; slow_cold and fast_hot not rerun with Rf at 18 kohm |
-| Multiplier HD3 | 150 mV peak on XN, 100 mV reference imbalance | -50.0 | -49.3 | -45.8 | dBc | CI, extracted mult_core alone |
-| Reading change for a DC step | 5 uA tone, 20 to 400 uA in 1 us | | 0.130 | 0.712 | % of reading | CI (dcstep bench) |
-| Recovery after that step | reading within 2%, worst over the operating range | 1.14 | 2.29 | 5.12 | ms | CI; crossings at 4ee10ce with Rf at 15 kohm (5.12 at ss_3v6_cold_wcs), not rerun |
+| Supply current | EN high, photocurrent excluded | | 30.0 | | uA | CI, tt only |
+| Supply current, standby | EN low, photocurrent excluded, 20 and 400 uA, VDDD present and every trim bit set | 2.4 | 8.4 | 8.4 | nA | CI (start bench); crossings without the trim cells 1.0 to 7.6 |
+| Supply current through power-up | largest 1 us mean, 1 ms ramp with EN tied to VDD, fast path included | 44.0 | 44.0 | 58.1 | uA | CI (startup bench) |
+| Gain, OUT minus VZ | 0.5 to 10 uA, 200 uA DC | 34.2 | 44.3 | 57.7 | mV/uA | CI (linearity bench) |
+| Nonlinearity | 0.5 to 10 uA, of full scale | | 0.407 | 0.570 | % | CI |
+| Offset before trim | no tone, mean -/+ 3 sigma of 30 samples | | -0.878 to 1.066 | | uA peak equivalent | CI, tt only; slow_cold and fast_hot not rerun with Rf at 18 kohm |
+| Multiplier HD3 | 150 mV peak on XN, 100 mV reference imbalance | -50.0 | -49.3 | -47.1 | dBc | CI, extracted mult_core alone |
+| Reading change for a DC step | 5 uA tone, 20 to 400 uA in 1 us | | 0.131 | 0.711 | % of reading | CI (dcstep bench) |
+| Recovery after that step | reading within 2%, worst over the operating range | 1.15 | 2.34 | 5.12 | ms | CI; crossings at 4ee10ce with Rf at 15 kohm (5.12 at ss_3v6_cold_wcs), not rerun |
 | IPD minus VDD | EN low, waking and after that step, 20 and 400 uA | | | -0.65 | V | CI (start and dcstep benches); crossings at most -0.66 |
-| Settling after EN | error at 10 ms, 20 and 400 uA | | 0.005 | 0.211 | % of final | CI |
-| Channel phase | 5 uA tone, REF in phase and 90 degrees ahead | 2.28 | 2.68 | 3.59 | deg | CI (phase bench) |
-| Supply ripple | 10 mV peak of 20 kHz on VDD in phase with REF, no tone | | 0.0067 | 0.0159 | uA peak equivalent | CI (ripple bench) |
+| Settling after EN | error at 10 ms, 20 and 400 uA | | 0.002 to 0.009 | 0.211 | % of final | CI |
+| Channel phase | 5 uA tone, REF in phase and 90 degrees ahead | 2.23 | 2.63 | 3.61 | deg | CI (phase bench) |
+| Supply ripple | 10 mV peak of 20 kHz on VDD in phase with REF, no tone | | 0.0066 | 0.0158 | uA peak equivalent | CI (phase bench) |
 | Restore-loop corner | 20 to 400 uA | 346 | 472 to 937 | 1542 | Hz | CI |
 | TIA phase margin | 5 pF photodiode, 20 and 400 uA | 64.5 | 68.6 | 82.0 | deg | CI |
 | Restore-loop phase margin | 20 and 400 uA, steady and acquiring | 64.9 | 65.5 | | deg | CI |
 | Follower phase margin | ADC load | 74.3 | 76.3 | 77.6 | deg | CI |
-| Bias start-up | every bias current of the channel, after EN or a 1 ms supply ramp | 26.3 | 32.1 | 37.1 | us | CI |
+| Bias start-up | every bias current of the channel, after EN or a 1 ms supply ramp | 26.2 | 32.4 | 37.6 | us | CI |
 | Input-referred noise | 200 Hz output bandwidth, estimate from .noise, referred with the gain of the same run | 2.32 | 2.91 | 3.58 | nA rms | CI |
 | Gain over temperature | tt process and supply, -40 to 85 C, from 27 C | -7.63 | | +5.92 | % | `make results JOBS=3` at 21d4131 (offset bench) |
 | Gain over temperature, model | same | -7.64 | | +6.04 | % | model, CI (model bench) |
-| Model against transistors | 1, 2, 5 and 10 uA at tt | | 0.23 | | % of reading | model and schematic, CI (model bench) |
-| Model phase against transistors | 5 uA at tt | | 0.58 | | deg | model and schematic, CI (model bench) |
-| Offset after trim | no tone, the offset search in each of 30 samples, mean -/+ 3 sigma | -0.093 | | 0.094 | uA peak equivalent | tt, CI run of 7f29a14 (offset bench) |
+| Model against transistors | 1, 2, 5 and 10 uA at tt | | 0.53 | | % of reading | model and schematic, CI (model bench) |
+| Model phase against transistors | 5 uA at tt | | 0.53 | | deg | model and schematic, CI (model bench) |
+| Offset after trim | no tone, the offset search in each of 30 samples, mean -/+ 3 sigma | -0.092 | | 0.097 | uA peak equivalent | CI, tt only (offset bench) |
 | Offset after trim, over temperature | code found at 27 C, then -40 and 85 C, 30 samples at tt, mean -/+ 3 sigma | -0.128 | | 0.150 | uA peak equivalent | `make trim-drift JOBS=4` at 7fd711e (-0.128 to +0.150 at -40 C, -0.120 to +0.108 at 85 C), schematic with the extracted mult_core |
+| Gain after trim | 5 uA on 200 uA DC, 27 C, 3.3 V, each process with its passives, the gain search | 42.82 | 42.82 | 43.04 | mV/uA | CI (gain_trim bench); codes -2 (tt), -12 (slow), +12 (fast) |
+| Offset trim reach | reading change from offset code 0 to +31 and to -32 at the trimmed gain, 27 C, 3.3 V | 2.65 | 2.80 to 2.89 | 3.07 | uA peak equivalent | CI (gain_trim bench) |
 | Offset trim step | into IOUT, DAC bench with 1.25 uA core bias | 2.613 | 2.645 | 2.677 | nA | `signoff sim` offset_dac on the tree of 68127c8 (corners) and at 28d80df (crossings) |
 | Offset trim step error | largest, 64 codes, three corners and four crossings | | | 0.175 | LSB | same, and `signoff sim sweeps/crossings.toml` |
 | Gain trim step | of R_L, three corners and four crossings | 0.959 | 0.960 | 0.974 | % | `signoff sim` gain_dac at e3e6a4c (corners) and 28d80df (crossings); mean step, largest step |
