@@ -123,7 +123,9 @@ Every row of the specification is built, and `signoff/pending` holds only
 what is open. The benches that start from an operating point with the restore
 loop closed take it from an 8 ms transient, and those that run a transient
 start with EN low and raise it at 100 us, so `signoff` notes that their
-operating points came from a transient. With EN low the DC operating point
+operating points came from a transient. Every bench runs with gear integration at reltol
+1e-4, trtol 1 and pivtol 1e-15 (signoff's [spice] options); the design notes
+(Trims) say why. With EN low the DC operating point
 still fails at tt and slow_cold (gmin and source stepping stop at a singular
 matrix on the Miller nodes CC1 and CC2 of the TIA and the followers, between
 an rppd and its MIM capacitor on an output gate that the hold keeps at a
@@ -313,7 +315,7 @@ the open list in `signoff/pending`, which CI prints.
 | `make trim-drift` | the offset bench's search at 27 C in each of 30 mismatch samples at tt, then the same code at -40 and 85 C, into `doc/results/trim_drift.csv`, outside CI |
 | `make datasheet` | draws the datasheet curves `doc/datasheet_*.png` from the CSV files in `doc/results`, and fails for each curve whose file is missing or unreadable |
 | `make signoff` | `signoff run` on every configuration in `signoff/` (`detector.toml` for the channel, `mult_core.toml` for the drawn core) |
-| `.ci/run` | what CI runs: installs the tools and packages, `make test`, `make layout`, `signoff run` on every configuration, and prints `signoff/pending` |
+| `.ci/run` | what CI runs: installs the tools and packages, `make test`, `make layout`, `signoff run` on every configuration, and prints `signoff/pending`; 3931 s on a fresh clone of 3f9b18c on 8 cores, over the aim of 30 minutes (design notes, Simulation time) |
 
 Benches are plain ngspice decks in `benches/`, one for each group of rows of
 the specification. Each writes its waveforms or loop data with `wrdata`, and

@@ -640,6 +640,16 @@ c25a0af), with margins within
 and 20 uA, the worst), in half the time; the bench takes 1 us again. It was
 not rerun at the crossings.
 
+**The phase bench's ripple figures.** With the ripple runs folded into the
+phase bench (Trims in the channel), its post computed the phase and the
+ripple figures together, and the ripple's division by the in-phase gain
+raised an error when the gain was not positive. Under the planted
+swapped-inputs fault the gain is negative, so the post failed, channel_phase
+got no value, and signoff counted the fault as not caught (a crash is no
+catch; CI run of 3f9b18c). The post now prints the phase figures whatever
+the ripple's, and leaves the ripple figures out, with the reason on stderr,
+when the gain is not positive; supply_ripple then has no value and fails.
+
 **One transient operating point an AC run.** ngspice finds the operating
 point of each AC run anew, so the loop benches ran their 8 ms optran once
 for a 1 ms transient tail, whose drift the post judged, and once more for
@@ -1352,6 +1362,48 @@ inside the aim of 0.3 uA. The largest single samples read -0.087 uA cold and
 -0.080 uA hot. The gain of the same runs is 45.1 to 47.2 mV/uA cold and
 39.8 to 40.9 hot. Those runs searched at 10.1 ms
 and read at 16.1 ms, the offset bench's windows until c25a0af.
+
+### Simulation time
+
+`.ci/run` is aimed at 30 minutes on a fresh clone with 8 cores. The last
+landing before the trims took 1823 s. With the trim cells a fresh-clone run
+of 9dd5de0 was still in its spec stage after 75 minutes, and the CI of
+59f6b94 took 6416 s. A channel transient follows the 20 kHz REF at about
+1 us a step (reltol 1e-4, trtol=1): 4 ms of the linearity deck at tt took
+5,656 accepted steps and 21,380 iterations, 2.5 ms an iteration, three
+quarters of it in device evaluation (matrix load 40 of 53 s). Without the
+trim cells the same 4 ms took 39.5 s (some 150 more devices make an
+iteration 1.31 times longer), and trtol=1 about doubles the steps of the
+steady state (above). Three attempts:
+
+1. pivtol (Sparse pivots at -40 C, above): slow_cold runs went from three
+   or four times the time at tt to about the same, and the phase bench at
+   slow_cold back inside signoff's 30 minutes a run.
+2. One transient operating point an AC run, with the optran settings after
+   each reset (Benches), and tia_loop back at 1 us: tia_loop to about half,
+   restore_loop a tenth shorter.
+3. The offset bench's windows at 8.1 ms and 5 ms of tone (Trims in the
+   channel), a fifth of its time, and the project's own rows of the longest
+   benches first, so that they start before the short ones.
+
+The fresh-clone `.ci/run` of 3f9b18c, with nothing of ours beside it but a
+few runs of the unit tests, took 3931 s: 49 minutes for the detector's spec stage (2948 s; the runs add up to
+some 22,000 s of one core, of which the offset bench's 30 samples take
+6,900, restore_loop 3,000, linearity 2,400 and phase 2,300) and 15 for its
+faults (912 s). In that run the faults stage ran each fault's bench at two
+corners at a time, so the two faults on the phase bench, four transients a corner,
+take two phase runs end to end (about 850 s). The aim stays unmet and open
+(signoff/pending, ci_time). The next steps in view are the phase bench in
+shorter decks (the ripple runs apart, as before the trims) and the faults
+stage with it, and a cause for the numerical stops that would let trtol go
+back up.
+
+Not taken: trapezoidal integration ran 4 ms of the linearity deck at tt in
+26% less time but read 0.4% higher while the channel was still settling,
+and was not tried over the corners and samples; KLU (above); reltol 1e-3,
+which loosens every node's tolerance to 1.5 mV against offsets of a few
+millivolts; and fewer samples, corners or faults, which the specification
+sets.
 
 ### Trim cells with EN low and before their bias is up
 
