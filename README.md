@@ -31,7 +31,7 @@ part be calibrated once in production.
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of commit 3f9b18c
+The figures below come from `.ci/run` on a fresh clone of commit 947064c
 with an empty HOME (2026-12-26), read from `spec/values.csv` of its `signoff
 run signoff/detector.toml` and from the report of `signoff run
 signoff/mult_core.toml`. Every bench runs the trims at code 0 except the
@@ -211,7 +211,7 @@ operating DC photocurrent and REF present:
 
 The offset bench runs step 2 inside each mismatch sample, and the gain_trim
 bench runs step 3 at every process corner, on the transistors. In the CI run
-of 3f9b18c (Results) the gain search reads 43.66, 48.42 and 38.63 mV/uA at
+of 947064c (Results) the gain search reads 43.66, 48.42 and 38.63 mV/uA at
 code 0 with the tt, slow and fast process, picks codes -2, -12 and +12, and
 lands at 42.82, 42.89 and 43.04 mV/uA. The offset search picks codes from
 -9 to +5 in the 30 samples at tt. `make trim-drift JOBS=4` at 7fd711e
@@ -315,7 +315,7 @@ the open list in `signoff/pending`, which CI prints.
 | `make trim-drift` | the offset bench's search at 27 C in each of 30 mismatch samples at tt, then the same code at -40 and 85 C, into `doc/results/trim_drift.csv`, outside CI |
 | `make datasheet` | draws the datasheet curves `doc/datasheet_*.png` from the CSV files in `doc/results`, and fails for each curve whose file is missing or unreadable |
 | `make signoff` | `signoff run` on every configuration in `signoff/` (`detector.toml` for the channel, `mult_core.toml` for the drawn core) |
-| `.ci/run` | what CI runs: installs the tools and packages, `make test`, `make layout`, `signoff run` on every configuration, and prints `signoff/pending`; 3931 s on a fresh clone of 3f9b18c on 8 cores, over the aim of 30 minutes (design notes, Simulation time) |
+| `.ci/run` | what CI runs: installs the tools and packages, `make test`, `make layout`, `signoff run` on every configuration, and prints `signoff/pending`; 3838 s on a fresh clone of 947064c on 8 cores, over the aim of 30 minutes (design notes, Simulation time) |
 
 Benches are plain ngspice decks in `benches/`, one for each group of rows of
 the specification. Each writes its waveforms or loop data with `wrdata`, and

@@ -84,7 +84,7 @@ tt (3.3 V, 27 C), slow_cold (ss devices, 3.0 V, -40 C, passives wcs) and
 fast_hot (ff devices, 3.6 V, 85 C, passives bcs). Typical is tt. The source
 column says which run made the figure and whether it comes from the
 schematic, the extracted mult_core or the model. "CI" is `.ci/run` on a fresh
-clone of 3f9b18c (2026-12-26), with the trims at code 0 except in the trim
+clone of 947064c (2026-12-26), with the trims at code 0 except in the trim
 benches, whose channel benches simulate the extracted mult_core with the
 other blocks as schematics with estimated wire loads, and whose model bench
 runs the Verilog-A model beside them. "Crossings" is `make crossings JOBS=8`

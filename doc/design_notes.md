@@ -1393,7 +1393,9 @@ some 22,000 s of one core, of which the offset bench's 30 samples take
 faults (912 s). In that run the faults stage ran each fault's bench at two
 corners at a time, so the two faults on the phase bench, four transients a corner,
 take two phase runs end to end (about 850 s). The aim stays unmet and open
-(signoff/pending, ci_time). The next steps in view are the phase bench in
+(signoff/pending, ci_time). The run of 947064c, with the phase bench's post
+mended (Benches) and the same figures to the last digit, took 3838 s (spec
+2886 s, faults 866 s) and passed. The next steps in view are the phase bench in
 shorter decks (the ripple runs apart, as before the trims) and the faults
 stage with it, and a cause for the numerical stops that would let trtol go
 back up.
