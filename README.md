@@ -205,9 +205,10 @@ operating DC photocurrent and REF present:
 2. With no tone, read OUT minus VZ over whole periods of the tone. The offset
    code is the reading divided by the offset step at OUT (3.95 mV at tt),
    rounded, negated and clipped to -32..31. Write OFFSET.
-3. At 27 C, add a 5 uA tone in phase with REF and read again. The gain is the
-   change over 5 uA. The gain code is (43.0 mV/uA over the gain, minus 1)
-   divided by 0.0096, rounded and clipped to -16..15. Write GAIN.
+3. At 27 C, with OFFSET written, read OUT minus VZ with no tone and again
+   with a 5 uA tone in phase with REF. The gain is the difference over 5 uA.
+   The gain code is (43.0 mV/uA over the gain, minus 1) divided by 0.0096,
+   rounded and clipped to -16..15. Write GAIN.
 
 The offset bench runs step 2 inside each mismatch sample, and the gain_trim
 bench runs step 3 at every process corner, on the transistors. In the CI run

@@ -229,9 +229,10 @@ with the part at its operating DC photocurrent and REF present:
    wait 10 ms.
 2. With no tone, read OUT minus VZ over whole tone periods. The offset code
    is minus the reading over 3.95 mV, rounded and clipped to -32..31.
-3. At 27 C, add a 5 uA tone in phase with REF and read again. The gain code
-   is (43.0 mV/uA over the measured gain, minus 1) over 0.0096, rounded and
-   clipped to -16..15.
+3. At 27 C, with OFFSET written, read OUT minus VZ with no tone and again
+   with a 5 uA tone in phase with REF. The gain is the difference over 5 uA.
+   The gain code is (43.0 mV/uA over the measured gain, minus 1) over 0.0096,
+   rounded and clipped to -16..15.
 
 VDD and VDDD may come up in either order. While VDDD is below its good
 threshold (0.79 to 0.96 V) or EN is low, both trims sit at code 0, and no
